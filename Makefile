@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# Makefile  --  pyrecv lane builds, benches and tests
+# ----------------------------------------------------------------------------
+CONFIG     := signoff/pyrecv.toml
+SCENARIOS  := build/sequencer/scenario_sequence.vvp build/sequencer/scenario_long.vvp
+STIMULUS   := benches/data_500m.inc benches/data_1g.inc
+SEQUENCER  := rtl/sequencer.sv benches/lane_scenario.sv
+
+.PHONY: all typ corners sequence long idle trim test signoff pytest clean
+
+all: $(SCENARIOS)
+
+# ----------------------------------------------------------------------------
+# Sources built from others
+# ----------------------------------------------------------------------------
+build/sequencer/scenario_sequence.vvp: $(SEQUENCER)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s lane_scenario -P lane_scenario.SCRIPT=0 -o $@ $(SEQUENCER)
+
+build/sequencer/scenario_long.vvp: $(SEQUENCER)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s lane_scenario -P lane_scenario.SCRIPT=1 -o $@ $(SEQUENCER)
+
+benches/data_500m.inc:
+	python3 -m pyrecv.stimulus $@ --bits 200 --ui 2e-9 --start 25e-9
+
+benches/data_1g.inc:
+	python3 -m pyrecv.stimulus $@ --bits 200 --ui 1e-9 --start 25e-9
+
+# ----------------------------------------------------------------------------
+# Benches while designing
+# ----------------------------------------------------------------------------
+typ: all
+	signoff sim $(CONFIG) lane --corner tt
+
+corners: all
+	for corner in tt slow fast; do signoff sim $(CONFIG) lane --corner $$corner; done
+	signoff sim $(CONFIG) trim --corner tt
+
+sequence: all
+	signoff sim $(CONFIG) sequence --corner tt
+
+# over 40 minutes of CPU, so outside CI; results are kept in doc/design_review.rst
+long: all
+	signoff sim benches/long.toml sequence_long --corner fast
+
+idle: all
+	signoff sim $(CONFIG) idle --corner fast
+
+trim: all
+	signoff sim $(CONFIG) trim --corner slow
+
+# ----------------------------------------------------------------------------
+# Tests, as CI runs them
+# ----------------------------------------------------------------------------
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* charge_pump.sp  --  coupling capacitors, precharge switches and kicks
+* ----------------------------------------------------------------------------
+* Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
+.subckt charge_pump RX A B C OUT OUTB PHI1 ZA IDLE VDD VSS
+
+* switch-gate drivers, local because the switch gates are large
+XD1N  P1N   PHI1   VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+XD1P  P1N   PHI1   VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+XD2N  P1S   P1N    VSS  VSS  sg13_lv_nmos w=3u    l=0.13u ng=2 as=0.68p ad=0.45p ps=4.8u pd=1.8u
+XD2P  P1S   P1N    VDD  VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 as=1.35p ad=0.9p  ps=7.6u pd=2.1u
+XD3N  ZN    ZA     VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+XD3P  ZN    ZA     VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+XD4N  ZS    ZN     VSS  VSS  sg13_lv_nmos w=2.5u  l=0.13u ng=2 as=0.56p ad=0.38p ps=4.1u pd=1.6u
+XD4P  ZS    ZN     VDD  VDD  sg13_lv_pmos w=5u    l=0.13u ng=2 as=1.13p ad=0.75p ps=6.6u pd=1.8u
+
+* C kick edge, one gate after the switch gate so that it lands with the switch off
+XD5N  KC    P1S    VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+XD5P  KC    P1S    VDD  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+
+* coupling, top plate on the gate net
+XCCL  A     RX     cap_cmim w=6.5u  l=6.5u
+XCCH  C     RX     cap_cmim w=6.5u  l=6.5u
+
+* MN4, stacked minimum pair: A only has to fall well below V_M, and the stack leaks little
+XMN4A A     P1S    N4   VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMN4B N4    P1S    VSS  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+
+* MNZ, A to B autozero; long channel to conduct at V_M at slow
+XMNZ  B     ZS     A    VSS  sg13_lv_nmos w=6u    l=0.4u  ng=2 ad=0.9p  as=1.8p  pd=3.6u  ps=12.6u
+
+* C to B autozero switch, an NMOS T-switch: a PMOS switch sits in a dead band at
+* slow because V_C is below |VTP|. Between pulses the middle node is held at VDD, so
+* both NMOS see a negative VGS and C does not leak towards B at VSS.
+XMPCA C     P1S    MID  VSS  sg13_lv_nmos w=8u    l=0.2u  ng=2 ad=1.2p  as=2.4p  pd=3.0u  ps=16.6u
+XMPCB B     P1S    MID  VSS  sg13_lv_nmos w=8u    l=0.2u  ng=2 ad=1.2p  as=2.4p  pd=3.0u  ps=16.6u
+XMPCM MID   P1S    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+
+* MNC holds C at VSS while OUT is low, stacked for low leakage
+XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMNCB NC    OUTB   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* kicks
+XCKA  A     ZS     cap_cmim w=1.2u  l=1.2u
+XCKC  C     KC     cap_cmim w=3.6u  l=3.6u
+
+* idle steps, A only while OUT is low and C only while OUT is high
+XCIA  A     IAB    cap_cmim w=2.4u  l=2.4u
+XCIC  C     ICS    cap_cmim w=2.2u  l=2.2u
+XGA1  IAB   IDLE   GA   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGA2  GA    OUTB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGA3  IAB   IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGA4  IAB   OUTB   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGC1  ICB   IDLE   GC   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGC2  GC    OUT    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGC3  ICB   IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGC4  ICB   OUT    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGC5  ICS   ICB    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGC6  ICS   ICB    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
+* estimated wiring
+CWA   A     VSS    6f
+CWC   C     VSS    5f
+CWR   RX    VSS    4f
+.ends charge_pump

@@ -1,0 +1,206 @@
+=====================
+pyrecv design review
+=====================
+
+1. Scope
+========
+
+The plan of the lane was read by reviewers who had only the specification and
+the plan, and who worked concrete failing cases through it by hand. The first
+plan precharged net A from a replica bias and held net C with OUT-driven
+followers. Its findings led to the self-referenced precharge of the present
+design. A second reading covered the revised plan, and a third covered the
+sequencer and the wake path. This document keeps the result. The column
+*Result* gives what the covering run shows on the present schematic, with the
+run named; a finding whose run misses stays here as a miss.
+
+2. Findings on the first plan
+=============================
+
+The table lists the findings on the first plan with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - O1, L5, B2
+     - Each PHI2 pulse took charge from a weak reference, so the rise level of
+       A sagged over random data and OUT stuck low.
+     - fatal
+     - No reference. A is autozeroed by shorting it to B.
+     - lane bench, ``lane.a_spread_mv`` (V(A) at every rising IN edge of the
+       PRBS, spread 20 mV or less) at slow and fast. The 2 us of 1010 is not
+       run.
+     - Miss. 21 mV at tt, 51 mV at slow, 15 mV at fast (signoff run, schematic).
+   * - L1, B1, O4
+     - At slow a stack of two replica gate-source voltages left A too low for
+       a 0.25 V wire step, so s_rise was about 390 mV.
+     - fatal
+     - The rise trip point is the first stage's own.
+     - lane bench at slow (``lane.errors``), trim bench at slow
+       (``trim.hysteresis_mv``, ``trim.min_swing_mv``)
+     - Met for errors: 0 at slow. Trim at slow: hysteresis met, smallest swing about 250 mV (miss), see ``signoff/pending``.
+   * - O2, L3
+     - A follower raised C during runs of ones and idle, and refresh did not
+       touch C, so the first 0 after idle was lost.
+     - fatal
+     - C is autozeroed against the keeper in PHI1 and by REFRESH with OUT
+       high, and held at VSS by MNC while OUT is low.
+     - sequence bench (idles of 0.5, 4 and 5 us in the high state,
+       ``sequence.errors``) at every corner
+     - Met: 0 errors at tt and fast (signoff run, schematic); 2 errors at slow (miss).
+   * - O3
+     - A follower precharge ended at a different level after RESET than after
+       a data pulse.
+     - serious
+     - The autozero settles to an equilibrium. RESET holds MNZ on and its
+       release kicks A once.
+     - sequence bench, ``sequence.a_spread_mv`` (V(A) at every rising IN
+       edge, after RESET, refresh and data falls), 20 mV or less
+     - Miss. 26 mV at tt, 228 mV at slow, 24 mV at fast (signoff run, schematic).
+   * - L4
+     - RESET could not pull A down from a high power-up state, and a reset
+       with the wire high left OUT wrong.
+     - serious
+     - RESET forces TX low, and the autozero pulls A to V_M from either side.
+     - sequence bench from A at VDD with B and OUT adverse, and with ENABLE
+       dropped after a 1 (``sequence.errors``, ``sequence.first_bit_ns``)
+     - Met: 0 errors, first correct bit 10.7 ns at tt and 10.8 ns at fast (signoff run, schematic).
+   * - L2, B3
+     - A follower from VDD leaked onto A in the high state, so no size met
+       both the drift and the restore limit.
+     - serious
+     - In the high state A lies between MN4 and MNZ with both far ends at
+       VSS. In the low state MNZ's gate is below both terminals.
+     - idle bench at fast, both states (``idle.a_drift_mv``)
+     - Miss. 113 mV at fast, in the high state with IDLE low: B rests above VSS and MNZ leaks into A.
+   * - B4
+     - The trim bench bisected every code and took about 95 s per sample.
+     - serious
+     - Thresholds from one slow ramp each way at every code, bisection only
+       at the chosen code.
+     - ``signoff sim`` of the trim bench for one slow sample, CPU time
+       recorded (``trim.cpu_s``)
+     - Miss. 140 to 210 s of CPU per sample at tt and slow (signoff run).
+   * - B5
+     - MN1 idled in moderate inversion, about 0.6 uA at fast.
+     - minor
+     - Idle current is cut by the data kick plus the IDLE step.
+     - idle bench at fast (``idle.current_na``)
+     - Miss (stretch row). 59.7 uA at fast (signoff run, schematic).
+   * - L6
+     - Sampling 1.5 ns after the IN edge lands in the next bit at 1 Gb/s.
+     - minor
+     - OUT is sampled 0.75 bit periods after the IN edge.
+     - ``tests/test_lane_measure.py`` (late edges), lane_1g bench
+     - Sampling tested. lane_1g: 90 errors at tt (stretch row, schematic).
+
+3. Findings on the revised plan
+===============================
+
+The revised plan was read once more for what the revision changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - At slow a minimum-length MNZ stops conducting short of V_M, and the
+       same dead band stops MPC short of the C equilibrium.
+     - fatal
+     - Long-channel MN1 and MNZ. The C switch was later changed to an NMOS
+       T-switch, because V_C at slow (about 0.40 V) lies below the threshold
+       of a PMOS switch (design note 3).
+     - autozero bench at slow (``autozero.residual_a_mv``,
+       ``autozero.residual_c_mv``), 10 mV or less
+     - Miss. A 66 mV, C 138 mV at slow (signoff run, schematic).
+   * - R2
+     - RESET released the OUT force and MNZ together with B at mid-rail, so
+       OUT could pulse high with the wire low.
+     - serious
+     - The falling edge of RESET fires the HOLD2 tail and the C_KA kick.
+     - sequence bench at slow and fast, ``sequence.reset_out_mv`` (largest
+       OUT in the 20 ns after each RESET fall while IN is low)
+     - Met: OUT at most 0.8 mV at tt and fast (signoff run, schematic); miss at slow, where OUT rises to 0.93 V.
+   * - R3
+     - After PHI1 only the weak keeper pulled B to VSS, so the hold could not
+       be sized for both slow and fast.
+     - serious
+     - MNB and MPB take B to its rail in a short hold tail.
+     - lane bench at slow and fast, ``lane.b_release_mv`` (B when HOLD1
+       falls), and lane_1g at tt
+     - Miss. B is 270 to 370 mV when HOLD1 falls at every corner (signoff run, schematic), though no bit is lost.
+   * - R4
+     - The autozero needs microamperes at slow, and a 100 mV kick leaves the
+       fast corner idling at about 1 uA.
+     - serious
+     - The IDLE step moves the deciding net about 150 mV further.
+     - idle bench at fast with IDLE high (``idle.current_na``)
+     - Miss. 59.7 uA at fast with IDLE high (signoff run, schematic).
+
+4. Cases from the reading of the sequencer and wake path
+========================================================
+
+These cases were found by reading the plan and the specification. Each is
+kept as a row or a run of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 24 20 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - S1
+     - With TX_VALID held high and constant data, no refresh came, so C
+       leaked to its trip point after about 10 us and OUT flipped and stuck.
+     - fatal
+     - The refresh timer counts cycles since the last refresh whatever
+       TX_VALID does. At 400 cycles READY drops, a refresh runs and READY
+       returns.
+     - ``make long`` (sequence_long bench, outside CI), 15 us of constant
+       zeros and of ones with TX_VALID high, row ``function_long`` at fast
+     - Met at fast: 0 errors, 17 refreshes in the run (``make long``,
+       schematic, run once outside CI).
+   * - S2
+     - REFRESH could rise at the edge where a registered sender had just
+       launched a bit on READY.
+     - serious
+     - REFRESH rises two cycles after READY falls.
+     - ``make long``, TX_VALID rising one cycle before, at and after the
+       timeout, with a registered sender
+     - Met at fast: 0 errors in the three trials (``make long``, schematic,
+       run once outside CI).
+   * - S3
+     - Waking with IN high, a RESET that falls at the driver before the
+       receiver lets the wire rise while A is still held, so OUT stays low.
+     - serious
+     - IN must be low from before RESET falls until the next clock edge after
+       it (a pin rule). The sender drives IN low while ENABLE is low.
+     - sequence bench with RESET to the receiver 500 ps late, ``make long``
+       with RESET to the driver 500 ps late
+     - Met on the receiver-late side: 0 errors at tt and fast (signoff run, schematic); the driver-late side met at fast, first correct bit 11.5 ns (``make long``, run once outside CI).
+   * - S4
+     - Drift was measured with IDLE low, but the lane idles with IDLE high,
+       where the IDLE step on A in the high state turns MNZ on.
+     - serious
+     - A is stepped only while OUT is low. Drift is measured with IDLE high
+       too, in both states.
+     - idle bench at fast (``idle.a_drift_mv`` over all four windows,
+       ``idle.out_flips``), ``make long`` with 9 us idles
+     - Drift miss (113 mV at fast). OUT flips: 0 (signoff run, schematic).

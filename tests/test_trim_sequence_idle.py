@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# test_trim_sequence_idle.py  --  known-answer tests of the other figures
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pyrecv import idle_figures, sequence_figures, trim
+from pyrecv.waves import MeasureError
+
+VDD = 1.2
+
+
+def write_wrdata(path, time, columns):
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+
+
+# ---------------------------------------------------------------------------
+# Trim thresholds, code choice and bisection
+# ---------------------------------------------------------------------------
+def ramp_waves(s_rise, s_fall, top=0.35):
+    time = np.arange(0, trim.RAMP_STOP, 10e-12)
+    up = np.clip((time - trim.RAMP_UP[0]) / (trim.RAMP_UP[1] - trim.RAMP_UP[0]), 0, 1) * top
+    down = np.clip((time - trim.RAMP_DOWN[0]) / (trim.RAMP_DOWN[1] - trim.RAMP_DOWN[0]), 0, 1) * top
+    rx = up - down
+    high = (time > trim.RAMP_UP[0]) & (rx >= s_rise)
+    fell = (time > trim.RAMP_DOWN[0]) & (rx <= top - s_fall)
+    out = np.where(high & ~fell, VDD, 0.0)
+    out = np.maximum.accumulate(np.where(high, 1, 0)) * VDD
+    out = np.where(fell, 0.0, out)
+    return time, rx, out
+
+
+@pytest.mark.parametrize("s_rise, s_fall", [(0.090, 0.130), (0.130, 0.090)])
+def test_thresholds_from_ramps_in_both_orders(s_rise, s_fall):
+    time, rx, out = ramp_waves(s_rise, s_fall)
+    measured = trim.thresholds(time, rx, out, VDD, 0.35)
+    assert measured[0] == pytest.approx(s_rise, abs=1e-3)
+    assert measured[1] == pytest.approx(s_fall, abs=1e-3)
+
+
+def test_missing_rise_gives_no_threshold():
+    time, rx, _ = ramp_waves(0.1, 0.1)
+    assert trim.thresholds(time, rx, np.zeros_like(time), VDD, 0.35) == (None, None)
+
+
+def test_margin_is_the_smaller_of_both_bounds():
+    # hysteresis 70 mV leaves 10 mV, largest threshold 150 mV leaves 30 mV
+    assert trim.margin(0.070, 0.150) == pytest.approx(0.010)
+    assert trim.margin(0.150, 0.070) == pytest.approx(0.010)
+    assert trim.margin(None, 0.1) is None
+
+
+def test_best_code_and_tie_break():
+    table = {code: (0.05 + 0.01 * code, 0.11) for code in range(8)}
+    # margins rise with s_rise until it passes s_fall: code 6 (110/110) is best
+    assert trim.best_code(table) == 6
+    flat = {code: (0.11, 0.11) for code in range(8)}
+    assert trim.best_code(flat) == trim.DEFAULT_CODE
+    with pytest.raises(MeasureError):
+        trim.best_code({code: (None, 0.1) for code in range(8)})
+
+
+def test_bisection_finds_the_edge_and_reports_failure():
+    calls = []
+    def passes(swing):
+        calls.append(swing)
+        return swing >= 0.137
+    found = trim.smallest_swing(passes, 0.10, 0.18, 6)
+    assert 0.137 <= found <= 0.137 + 0.08 / 2 ** 6
+    assert len(calls) == 7
+    assert trim.smallest_swing(lambda swing: False, 0.1, 0.2, 4) is None
+
+
+# ---------------------------------------------------------------------------
+# Sequence figures
+# ---------------------------------------------------------------------------
+def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9):
+    time = np.arange(0, 200e-9, 20e-12)
+    # RESET starts part-way up, falls, and is raised by the sequencer at 1 ns
+    reset = np.where(time < 20.05e-9, VDD, 0.0)
+    reset = np.where(time < 0.3e-9, 0.7, np.where(time < 1e-9, 0.0, reset))
+    bits = [0] * 6 + [1, 0, 1, 1, 0, 0, 1, 0] * 10
+    first = 21e-9 + 0.1e-9
+    vin = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = first + index * 2e-9
+        vin = np.where(time >= start, VDD * bit, vin)
+    delay = 0.3e-9
+    vout = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        start = first + index * 2e-9 + delay
+        value = bit
+        if late_first and index == 6:
+            value = 0
+        vout = np.where(time >= start, VDD * value, vout)
+    refresh = np.where((time > 150e-9) & (time < 160e-9), VDD, 0.0)
+    ready = np.where(time > ready_at, VDD, 0.0)
+    if glitch:
+        high = np.interp(150e-9, time, vout) > VDD / 2
+        bump = (time > 150.5e-9) & (time < 150.7e-9)
+        vout = np.where(bump, vout - glitch if high else vout + glitch, vout)
+    write_wrdata(path, time, [vin, vout, reset, refresh, np.full_like(time, VDD), np.full_like(time, 0.4), ready])
+    return first
+
+
+def parse(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.strip().splitlines())}
+
+
+def test_sequence_clean_run(tmp_path, capsys):
+    first = sequence_file(tmp_path / "sequence.txt")
+    assert sequence_figures.main(["--file", str(tmp_path / "sequence.txt")]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["errors"] == 0
+    # READY rises at 21 ns, so the first launched bit is the slot at 31.1 ns
+    expected = (first + 5.75 * 2e-9 - 20.05e-9) * 1e9
+    assert figures["first_bit_ns"] == pytest.approx(expected, abs=0.1)
+    assert figures["glitch_mv"] == pytest.approx(0, abs=1)
+    assert figures["reset_out_mv"] == pytest.approx(0, abs=1)
+    assert figures["a_spread_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_ready_rising_just_before_the_late_reset(tmp_path, capsys):
+    first = sequence_file(tmp_path / "sequence.txt", ready_at=19.6e-9)
+    assert sequence_figures.main(["--file", str(tmp_path / "sequence.txt")]) == 0
+    figures = parse(capsys.readouterr().out)
+    # the launch is one cycle after READY: the slot at 29.1 ns
+    assert figures["first_bit_ns"] == pytest.approx((first + 4.75 * 2e-9 - 20.05e-9) * 1e9, abs=0.1)
+
+
+def test_sequence_glitch_and_lost_first_bit(tmp_path, capsys):
+    sequence_file(tmp_path / "sequence.txt", glitch=0.25, late_first=True)
+    assert sequence_figures.main(["--file", str(tmp_path / "sequence.txt")]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["glitch_mv"] == pytest.approx(250, abs=1)
+    assert figures["errors"] >= 1
+    # bit 6 is lost, so the first correct bit is bit 7
+    assert figures["first_bit_ns"] == pytest.approx((21.1e-9 + 7.75 * 2e-9 - 20.05e-9) * 1e9, abs=0.1)
+
+
+def test_sequence_without_reset_fails(tmp_path):
+    path = tmp_path / "sequence.txt"
+    time = np.linspace(0, 100e-9, 1000)
+    write_wrdata(path, time, [time * 0] * 4 + [np.full_like(time, VDD), time * 0, time * 0])
+    assert sequence_figures.main(["--file", str(path)]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Idle figures
+# ---------------------------------------------------------------------------
+def idle_file(path, drift_low=0.020, drift_high_state=-0.035, current_high_state=300e-9):
+    time = np.arange(0, 20300e-9, 5e-9)
+    a = np.full_like(time, 0.45)
+    out = np.zeros_like(time)
+    ivdd = np.full_like(time, 100e-9)
+    for name, start, end, idle, level in idle_figures.WINDOWS:
+        mask = (time > start + 3e-9) & (time <= end + 3e-9)
+        drift = drift_low if name == "low_idle_low" else (drift_high_state if name == "high_idle_low" else 0.0)
+        a = np.where(mask, 0.45 + drift * (time - start) / (end - start), a)
+        if level:
+            out = np.where(time >= start, VDD, out)
+        if idle and level:
+            ivdd = np.where(mask, current_high_state, ivdd)
+    write_wrdata(path, time, [a, out, time * 0, np.full_like(time, VDD), np.full_like(time, 0.3),
+                              ivdd, np.zeros_like(time)])
+
+
+def test_idle_picks_the_worst_drift_and_current_in_either_order(tmp_path, capsys):
+    for low, high, current in [(0.020, -0.035, 300e-9), (0.035, -0.020, 300e-9)]:
+        idle_file(tmp_path / "idle.txt", low, high, current)
+        assert idle_figures.main(["--file", str(tmp_path / "idle.txt")]) == 0
+        figures = parse(capsys.readouterr().out)
+        span = (5000e-9 - idle_figures.SETTLE) / 5000e-9
+        assert figures["a_drift_mv"] == pytest.approx(35 * span, abs=0.2)
+        assert figures["current_na"] == pytest.approx(300, rel=1e-3)
+        assert figures["out_flips"] == 0
+
+
+def test_idle_garbled_file_fails(tmp_path):
+    path = tmp_path / "idle.txt"
+    path.write_text("garbage\n")
+    assert idle_figures.main(["--file", str(path)]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Autozero residual
+# ---------------------------------------------------------------------------
+def test_autozero_residual_takes_the_worst_pulse_either_sign(tmp_path, capsys):
+    from pyrecv import autozero_figures
+    time = np.arange(0, 40e-9, 10e-12)
+    za = np.where(((time > 5e-9) & (time < 6e-9)) | ((time > 15e-9) & (time < 16e-9)), VDD, 0.0)
+    phi1 = np.where((time > 10e-9) & (time < 11e-9), VDD, 0.0)
+    # A ends 4 mV high at the first pulse and 7 mV low at the second
+    a = np.where(time < 10e-9, 0.504, 0.493)
+    c = np.full_like(time, 0.409)
+    path = tmp_path / "autozero.txt"
+    write_wrdata(path, time, [a, c, za, phi1, np.full_like(time, 0.5), np.full_like(time, 0.4),
+                              np.full_like(time, VDD)])
+    assert autozero_figures.main(["--file", str(path)]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["residual_a_mv"] == pytest.approx(7, abs=0.01)
+    assert figures["residual_c_mv"] == pytest.approx(9, abs=0.01)
