@@ -1,13 +1,11 @@
 # ----------------------------------------------------------------------------
 # autozero_figures.py  --  residual of the A and C autozero
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from pyrecv.waves import MeasureError, crossings, emit, load_wrdata
+from pyrecv.waves import MeasureError, crossings, emit, file_main, load_wrdata
 
 VECTORS = ["a", "c", "za", "phi1", "vm", "vc", "vdd"]
 RELEASE = 0.9
@@ -34,16 +32,7 @@ def figures(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="autozero residual figures")
-    parser.add_argument("--file", default=None)
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "autozero.txt")
-    try:
-        figures(path)
-    except MeasureError as error:
-        print(f"autozero_figures: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return file_main("autozero_figures", "autozero.txt", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 # ----------------------------------------------------------------------------
 # idle_figures.py  --  drift of net A and idle current
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from pyrecv.waves import MeasureError, crossings, emit, load_wrdata
+from pyrecv.waves import MeasureError, crossings, emit, file_main, load_wrdata
 
 VECTORS = ["a", "out", "idle", "vdd", "vddi", "ivdd", "ivddi"]
 
@@ -61,16 +59,7 @@ def figures(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="idle bench figures")
-    parser.add_argument("--file", default=None)
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "idle.txt")
-    try:
-        figures(path)
-    except MeasureError as error:
-        print(f"idle_figures: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return file_main("idle_figures", "idle.txt", figures, argv)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 
 from pyrecv.lane import (bit_starts, count_errors, edge_delays, energy_per_bit,
                          prbs7, restore_times, worst)
-from pyrecv.waves import MeasureError, crossings, emit, load_wrdata
+from pyrecv.waves import MeasureError, crossings, emit, load_wrdata, measure_each
 
 VECTORS = ["in", "out", "phi1", "za", "vdd", "vddi", "ivdd", "ivddi", "a", "b", "hold1"]
 
@@ -53,15 +53,8 @@ def figures(path, bits, start, ui, full):
             raise MeasureError("HOLD1 never falls")
         emit("b_release_mv", float(np.max(np.interp(releases, time, waves["b"]))), 1e3)
 
-    missing = []
-    for name, step in [("delay_ps", delay), ("restore_ps", restore), ("energy_fj", energy),
-                       ("a_spread_mv", spread), ("b_release_mv", release)]:
-        try:
-            step()
-        except MeasureError as error:
-            print(f"lane_figures: {name} not measured: {error}", file=sys.stderr)
-            missing.append(name)
-    return missing
+    return measure_each("lane_figures", [("delay_ps", delay), ("restore_ps", restore), ("energy_fj", energy),
+                       ("a_spread_mv", spread), ("b_release_mv", release)])
 
 
 def main(argv=None):

@@ -1,14 +1,12 @@
 # ----------------------------------------------------------------------------
 # sequence_figures.py  --  errors, wake time and refresh glitch of a run
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 
 import numpy as np
 
 from pyrecv.lane import error_flags
-from pyrecv.waves import MeasureError, crossings, emit, load_wrdata
+from pyrecv.waves import MeasureError, crossings, emit, file_main, load_wrdata, measure_each
 
 VECTORS = ["in", "out", "reset", "refresh", "vdd", "a", "ready"]
 UI = 2e-9
@@ -131,28 +129,12 @@ def figures(path):
         emit("glitch_mv", max(excursions), 1e3)
         emit("refreshes", len(rises))
 
-    missing = []
-    for name, step in [("first_bit_ns", first_bit), ("reset_out_mv", reset_out),
-                       ("a_spread_mv", spread), ("glitch_mv", glitch)]:
-        try:
-            step()
-        except MeasureError as error:
-            print(f"sequence_figures: {name} not measured: {error}", file=sys.stderr)
-            missing.append(name)
-    return missing
+    return measure_each("sequence_figures", [("first_bit_ns", first_bit), ("reset_out_mv", reset_out),
+                       ("a_spread_mv", spread), ("glitch_mv", glitch)])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sequence bench figures")
-    parser.add_argument("--file", default=None)
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.txt")
-    try:
-        figures(path)
-    except MeasureError as error:
-        print(f"sequence_figures: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return file_main("sequence_figures", "sequence.txt", figures, argv)
 
 
 if __name__ == "__main__":

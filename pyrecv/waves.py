@@ -1,6 +1,10 @@
 # ----------------------------------------------------------------------------
 # waves.py  --  ngspice wrdata reader and threshold crossings
 # ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
 import numpy as np
 
 
@@ -72,3 +76,32 @@ def emit(name, value, unit_scale=1.0):
     if value is None or not np.isfinite(value):
         raise MeasureError(f"figure {name} could not be measured")
     print(f"{name} = {value * unit_scale:.6g}")
+
+
+def measure_each(tool, steps):
+    """Run every (name, step); a step that cannot measure is named on stderr.
+
+    Returns the names of the figures left out.
+    """
+    missing = []
+    for name, step in steps:
+        try:
+            step()
+        except MeasureError as error:
+            print(f"{tool}: {name} not measured: {error}", file=sys.stderr)
+            missing.append(name)
+    return missing
+
+
+def file_main(tool, default_name, figures, argv=None):
+    """Entry point of a bench post: figures(path) on --file or $SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser(description=f"{tool} bench figures")
+    parser.add_argument("--file", default=None)
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_name)
+    try:
+        figures(path)
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -123,7 +123,6 @@ def test_worst_delay_is_the_slow_edge_in_either_order():
     vin = square(time, bits, START, UI)
     for slow_rise in (True, False):
         vout = np.zeros_like(time)
-        level = 0.0
         for index, bit in enumerate(bits[1:], start=1):
             delay = (0.4e-9 if bit else 0.25e-9) if slow_rise else (0.25e-9 if bit else 0.4e-9)
             t0 = START + index * UI + delay
