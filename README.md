@@ -38,8 +38,8 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
 | First correct bit after RESET (sequence) | 15 ns | 10.7 ns | 10.4 ns | 10.8 ns | met |
 | OUT excursion during refresh (sequence) | 100 mV | 15 mV | 12 mV | 19 mV | met |
 | Drift of A over 5 us idle (idle) | 50 mV | | | 113 mV | unmet |
-| Hysteresis after trim, 30 samples (trim) | 60 mV min | 74 mV worst | 74 mV worst | | met |
-| Smallest swing after trim, 30 samples (trim) | 180 mV | 250 mV worst | 273 mV worst | | unmet |
+| Hysteresis after trim, 30 samples (trim) | 60 mV min | 74 mV worst | 79 mV worst | | met |
+| Smallest swing after trim, 30 samples (trim) | 180 mV | 250 mV worst | 272 mV worst | | unmet |
 | Model delay error (model) | 15 % | | | | not built |
 | Sequencer bench, slack and route | | | | | not built |
 | Errors at 1 Gb/s, stretch (lane_1g) | 0 | 90 | | | unmet, stretch |
