@@ -103,3 +103,13 @@ stopped with "time reversal in Icarus Shim VPI" as soon as the transistor lane
 was attached, because Icarus ran ahead of ngspice and could not follow a
 rejected analog step. The bit clock now comes from a SPICE pulse source through
 an adc_bridge, so Icarus only advances with ngspice.
+
+11. Operating point at slow
+===========================
+
+At slow the initial operating point of the whole lane did not converge with
+the power-up states forced by .ic (sequence bench), nor for 3 of 30 mismatch
+samples of the trim bench, where ngspice stopped at the buffer that drives IN.
+Both benches now start their transient from the given states with every other
+node at 0 V (uic), and each run begins with RESET, which sets the receiver's
+nets. All 30 slow samples then gave figures.

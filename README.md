@@ -46,11 +46,19 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V,
 | Idle current, stretch (idle) | 500 nA | | | 59.7 uA | unmet, stretch |
 
 
+Figure 1 shows two bits of the 200-bit pattern at tt: IN and OUT, the gate
+net A and the first-stage node B, and the precharge pulses PHI1 (after a rise)
+and ZA (after a fall). It was drawn by `doc/plot_lane.py` (which needs
+matplotlib) from the lane bench of the same `signoff run`, schematic.
+
+![Lane at tt](doc/lane_tt.png)
+
 ## Use
 
 The project needs the `signoff` command, the IHP SG13G2 PDK under `PDK_ROOT`,
 ngspice 45 with its Icarus co-simulation library (ivlng) and Icarus Verilog 13.
-Python 3.11 needs numpy, scipy and pytest (`requirements.txt`).
+Python 3.11 needs numpy and pytest (`requirements.txt`). The measurement and
+trim code use numpy alone, so scipy is not installed.
 
 | Command | What it does |
 |---------|--------------|
