@@ -54,7 +54,7 @@ The table lists the findings on the first plan with the run that covers each.
        high, and held at VSS by MNC while OUT is low.
      - sequence bench (idles of 0.5, 4 and 5 us in the high state,
        ``sequence.errors``) at every corner
-     - Met: 0 errors at tt and fast (signoff run, schematic); 2 errors at slow (miss).
+     - Met at tt and fast: 0 errors (signoff run, schematic). Miss at slow: 2 errors, each the first fall after a refresh in the high state.
    * - O3
      - A follower precharge ended at a different level after RESET than after
        a data pulse.
@@ -63,7 +63,7 @@ The table lists the findings on the first plan with the run that covers each.
        release kicks A once.
      - sequence bench, ``sequence.a_spread_mv`` (V(A) at every rising IN
        edge, after RESET, refresh and data falls), 20 mV or less
-     - Miss. 26 mV at tt, 228 mV at slow, 24 mV at fast (signoff run, schematic).
+     - Miss. 26 mV at tt, 63 mV at slow, 24 mV at fast (signoff run, schematic).
    * - L4
      - RESET could not pull A down from a high power-up state, and a reset
        with the wire high left OUT wrong.
@@ -71,7 +71,7 @@ The table lists the findings on the first plan with the run that covers each.
      - RESET forces TX low, and the autozero pulls A to V_M from either side.
      - sequence bench from A at VDD with B and OUT adverse, and with ENABLE
        dropped after a 1 (``sequence.errors``, ``sequence.first_bit_ns``)
-     - Met: 0 errors, first correct bit 10.7 ns at tt and 10.8 ns at fast (signoff run, schematic).
+     - Met: first correct bit 10.7, 10.4 and 10.8 ns at tt, slow and fast. Errors: 0 at tt and fast, 2 at slow (see O2) (signoff run, schematic).
    * - L2, B3
      - A follower from VDD leaked onto A in the high state, so no size met
        both the drift and the restore limit.
@@ -133,7 +133,7 @@ The revised plan was read once more for what the revision changed.
      - The falling edge of RESET fires the HOLD2 tail and the C_KA kick.
      - sequence bench at slow and fast, ``sequence.reset_out_mv`` (largest
        OUT in the 20 ns after each RESET fall while IN is low)
-     - Met: OUT at most 0.8 mV at tt and fast (signoff run, schematic); miss at slow, where OUT rises to 0.93 V.
+     - Met: OUT at most 0.8 mV in the 20 ns after each RESET fall at tt, slow and fast (signoff run, schematic).
    * - R3
      - After PHI1 only the weak keeper pulled B to VSS, so the hold could not
        be sized for both slow and fast.

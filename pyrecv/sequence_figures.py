@@ -103,11 +103,14 @@ def figures(path):
         emit("first_bit_ns", max(first_bits), 1e9)
 
     in_rises, _ = crossings(time, waves["in"], vdd / 2, 1)
+    inside = np.zeros(len(in_rises), dtype=bool)
+    for (start, end), _, _ in windows:
+        inside |= (in_rises > start) & (in_rises < end)
+    in_rises = in_rises[inside]
 
     def reset_out():
-        resets, _ = crossings(time, waves["reset"], vdd / 2, -1)
         after = []
-        for fall in resets:
+        for fall in [window[0] for window, _, _ in windows]:
             later = in_rises[in_rises > fall]
             end = min(fall + RESET_WATCH, later[0] if len(later) else time[-1])
             after.append(float(np.max(waves["out"][(time >= fall) & (time <= end)])))

@@ -76,7 +76,8 @@ def test_bisection_finds_the_edge_and_reports_failure():
 # ---------------------------------------------------------------------------
 def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9):
     time = np.arange(0, 200e-9, 20e-12)
-    # RESET starts part-way up, falls, and is raised by the sequencer at 1 ns
+    # RESET starts part-way up, falls, and is raised by the sequencer at 1 ns,
+    # while OUT starts high from its power-up state
     reset = np.where(time < 20.05e-9, VDD, 0.0)
     reset = np.where(time < 0.3e-9, 0.7, np.where(time < 1e-9, 0.0, reset))
     bits = [0] * 6 + [1, 0, 1, 1, 0, 0, 1, 0] * 10
@@ -93,6 +94,8 @@ def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9):
         if late_first and index == 6:
             value = 0
         vout = np.where(time >= start, VDD * value, vout)
+    vout = np.where(time < 0.5e-9, VDD, vout)
+    vin = np.where(time < 0.2e-9, 0.0, np.where(time < 0.6e-9, VDD, vin))
     refresh = np.where((time > 150e-9) & (time < 160e-9), VDD, 0.0)
     ready = np.where(time > ready_at, VDD, 0.0)
     if glitch:
