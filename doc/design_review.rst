@@ -87,7 +87,7 @@ The table lists the findings on the first plan with the run that covers each.
        at the chosen code.
      - ``signoff sim`` of the trim bench for one slow sample, CPU time
        recorded (``trim.cpu_s``)
-     - Miss. 140 to 210 s of CPU per sample at tt and slow (signoff run).
+     - Miss. 130 to 210 s of CPU per sample at tt and slow (signoff run). CI took 1574 s on 8 cores.
    * - B5
      - MN1 idled in moderate inversion, about 0.6 uA at fast.
      - minor

@@ -66,6 +66,10 @@ trim code use numpy alone, so scipy is not installed.
 | `make typ` | runs the whole lane at typical on the 200-bit pattern and prints its figures |
 | `make test` | the tests that CI runs: the unit tests of the measurement code, then `signoff run signoff/pyrecv.toml` |
 
+CI (`.ci/run`) took 1574 s on 8 cores in a clean clone, against an aim of 30
+minutes. The trim bench, at 130 to 210 s of CPU per mismatch sample against a
+budget of 30 s, takes most of it.
+
 `signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`,
 which CI prints. `make corners`, `make sequence`, `make idle` and `make trim`
