@@ -5,48 +5,62 @@
 .subckt charge_pump RX A B C OUT OUTB PHI1 ZA IDLE VDD VSS
 
 * switch-gate drivers, local because the switch gates are large
+* first stages minimum-ratio, so the pulse generator sees about 3 fF
 XD1N  P1N   PHI1   VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u as=0.23p ad=0.23p ps=2.1u pd=2.1u
 XD1P  P1N   PHI1   VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* P1S drives about 50 fF of switch gates
 XD2N  P1S   P1N    VSS  VSS  sg13_lv_nmos w=3u    l=0.13u ng=2 as=0.68p ad=0.45p ps=4.8u pd=1.8u
 XD2P  P1S   P1N    VDD  VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 as=1.35p ad=0.9p  ps=7.6u pd=2.1u
 XD3N  ZN    ZA     VSS  VSS  sg13_lv_nmos w=0.75u l=0.13u as=0.23p ad=0.23p ps=2.1u pd=2.1u
 XD3P  ZN    ZA     VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* ZS drives MNZ (about 30 fF) and C_KA
 XD4N  ZS    ZN     VSS  VSS  sg13_lv_nmos w=2.5u  l=0.13u ng=2 as=0.56p ad=0.38p ps=4.1u pd=1.6u
 XD4P  ZS    ZN     VDD  VDD  sg13_lv_pmos w=5u    l=0.13u ng=2 as=1.13p ad=0.75p ps=6.6u pd=1.8u
 
 * C kick edge, one gate after the switch gate so that it lands with the switch off
+* KC drives C_KC (20 fF)
 XD5N  KC    P1S    VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 XD5P  KC    P1S    VDD  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
 
 * coupling, top plate on the gate net
+* C_CL 64 fF: with the trim units k is about 0.56 on A
 XCCL  A     RX     cap_cmim w=6.5u  l=6.5u
+* C_CH 64 fF: k_C about 0.57
 XCCH  C     RX     cap_cmim w=6.5u  l=6.5u
 
 * MN4, stacked minimum pair: A only has to fall well below V_M, and the stack leaks little
+* 2u each: grounds A from 0.7 V within the first 150 ps of PHI1
 XMN4A A     P1S    N4   VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 XMN4B N4    P1S    VSS  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 
 * MNZ, A to B autozero; long channel to conduct at V_M at slow
+* 6u / 0.4u, two fingers with B on the shared drain to keep B light
 XMNZ  B     ZS     A    VSS  sg13_lv_nmos w=6u    l=0.4u  ng=2 ad=0.9p  as=1.8p  pd=3.6u  ps=12.6u
 
 * C to B autozero switch, an NMOS T-switch: a PMOS switch sits in a dead band at
 * slow because V_C is below |VTP|. Between pulses the middle node is held at VDD, so
 * both NMOS see a negative VGS and C does not leak towards B at VSS.
+* 8u / 0.2u each: about 1 kohm for the pair, below the MP2 diode resistance
 XMPCA C     P1S    MID  VSS  sg13_lv_nmos w=8u    l=0.2u  ng=2 ad=1.2p  as=2.4p  pd=3.0u  ps=16.6u
 XMPCB B     P1S    MID  VSS  sg13_lv_nmos w=8u    l=0.2u  ng=2 ad=1.2p  as=2.4p  pd=3.0u  ps=16.6u
 XMPCM MID   P1S    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 
 * MNC holds C at VSS while OUT is low, stacked for low leakage
+* 0.5u each: C only has to be held, not moved quickly
 XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMNCB NC    OUTB   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * kicks
+* C_KA 2.4 fF plus the channel charge of MNZ: delta_A of about 80 mV at tt
+* C_KC 20 fF: delta_C of about 50 mV at tt after the T-switch charge
 XCKA  A     ZS     cap_cmim w=1.2u  l=1.2u
 XCKC  C     KC     cap_cmim w=3.6u  l=3.6u
 
 * idle steps, A only while OUT is low and C only while OUT is high
+* C_IA 9 fF and C_IC 7.5 fF: about 150 mV of IDLE step at 1.2 V
 XCIA  A     IAB    cap_cmim w=2.4u  l=2.4u
 XCIC  C     ICS    cap_cmim w=2.2u  l=2.2u
+* step drivers minimum: the steps are slow and rare
 XGA1  IAB   IDLE   GA   VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XGA2  GA    OUTB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XGA3  IAB   IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u

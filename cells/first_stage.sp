@@ -7,19 +7,26 @@
 * decision stack
 * MP2 sits above MP1 so that the node between them stays at VDD during the rise
 * decision and only B has to move
+* MP2 6u: fully on while C is at VSS, and passes the autozero slew current
 XMP2  M     C      VDD  VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 ad=0.9p  as=1.8p  pd=2.1u  ps=7.6u
+* MP1 6u, minimum L: slews A up in ZA with little gate load on A
 XMP1  B     A      M    VDD  sg13_lv_pmos w=6u    l=0.13u ng=2 ad=0.9p  as=1.8p  pd=2.1u  ps=7.6u
+* MN1 2.2u / 0.3u: I_M of about 100 uA at tt, settles A at fast and tt in
+* a 450 ps pulse; 0.3u keeps its threshold off the slow-corner dead band
 XMN1  B     A      VSS  VSS  sg13_lv_nmos w=2.2u  l=0.3u  ng=2 ad=0.33p as=0.66p pd=1.4u  ps=5.0u
 
 * keeper, sets I_K for the C autozero
+* MNX 0.6u / 1u: I_K of about 70 uA at tt, which settles C in one PHI1 pulse
 XMNX  B     OUT    VSS  VSS  sg13_lv_nmos w=0.6u  l=1u    as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * hold tails take B to its rail
+* MNB and MPB take B to its rail within the 100 ps tail
 XMNB  B     TAIL1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XMPB  B     TAIL2B VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
 * B sense inverter, threshold moved towards the rail B rests at: the extra PMOS
 * leg is on while OUT is low (B rests high), the extra NMOS leg while OUT is high
+* base legs small, so B carries little gate load
 XMSP  BN    B      VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSN  BN    B      VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
@@ -28,12 +35,14 @@ XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.24p ad=0.24p ps=2
 XMSN3 SN    OUT    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
 
 * hold release, off the data path
+* minimum sizes: HR changes only with the holds and RESET
 XMRP1 HR    HOLD2  NR1  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XMRP2 NR1   RESET  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XMRN1 HR    HOLD2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMRN2 HR    RESET  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * output gate, OUTB = not((BN or HOLD1) and HR)
+* BN pull-down wide: it carries the rise decision
 XMON1 OUTB  BN     NO1  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 XMON2 OUTB  HOLD1  NO1  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XMON3 NO1   HR     VSS  VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
@@ -42,6 +51,7 @@ XMOP2 NO2   HOLD1  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6
 XMOP3 OUTB  HR     VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 
 * OUT driver
+* OUT drives the pulse generator, the keeper and the sense legs (about 15 fF)
 XMOUN OUT   OUTB   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 XMOUP OUT   OUTB   VDD  VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
 

@@ -7,6 +7,8 @@
 .subckt trim_array A RX TRIM2 TRIM1 TRIM0 VDD VSS
 
 * bit 0, one unit
+* unit 2.4 fF: about 3 mV of s_rise per code step at tt
+* switch widths scale with the bit weight, so each bit settles in the same time
 XCU0  A     T0     cap_cmim w=1.2u  l=1.2u
 XSR0  T0    TRIM0  RX   VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XSG0  T0    TB0    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
