@@ -113,3 +113,25 @@ samples of the trim bench, where ngspice stopped at the buffer that drives IN.
 Both benches now start their transient from the given states with every other
 node at 0 V (uic), and each run begins with RESET, which sets the receiver's
 nets. All 30 slow samples then gave figures.
+
+12. Open findings from the block benches
+========================================
+
+These came out of the block benches of the driver and the pulse generator
+(schematic, tt, slow and fast) and are not yet resolved.
+
+- The driver takes 118 ps from IN to TX at slow with an sg13g2_buf_2 on IN,
+  against 100 ps in the plan's budget. A buf_8-class source gives about 92 ps.
+  The wire itself uses only about 50 ps of its 100 ps at slow.
+- The wire's resistance scale and its temperature coefficient multiply. With
+  tc1 referred to 27 C, the slow corner (wire_r 1.17 at -40 C) gives 0.90 times
+  the nominal resistance and the fast corner (0.83 at 85 C) 1.00 times, so the
+  slow corner has the less resistive wire. The corner scales are locked, so
+  this is noted for the owner of the corners.
+- The pulse generator starts PHI1 189 ps and ZA 168 ps after the OUT edge at
+  slow, against about 80 ps in the plan, and takes about 143 fJ a data pulse at
+  tt. TAIL2B stays low 60 to 110 ps after HOLD2 falls, with B already at VDD.
+- The sequencer holds all of its outputs low for up to four cycles when the
+  quiet timeout falls inside a forced refresh sequence, and can give a
+  one-cycle READY pulse when the timeout follows a forced refresh by five
+  cycles. Both are legal and show up in the sequence scripts.
