@@ -102,7 +102,9 @@ def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9):
         high = np.interp(150e-9, time, vout) > VDD / 2
         bump = (time > 150.5e-9) & (time < 150.7e-9)
         vout = np.where(bump, vout - glitch if high else vout + glitch, vout)
-    write_wrdata(path, time, [vin, vout, reset, refresh, np.full_like(time, VDD), np.full_like(time, 0.4), ready])
+    # A is far off its level during the power-up pulse of IN, before the first wake
+    a = np.where(time < 0.8e-9, 0.1, 0.4)
+    write_wrdata(path, time, [vin, vout, reset, refresh, np.full_like(time, VDD), a, ready])
     return first
 
 
