@@ -5,6 +5,7 @@
 
 module lane_scenario #(
     parameter int IDLE_CYCLES = 400,
+    parameter int WAKE_CYCLES = 1,
     parameter int SCRIPT      = 0
 ) (
     input  wire        clk_bit,
@@ -57,7 +58,8 @@ module lane_scenario #(
     logic rst_n = 1'b0;
 
     sequencer #(
-        .IDLE_CYCLES (IDLE_CYCLES)
+        .IDLE_CYCLES (IDLE_CYCLES),
+        .WAKE_CYCLES (WAKE_CYCLES)
     ) sequencer_0 (
         .clk        (clk),
         .rst_n      (rst_n),

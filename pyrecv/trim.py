@@ -11,28 +11,44 @@ import numpy as np
 
 from pyrecv.lane import bit_starts, count_errors, prbs7
 from pyrecv.stimulus import pwl_points
-from pyrecv.waves import MeasureError, crossings, emit, load_wrdata
+from pyrecv.waves import MeasureError, crossings, emit, load_wrdata, value_at
 
 HYSTERESIS_MIN = 0.060
 SWING_MAX = 0.180
 DEFAULT_CODE = 0b100
+CODES = range(8)
 FULL_SWING = 0.35
 
 # Every run starts from all nodes at 0 V (uic) and is initialised by its RESET,
 # because the operating point does not converge for some samples at slow.
+RESET_END = 12e-9
 
-# ramp run (ns): RESET to 10, up 12-27, REFRESH 30-40, down 45-60
-RAMP_STOP = 62e-9
-RAMP_UP = (12e-9, 27e-9)
-RAMP_DOWN = (45e-9, 60e-9)
+# ramp run: one slow rise from the settled low state at every code, each
+# followed by a fast fall, then one fast rise and one slow fall for s_fall,
+# which the trim of the A coupling does not move
+CODE_PERIOD = 14e-9
+FIRST_CODE = 14e-9
+RISE_DELAY = 1e-9
+RISE_RAMP = 10e-9
+RISE_TOP = 0.30
+FAST_EDGE = 0.2e-9
+FALL_START = FIRST_CODE + len(CODES) * CODE_PERIOD
+FALL_HOLD = 3e-9
+FALL_RAMP = 12e-9
+RAMP_STOP = FALL_START + FAST_EDGE + FALL_HOLD + FALL_RAMP + 1e-9
 
-# pattern run: 32 bits of PRBS7 from 14 ns
+# A threshold is read where OUT leaves its rail by a tenth of the supply, so
+# the decision time adds little to the ramp reading.
+LEAVE = 0.1
+
+# pattern run: 32 bits of PRBS7 after RESET, bisected to RESOLUTION above the
+# larger ramp threshold, which is taken as the failing end
 PATTERN_BITS = 32
 PATTERN_START = 14e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
-BISECTION_STEPS = 4
-BISECTION_SPAN = 0.040
+SWING_STEP = 0.010
+RESOLUTION = 0.005
 
 DECK = """* pyrecv trim session
 .include {header}
@@ -40,20 +56,18 @@ DECK = """* pyrecv trim session
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include {root}/benches/wire.inc
 .include {root}/cells/receiver.sp
-.param t2=1 t1=0 t0=0 v0=0 v1={full} v2=0 dlo=1 dhi=1 rhi=1
+.param ramp=1 swing={full} t2=1 t1=0 t0=0
 
 VDD    vdd    0  {{vdd}}
 VBENCH vbench 0  {{vdd}}
-VDDI   vddi   0  pwl(0 {{v0}} 12n {{v0}} 27n {{v1}} 45n {{v1}} 60n {{v2}})
-VRSTS  rst_s  0  pwl(0 {{vdd}} 10n {{vdd}} 10.05n 0)
-VREFS  ref_s  0  pwl(0 0 30n 0 30.05n {{rhi*vdd}} 40n {{rhi*vdd}} 40.05n 0)
+VDDI   vddi   0  pwl({vddi})
+VRSTS  rst_s  0  pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_edge} 0)
 VDATA  data   0  pwl({pattern})
-VT2S   t2s    0  {{t2*vdd}}
-VT1S   t1s    0  {{t1*vdd}}
-VT0S   t0s    0  {{t0*vdd}}
+VT2S   t2s    0  pwl({trim2})
+VT1S   t1s    0  pwl({trim1})
+VT0S   t0s    0  pwl({trim0})
 XBIN   in     data   vbench 0  sg13g2_buf_2
 XBRST  reset  rst_s  vbench 0  sg13g2_buf_2
-XBREF  refr   ref_s  vbench 0  sg13g2_buf_2
 XBT2   trim2  t2s    vbench 0  sg13g2_buf_1
 XBT1   trim1  t1s    vbench 0  sg13g2_buf_1
 XBT0   trim0  t0s    vbench 0  sg13g2_buf_1
@@ -61,12 +75,48 @@ XTLO   low    vbench 0         sg13g2_tielo
 
 XDRV   in  reset tx vdd vddi 0                               driver
 XWIRE  tx  rx  0                                             wire
-XRX    rx  out reset refr low trim2 trim1 trim0 vdd 0        receiver
+XRX    rx  out reset low low trim2 trim1 trim0 vdd 0         receiver
 XLOAD  outl out vbench 0                                     sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .end
 """
+
+
+def code_start(index):
+    return FIRST_CODE + index * CODE_PERIOD
+
+
+def ramp_profile():
+    """(time, RX level) points of the ramp run, which IN high passes to TX."""
+    points = [(0.0, 0.0)]
+    for index in range(len(CODES)):
+        rise = code_start(index) + RISE_DELAY
+        points += [(rise, 0.0), (rise + RISE_RAMP, RISE_TOP), (rise + RISE_RAMP + FAST_EDGE, 0.0)]
+    top = FALL_START + FAST_EDGE
+    points += [(FALL_START, 0.0), (top, FULL_SWING), (top + FALL_HOLD, FULL_SWING),
+               (top + FALL_HOLD + FALL_RAMP, 0.0)]
+    return points
+
+
+def vddi_pwl():
+    """VDDI: the ramp profile in a ramp run, the pattern swing otherwise."""
+    return " ".join(f"{time:.6g} {{ramp*{level:.6g}+(1-ramp)*swing}}" for time, level in ramp_profile())
+
+
+def trim_pwl(bit):
+    """One trim pin: every code in turn in a ramp run, the code's own bit otherwise."""
+    name = f"t{bit}"
+    points = [f"0 {{(ramp*{(CODES[0] >> bit) & 1}+(1-ramp)*{name})*vdd}}"]
+    for index in range(1, len(CODES)):
+        level = (CODES[index] >> bit) & 1
+        if level == (CODES[index - 1] >> bit) & 1:
+            continue
+        change = code_start(index)
+        before = (CODES[index - 1] >> bit) & 1
+        points.append(f"{change:.6g} {{(ramp*{before}+(1-ramp)*{name})*vdd}}")
+        points.append(f"{change + 50e-12:.6g} {{(ramp*{level}+(1-ramp)*{name})*vdd}}")
+    return " ".join(points)
 
 
 class Session:
@@ -110,19 +160,29 @@ def code_params(code):
     return f"alterparam t2={(code >> 2) & 1}\nalterparam t1={(code >> 1) & 1}\nalterparam t0={code & 1}"
 
 
-def thresholds(time, rx, out, vdd, top):
-    """s_rise and s_fall from one slow ramp each way.
+def threshold_table(time, rx, out, vdd):
+    """s_rise at every code and the one s_fall, from a ramp run.
 
-    s_rise is RX when OUT rises during the upward ramp. s_fall is how far RX
-    has fallen from its top when OUT falls during the downward ramp.
+    s_rise is RX where OUT first leaves VSS during the slow rise of a code, if
+    OUT was low when the rise began and rose exactly once. s_fall is how far RX
+    has fallen from its top where OUT leaves VDD during the slow fall. A code
+    or a fall without such a crossing gets None.
     """
-    rises, _ = crossings(time, out, vdd / 2, 1)
-    falls, _ = crossings(time, out, vdd / 2, -1)
-    rises = rises[(rises > RAMP_UP[0]) & (rises < RAMP_DOWN[0])]
-    falls = falls[(falls > RAMP_DOWN[0]) & (falls < RAMP_STOP)]
-    s_rise = float(np.interp(rises[0], time, rx)) if len(rises) == 1 else None
-    s_fall = float(top - np.interp(falls[0], time, rx)) if len(falls) == 1 else None
-    return s_rise, s_fall
+    rises, _ = crossings(time, out, LEAVE * vdd, 1)
+    falls, _ = crossings(time, out, (1 - LEAVE) * vdd, -1)
+    table = {}
+    for index, code in enumerate(CODES):
+        begin = code_start(index) + RISE_DELAY
+        end = begin + RISE_RAMP
+        inside = rises[(rises > begin) & (rises < end)]
+        low = value_at(time, out, begin) < LEAVE * vdd
+        table[code] = float(np.interp(inside[0], time, rx)) if low and len(inside) == 1 else None
+    begin = FALL_START + FAST_EDGE + FALL_HOLD
+    inside = falls[(falls > begin) & (falls < begin + FALL_RAMP)]
+    high = value_at(time, out, begin) > (1 - LEAVE) * vdd
+    top = float(np.interp(begin, time, rx))
+    s_fall = float(top - np.interp(inside[0], time, rx)) if high and len(inside) == 1 else None
+    return {code: (s_rise, s_fall) for code, s_rise in table.items()}
 
 
 def margin(s_rise, s_fall):
@@ -141,32 +201,38 @@ def best_code(table):
     return max(usable, key=lambda item: (round(item[1], 6), -abs(item[0] - DEFAULT_CODE)))[0]
 
 
-def ramp(session, folder, code, vdd):
-    session.run(code_params(code) + f"\nalterparam v0=0\nalterparam v1={FULL_SWING}\nalterparam v2=0"
-                "\nalterparam dlo=1\nalterparam dhi=1\nalterparam rhi=1\nreset"
-                f"\ntran 50p {RAMP_STOP} uic\nwrdata ramp.txt v(rx) v(out)")
+def ramp(session, folder, vdd):
+    session.run("alterparam ramp=1\nreset"
+                f"\ntran 50p {RAMP_STOP:.6g} 0 200p uic\nwrdata ramp.txt v(rx) v(out)")
     waves = load_wrdata(os.path.join(folder, "ramp.txt"), ["rx", "out"])
-    top = float(np.interp(RAMP_DOWN[0], waves["time"], waves["rx"]))
-    return thresholds(waves["time"], waves["rx"], waves["out"], vdd, top)
+    return threshold_table(waves["time"], waves["rx"], waves["out"], vdd)
 
 
-def pattern_errors(session, folder, swing, vdd, bits):
-    session.run(f"alterparam v0={swing}\nalterparam v1={swing}\nalterparam v2={swing}"
-                "\nalterparam dlo=0\nalterparam dhi=1\nalterparam rhi=0\nreset"
-                f"\ntran 20p {PATTERN_STOP} uic\nwrdata pattern.txt v(in) v(out)")
+def pattern_errors(session, folder, code, swing, vdd, bits):
+    session.run(code_params(code) + f"\nalterparam ramp=0\nalterparam swing={swing:.6g}\nreset"
+                f"\ntran 20p {PATTERN_STOP:.6g} 0 100p uic\nwrdata pattern.txt v(in) v(out)")
     waves = load_wrdata(os.path.join(folder, "pattern.txt"), ["in", "out"])
     starts = bit_starts(waves["time"], waves["in"], vdd, PATTERN_START, PATTERN_UI, len(bits))
     return count_errors(waves["time"], waves["out"], vdd, starts, bits, PATTERN_UI)
 
 
-def smallest_swing(test, low, high, steps):
-    """Bisection of the smallest swing that test() passes, between low and high.
+def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION):
+    """Smallest swing that test() passes, to resolution, above floor.
 
-    test(high) must pass; returns the smallest passing swing found.
+    floor is taken as failing. The search steps up from it until a swing
+    passes, then bisects the last step. Returns None if ceiling fails too.
     """
-    if not test(high):
+    low = floor
+    high = min(floor + step, ceiling)
+    for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
+        if test(high):
+            break
+        if high >= ceiling:
+            return None
+        low, high = high, min(high + step, ceiling)
+    else:
         return None
-    for _ in range(steps):
+    while high - low > resolution + 1e-9:
         middle = 0.5 * (low + high)
         if test(middle):
             high = middle
@@ -176,24 +242,19 @@ def smallest_swing(test, low, high, steps):
 
 
 def search(session, folder, vdd):
-    table = {code: ramp(session, folder, code, vdd) for code in range(8)}
+    table = ramp(session, folder, vdd)
     code = best_code(table)
     bits = prbs7(PATTERN_BITS)
-    s_rise, s_fall = table[code]
-    estimate = max(s_rise, s_fall)
-    low = max(0.0, estimate - BISECTION_SPAN)
-    high = min(FULL_SWING, estimate + BISECTION_SPAN)
-    test = lambda swing: pattern_errors(session, folder, swing, vdd, bits) == 0
-    swing = smallest_swing(test, low, high, BISECTION_STEPS)
-    if swing is None:
-        swing = smallest_swing(test, high, FULL_SWING, 1)
+    test = lambda swing: pattern_errors(session, folder, code, swing, vdd, bits) == 0
+    swing = smallest_swing(test, max(table[code]), FULL_SWING)
     if swing is None:
         raise MeasureError(f"the 32-bit pattern fails at {FULL_SWING} V at code {code:03b}")
     return table, code, swing
 
 
-def pattern_pwl(vdd_low="{dlo*vdd}", vdd_high="{dhi*vdd}"):
-    points = pwl_points(prbs7(PATTERN_BITS), PATTERN_START, PATTERN_UI, low=vdd_low, high=vdd_high)
+def pattern_pwl():
+    """IN: held high in a ramp run, the 32-bit pattern otherwise."""
+    points = pwl_points(prbs7(PATTERN_BITS), PATTERN_START, PATTERN_UI, low="{ramp*vdd}", high="{vdd}")
     return " ".join(f"{time} {value}" for time, value in points)
 
 
@@ -212,8 +273,10 @@ def main(argv=None):
     deck = os.path.join(folder, "trim.sp")
     with open(deck, "w") as stream:
         stream.write(DECK.format(header=header, netlist=netlist, root=root,
-                                 pdk=os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                 full=FULL_SWING, pattern=pattern_pwl()))
+                                 pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), full=FULL_SWING,
+                                 reset_end=f"{RESET_END:.6g}", reset_edge=f"{RESET_END + 50e-12:.6g}",
+                                 vddi=vddi_pwl(), pattern=pattern_pwl(),
+                                 trim2=trim_pwl(2), trim1=trim_pwl(1), trim0=trim_pwl(0)))
     session = None
     try:
         session = Session(deck, folder)
@@ -231,10 +294,14 @@ def main(argv=None):
     before = margin(*table[DEFAULT_CODE])
     s_rise, s_fall = table[code]
     emit("code", code)
+    emit("s_rise_mv", s_rise, 1e3)
+    emit("s_fall_mv", s_fall, 1e3)
     emit("hysteresis_mv", min(s_rise, s_fall), 1e3)
     emit("min_swing_mv", swing, 1e3)
     emit("margin_after_mv", min(min(s_rise, s_fall) - HYSTERESIS_MIN, SWING_MAX - swing), 1e3)
-    if before is not None:
+    if before is None:
+        print(f"trim: no margin before trim, code {DEFAULT_CODE:03b} lacks a threshold", file=sys.stderr)
+    else:
         emit("margin_before_mv", before, 1e3)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     emit("cpu_s", usage.ru_utime + usage.ru_stime)

@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int IDLE_CYCLES = 400
+    parameter int IDLE_CYCLES = 400,
+    parameter int WAKE_CYCLES = 1
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -31,16 +32,18 @@ module sequencer #(
         WAKE    = 4'd8
     } state_t;
 
-    // The quiet timer runs on past IDLE_CYCLES by the four cycles of a
-    // refresh sequence, so that idle can be raised at a fixed distance from
-    // the last tx_valid.
-    localparam int QUIET_FULL   = IDLE_CYCLES + 4;
+    // The quiet timer runs on past IDLE_CYCLES by the cycles of a refresh
+    // sequence, so that idle can be raised at a fixed distance from the last
+    // tx_valid.
+    localparam int QUIET_FULL   = IDLE_CYCLES + 3 + WAKE_CYCLES;
+    localparam int WAKE_BITS    = (WAKE_CYCLES > 1) ? $clog2(WAKE_CYCLES) : 1;
     localparam int REFRESH_BITS = (IDLE_CYCLES > 2) ? $clog2(IDLE_CYCLES) : 1;
     localparam int QUIET_BITS   = $clog2(QUIET_FULL + 1);
 
     localparam logic [REFRESH_BITS-1:0] REFRESH_LAST = REFRESH_BITS'(IDLE_CYCLES - 1);
     localparam logic [QUIET_BITS-1:0]   QUIET_LIMIT  = QUIET_BITS'(IDLE_CYCLES);
     localparam logic [QUIET_BITS-1:0]   QUIET_MAX    = QUIET_BITS'(QUIET_FULL);
+    localparam logic [WAKE_BITS-1:0]    WAKE_LAST    = WAKE_BITS'(WAKE_CYCLES - 1);
 
     state_t                  state;
     state_t                  state_next;
@@ -52,6 +55,8 @@ module sequencer #(
     logic [QUIET_BITS-1:0]   quiet_next;
     logic                    quiet_timeout;
     logic                    ready_reg;
+    logic [WAKE_BITS-1:0]    wake_timer;
+    logic                    wake_done;
 
     // ------------------------------------------------------------------------
     // Enable synchroniser
@@ -69,6 +74,10 @@ module sequencer #(
     // Timer conditions
     // ------------------------------------------------------------------------
     assign refresh_due = (refresh_timer >= REFRESH_LAST);
+
+    // PAUSE and WAKE last WAKE_CYCLES cycles with idle low, so the bias lines,
+    // the limit and the keeper are back before a refresh or ready.
+    assign wake_done   = (wake_timer >= WAKE_LAST);
 
     always_comb begin
         if (tx_valid)
@@ -92,7 +101,7 @@ module sequencer #(
             RELEASE: state_next = ACTIVE;
             ACTIVE:  if (refresh_due || quiet_timeout) state_next = DRAIN;
             DRAIN:   state_next = PAUSE;
-            PAUSE:   state_next = REFRESH;
+            PAUSE:   if (wake_done) state_next = REFRESH;
             REFRESH: state_next = SETTLE;
 
             // A quiet timeout that lands inside a forced refresh holds the
@@ -112,11 +121,12 @@ module sequencer #(
                     state_next = WAKE;
             end
 
-            // Idle has already been low for one cycle here, which is the
-            // same gap the idle refresh leaves, so a refresh due now goes
-            // straight to the pulse.
+            // Idle has been low for the same gap that the idle refresh
+            // leaves, so a refresh due now goes straight to the pulse.
             WAKE: begin
-                if (refresh_due)
+                if (!wake_done)
+                    state_next = WAKE;
+                else if (refresh_due)
                     state_next = REFRESH;
                 else
                     state_next = ACTIVE;
@@ -137,8 +147,14 @@ module sequencer #(
             state         <= RESET;
             refresh_timer <= '0;
             quiet_timer   <= '0;
+            wake_timer    <= '0;
         end else begin
             state <= state_next;
+
+            if (state_next == state && (state == PAUSE || state == WAKE))
+                wake_timer <= wake_timer + 1'b1;
+            else
+                wake_timer <= '0;
 
             if (state_next == RESET || state == RELEASE || state == SETTLE)
                 refresh_timer <= '0;

@@ -17,30 +17,60 @@ def write_wrdata(path, time, columns):
 # ---------------------------------------------------------------------------
 # Trim thresholds, code choice and bisection
 # ---------------------------------------------------------------------------
-def ramp_waves(s_rise, s_fall, top=0.35):
+def ramp_waves(rise_by_code, s_fall, polarity=1):
+    """RX and OUT of a ramp run with the given thresholds (None: never rises)."""
     time = np.arange(0, trim.RAMP_STOP, 10e-12)
-    up = np.clip((time - trim.RAMP_UP[0]) / (trim.RAMP_UP[1] - trim.RAMP_UP[0]), 0, 1) * top
-    down = np.clip((time - trim.RAMP_DOWN[0]) / (trim.RAMP_DOWN[1] - trim.RAMP_DOWN[0]), 0, 1) * top
-    rx = up - down
-    high = (time > trim.RAMP_UP[0]) & (rx >= s_rise)
-    fell = (time > trim.RAMP_DOWN[0]) & (rx <= top - s_fall)
-    out = np.where(high & ~fell, VDD, 0.0)
-    out = np.maximum.accumulate(np.where(high, 1, 0)) * VDD
-    out = np.where(fell, 0.0, out)
-    return time, rx, out
+    points = trim.ramp_profile()
+    rx = np.interp(time, [point[0] for point in points], [point[1] for point in points])
+    out = np.zeros_like(time)
+    for index, code in enumerate(trim.CODES):
+        begin = trim.code_start(index) + trim.RISE_DELAY
+        end = begin + trim.RISE_RAMP
+        if rise_by_code[code] is not None:
+            out[(time > begin) & (time <= end) & (rx >= rise_by_code[code])] = VDD
+    top = trim.FALL_START + trim.FAST_EDGE
+    out[(time > top) & (rx > trim.FULL_SWING - s_fall)] = VDD
+    out[(time > top) & (time < top + trim.FALL_HOLD)] = VDD
+    return time, rx, out if polarity > 0 else VDD - out
 
 
-@pytest.mark.parametrize("s_rise, s_fall", [(0.090, 0.130), (0.130, 0.090)])
-def test_thresholds_from_ramps_in_both_orders(s_rise, s_fall):
-    time, rx, out = ramp_waves(s_rise, s_fall)
-    measured = trim.thresholds(time, rx, out, VDD, 0.35)
-    assert measured[0] == pytest.approx(s_rise, abs=1e-3)
-    assert measured[1] == pytest.approx(s_fall, abs=1e-3)
+@pytest.mark.parametrize("step", [0.010, -0.010])
+def test_threshold_table_at_every_code_in_both_orders(step):
+    rises = {code: 0.110 + step * (code - 4) for code in trim.CODES}
+    time, rx, out = ramp_waves(rises, 0.125)
+    table = trim.threshold_table(time, rx, out, VDD)
+    for code in trim.CODES:
+        assert table[code][0] == pytest.approx(rises[code], abs=1.5e-3)
+        assert table[code][1] == pytest.approx(0.125, abs=1.5e-3)
 
 
-def test_missing_rise_gives_no_threshold():
-    time, rx, _ = ramp_waves(0.1, 0.1)
-    assert trim.thresholds(time, rx, np.zeros_like(time), VDD, 0.35) == (None, None)
+def test_threshold_table_rejects_missing_and_inverted_edges():
+    rises = {code: 0.1 for code in trim.CODES}
+    rises[3] = None
+    time, rx, out = ramp_waves(rises, 0.12)
+    table = trim.threshold_table(time, rx, out, VDD)
+    assert table[3][0] is None and table[2][0] == pytest.approx(0.1, abs=1.5e-3)
+    # OUT of the wrong sense: no rise from a low start and no fall from a high one
+    time, rx, out = ramp_waves({code: 0.1 for code in trim.CODES}, 0.12, polarity=-1)
+    assert all(value == (None, None) for value in trim.threshold_table(time, rx, out, VDD).values())
+
+
+def test_ramp_run_steps_through_every_code_while_rx_is_low():
+    def level(text, ramp):
+        return eval(text.strip("{}"), {"ramp": ramp, "t0": 0, "t1": 1, "t2": 1, "vdd": 1.0, "swing": 0.2})
+    def pin(bit, when, ramp=1):
+        words = trim.trim_pwl(bit).split()
+        times = [float(word) for word in words[0::2]]
+        values = [level(word, ramp) for word in words[1::2]]
+        return np.interp(when, times, values)
+    profile = trim.ramp_profile()
+    for index, code in enumerate(trim.CODES):
+        middle = trim.code_start(index) + trim.RISE_DELAY + trim.RISE_RAMP / 2
+        assert sum(int(round(pin(bit, middle))) << bit for bit in range(3)) == code
+        change = trim.code_start(index) + 25e-12
+        assert np.interp(change, [p[0] for p in profile], [p[1] for p in profile]) == 0.0
+    # a pattern run holds the code given by alterparam (110 here) throughout
+    assert [int(round(pin(bit, 60e-9, ramp=0))) for bit in range(3)] == [0, 1, 1]
 
 
 def test_margin_is_the_smaller_of_both_bounds():
@@ -60,15 +90,22 @@ def test_best_code_and_tie_break():
         trim.best_code({code: (None, 0.1) for code in range(8)})
 
 
-def test_bisection_finds_the_edge_and_reports_failure():
+@pytest.mark.parametrize("edge, floor", [(0.137, 0.120), (0.121, 0.120), (0.171, 0.120)])
+def test_search_steps_up_and_bisects_to_the_resolution(edge, floor):
     calls = []
     def passes(swing):
         calls.append(swing)
-        return swing >= 0.137
-    found = trim.smallest_swing(passes, 0.10, 0.18, 6)
-    assert 0.137 <= found <= 0.137 + 0.08 / 2 ** 6
-    assert len(calls) == 7
-    assert trim.smallest_swing(lambda swing: False, 0.1, 0.2, 4) is None
+        return swing >= edge
+    found = trim.smallest_swing(passes, floor, trim.FULL_SWING)
+    assert edge <= found <= edge + trim.RESOLUTION + 1e-9
+    assert all(swing > floor for swing in calls)
+    assert len(calls) <= (edge - floor) / trim.SWING_STEP + 3
+
+
+def test_search_fails_when_the_full_swing_fails():
+    calls = []
+    assert trim.smallest_swing(lambda swing: calls.append(swing) or False, 0.3, trim.FULL_SWING) is None
+    assert max(calls) == pytest.approx(trim.FULL_SWING)
 
 
 # ---------------------------------------------------------------------------
