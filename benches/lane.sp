@@ -1,16 +1,22 @@
 * pyrecv lane: 200-bit PRBS7 at 500 Mb/s through driver, wire and receiver
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/wire.inc
-.include $ROOT/cells/receiver.sp
 .include $ROOT/benches/data_500m.inc
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 * VDD and VDDI feed the lane alone, so their currents are the lane's energy.
-VDD    vdd    0  {vdd}
-VDDI   vddi   0  {vddi}
-VBENCH vbench 0  {vdd}
+* Each block of the lane takes VDD through its own meter.
+VDD    vdd    0       {vdd}
+VDDI   vddi   0       {vddi}
+VBENCH vbench 0       {vdd}
+VMDRV  vdd    vdd_drv 0
+VMBI   vdd    vdd_bi  0
+VMPG   vdd    vdd_pg  0
+VMCP   vdd    vdd_cp  0
+VMTR   vdd    vdd_tr  0
+VMFS   vdd    vdd_fs  0
 
 * ----------------------------------------------------------------------------
 * Stimulus through standard cells
@@ -24,18 +30,26 @@ XTHI   high   vbench 0         sg13g2_tiehi
 * ----------------------------------------------------------------------------
 * Lane
 * ----------------------------------------------------------------------------
-XDRV   in  reset tx vdd vddi 0                           driver
-XWIRE  tx  rx  0                                         wire
-XRX    rx  out reset low low high low low vdd 0          receiver
-XLOAD  outl out vbench 0                                 sg13g2_buf_1
+* The receiver's blocks are connected as in cells/receiver.sp, which a unit
+* test compares with this list.
+XDRV   in  reset tx vdd_drv vddi 0                                          driver
+XWIRE  tx  rx  0                                                            wire
+XBI    low vbn vbp vdd_bi 0                                                 bias
+XPG    out reset low vbn vbp p1s p4s kc p2s kab lim hold1 tail1 hold2 tail2b vdd_pg 0 pulse_gen
+XCP    rx a b c outb p1s p4s kc p2s kab vdd_cp 0                            charge_pump
+XTR    a rx high low low vdd_tr 0                                           trim_array
+XFS    a b c out outb hold1 hold2 reset tail1 tail2b lim low vbn vbp vdd_fs 0 first_stage
+XLOAD  outl out vbench 0                                                    sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(in) v(out) v(xrx.phi1) v(xrx.za) v(vdd) v(vddi) vdd#branch vddi#branch v(xrx.a) v(xrx.b) v(xrx.hold1)
-tran 20p 430n
+save v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi)
++    vdd#branch vddi#branch vmdrv#branch vmbi#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
+tran 100p 430n
 let ivdd = -vdd#branch
 let ivddi = -vddi#branch
-wrdata lane.txt v(in) v(out) v(xrx.phi1) v(xrx.za) v(vdd) v(vddi) ivdd ivddi v(xrx.a) v(xrx.b) v(xrx.hold1)
+wrdata lane.txt v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi) ivdd ivddi
++      vmdrv#branch vmbi#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
 .endc
 .end

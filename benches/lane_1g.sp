@@ -7,7 +7,6 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* VDD and VDDI feed the lane alone, so their currents are the lane's energy.
 VDD    vdd    0  {vdd}
 VDDI   vddi   0  {vddi}
 VBENCH vbench 0  {vdd}
@@ -32,10 +31,8 @@ XLOAD  outl out vbench 0                                 sg13g2_buf_1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(in) v(out) v(xrx.phi1) v(xrx.za) v(vdd) v(vddi) vdd#branch vddi#branch v(xrx.a) v(xrx.b) v(xrx.hold1)
-tran 20p 230n
-let ivdd = -vdd#branch
-let ivddi = -vddi#branch
-wrdata lane.txt v(in) v(out) v(xrx.phi1) v(xrx.za) v(vdd) v(vddi) ivdd ivddi v(xrx.a) v(xrx.b) v(xrx.hold1)
+save v(in) v(out) v(vdd)
+tran 50p 230n
+wrdata lane_1g.txt v(in) v(out) v(vdd)
 .endc
 .end

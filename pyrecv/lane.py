@@ -143,3 +143,36 @@ def energy_per_bit(time, supplies, start, stop, count):
         power = voltage * np.asarray(current)
         total += np.trapezoid(power[mask], time[mask])
     return total / count
+
+
+def coupling_ratios(time, vin, rx, a, c, vdd, begin=0.05, end=0.30):
+    """Coupling ratios k of net A and k_C of net C, median over the wire edges.
+
+    Each ratio is the change of the net over the change of RX while RX moves
+    from begin to end of its step, before the first stage decides. k is taken
+    at every edge, since A floats in both states, and k_C at falling edges
+    alone, because C is held at VSS in the low state.
+    """
+    ratios_a = []
+    ratios_c = []
+    in_edges, in_dirs = crossings(time, vin, vdd / 2)
+    for index, (edge, direction) in enumerate(zip(in_edges, in_dirs)):
+        stop = in_edges[index + 1] if index + 1 < len(in_edges) else time[-1]
+        begin_time = max(edge - 100e-12, time[0])
+        before = value_at(time, rx, begin_time)
+        window = (time >= begin_time) & (time <= stop)
+        after = rx[window].max() if direction > 0 else rx[window].min()
+        step = after - before
+        if abs(step) < 0.05:
+            continue
+        first, _ = crossings(time[window], rx[window], before + begin * step, direction)
+        last, _ = crossings(time[window], rx[window], before + end * step, direction)
+        if len(first) == 0 or len(last) == 0:
+            continue
+        moved = value_at(time, rx, last[0]) - value_at(time, rx, first[0])
+        ratios_a.append((value_at(time, a, last[0]) - value_at(time, a, first[0])) / moved)
+        if direction < 0:
+            ratios_c.append((value_at(time, c, last[0]) - value_at(time, c, first[0])) / moved)
+    if not ratios_a or not ratios_c:
+        raise MeasureError("no wire edge to take the coupling ratios from")
+    return float(np.median(ratios_a)), float(np.median(ratios_c))

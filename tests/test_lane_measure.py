@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from pyrecv import lane_figures
-from pyrecv.lane import (bit_starts, count_errors, edge_delays, energy_per_bit,
+from pyrecv.lane import (bit_starts, count_errors, coupling_ratios, edge_delays, energy_per_bit,
                          prbs7, restore_times, worst)
 from pyrecv.waves import MeasureError, crossings, load_wrdata
 
@@ -213,8 +213,9 @@ def test_lost_edges_still_give_the_error_count(tmp_path, capsys):
     vin = square(time, bits, START, UI)
     flat = np.zeros_like(time)
     path = tmp_path / "lane.txt"
-    write_wrdata(path, time, [vin, flat, flat, flat, np.full_like(time, VDD), np.full_like(time, 0.3),
-                              flat, flat, flat, flat, flat])
+    columns = {name: flat for name in lane_figures.VECTORS}
+    columns.update({"in": vin, "vdd": np.full_like(time, VDD), "vddi": np.full_like(time, 0.3)})
+    write_wrdata(path, time, [columns[name] for name in lane_figures.VECTORS])
     assert lane_figures.main(["--file", str(path), "--bits", "24", "--start", str(START)]) == 0
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.strip().splitlines())
@@ -238,13 +239,17 @@ def test_bench_entry_point_prints_figures(tmp_path, capsys):
         else:
             za = np.where(pulse, VDD, za)
     vdd = np.full_like(time, VDD)
-    vddi = np.full_like(time, 0.3)
-    ivdd = np.full_like(time, 50e-6)
-    ivddi = np.full_like(time, 10e-6)
+    rx = 0.3 * vin / VDD
+    columns = {name: np.zeros_like(time) for name in lane_figures.VECTORS}
+    columns.update({"in": vin, "out": vout, "rx": rx, "p1s": phi1, "p2s": za, "hold1": phi1, "vdd": vdd,
+                    "vddi": np.full_like(time, 0.3), "ivdd": np.full_like(time, 50e-6),
+                    "ivddi": np.full_like(time, 10e-6), "a": 0.45 + 0.7 * rx,
+                    "b": np.full_like(time, 0.02), "c": 0.5 + 0.75 * rx})
+    # block currents of 1 to 6 uA in file order
+    for index, block in enumerate(lane_figures.BLOCKS):
+        columns[block] = np.full_like(time, (index + 1) * 1e-6)
     path = tmp_path / "lane.txt"
-    a = np.full_like(time, 0.45)
-    b = np.full_like(time, 0.02)
-    write_wrdata(path, time, [vin, vout, phi1, za, vdd, vddi, ivdd, ivddi, a, b, phi1])
+    write_wrdata(path, time, [columns[name] for name in lane_figures.VECTORS])
     assert lane_figures.main(["--file", str(path), "--bits", "24", "--start", str(START)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(printed["errors"]) == 0
@@ -252,5 +257,33 @@ def test_bench_entry_point_prints_figures(tmp_path, capsys):
     assert float(printed["restore_ps"]) == pytest.approx(800, abs=6)
     # (60 uW + 3 uW) x 2 ns = 126 fJ per bit
     assert float(printed["energy_fj"]) == pytest.approx(126, rel=1e-3)
+    # driver 1 uA from VDD plus all of VDDI: (1.2 + 3) uW x 2 ns; bias 2 uA x 1.2 V x 2 ns
+    assert float(printed["energy_driver_fj"]) == pytest.approx(8.4, rel=1e-3)
+    assert float(printed["energy_bias_fj"]) == pytest.approx(4.8, rel=1e-3)
+    assert float(printed["energy_first_stage_fj"]) == pytest.approx(14.4, rel=1e-3)
+    assert float(printed["k_a"]) == pytest.approx(0.70, abs=1e-3)
+    assert float(printed["k_c"]) == pytest.approx(0.75, abs=1e-3)
+    # A rests at 0.45 V with the wire low at every rising edge
     assert float(printed["a_spread_mv"]) == pytest.approx(0, abs=1e-6)
     assert float(printed["b_release_mv"]) == pytest.approx(20, abs=1e-6)
+
+
+def test_coupling_ratios_by_net_and_edge():
+    bits = [0, 1, 0, 1, 0, 1, 0]
+    time = grid(len(bits))
+    vin = square(time, bits, START, UI)
+    # RX follows IN 60 ps late with a 100 ps edge
+    rx = 0.3 * square(time, bits, START, UI, delay=60e-12, edge=100e-12) / VDD
+    rising = np.cumsum(np.maximum(np.diff(rx, prepend=0), 0))
+    falling = np.cumsum(np.minimum(np.diff(rx, prepend=0), 0))
+    # A couples 0.6 on rises and 0.8 on falls; C couples 0.72 on falls, and
+    # is held (0.1 here) on rises, which must not count
+    a = 0.6 * rising + 0.8 * falling
+    c = 0.1 * rising + 0.72 * falling
+    k_a, k_c = coupling_ratios(time, vin, rx, a, c, VDD)
+    assert k_a == pytest.approx(0.7, abs=0.11) and k_a not in (pytest.approx(0.6), pytest.approx(0.8))
+    assert k_c == pytest.approx(0.72, abs=1e-3)
+    # a net that does not move gives 0, and a lane with no RX step fails
+    assert coupling_ratios(time, vin, rx, np.zeros_like(time), c, VDD)[0] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        coupling_ratios(time, vin, np.zeros_like(time), a, c, VDD)
