@@ -30,14 +30,14 @@ XMND1  VBN   VBN   ND    VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=
 XMND2  ND    VBN   VSS   VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * start-up
-* X is held high by MS3 whenever VBN is low, so MS1 pulls current out of VBP
-* into NG until the core runs. CSX lifts X with the VDD ramp so that the kick
-* starts before MS3 has charged it.
-* MS1 1u / 0.13u: strong kick, off once X is low
+* X is held high by MS3 whenever NG is low, and MS1 then pulls VBP towards
+* VSS until the PMOS legs lift NG. CSX lifts X with the VDD ramp so that the
+* kick starts before MS3 has charged it.
+* MS1 1u / 0.13u: strong kick to VSS, off once X is low
 XMS1   VBP   X     VSS   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* MS2 1u / 1u: holds X low against MS3 once VBN has come up, which
-* needs the PMOS legs conducting and not only NG lifted by the kick
-XMS2   X     VBN   VSS   VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* MS2 1u / 1u on NG, the fastest node to answer the kick, which keeps the
+* overshoot of VBP small
+XMS2   X     NG    VSS   VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * MS3 0.15u / 20u: weakest practical pull-up, its current runs all the time
 XMS3   X     VSS   VDD   VDD  sg13_lv_pmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * CSX 3u x 3u: about 13 fF, well above the gate of MS1 and the drain of MS2
