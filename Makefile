@@ -22,10 +22,10 @@ build/sequencer/scenario_long.vvp: $(SEQUENCER)
 	iverilog -g2012 -Wall -s lane_scenario -P lane_scenario.SCRIPT=1 -o $@ $(SEQUENCER)
 
 benches/data_500m.inc:
-	python3 -m pyrecv.stimulus $@ --bits 200 --ui 2e-9 --start 25e-9
+	python3 -m pyrecv.stimulus $@ --bits 200 --ui 2e-9 --start 55e-9
 
 benches/data_1g.inc:
-	python3 -m pyrecv.stimulus $@ --bits 200 --ui 1e-9 --start 25e-9
+	python3 -m pyrecv.stimulus $@ --bits 200 --ui 1e-9 --start 55e-9
 
 # ----------------------------------------------------------------------------
 # Benches while designing

@@ -8,33 +8,43 @@ VDDI   vddi   0  {vddi}
 VBENCH vbench 0  {vdd}
 
 * ----------------------------------------------------------------------------
-* RESET, then 1-0-1-0 at 500 Mb/s
+* Schedule (ns)
 * ----------------------------------------------------------------------------
-VRSTS  rst_s  0  pwl(0 {vdd} 20n {vdd} 20.05n 0)
-VDATS  data   0  pwl(0 0 25n 0 25.05n {vdd} 27n {vdd} 27.05n 0 29n 0 29.05n {vdd} 31n {vdd} 31.05n 0)
+*   0-50    RESET, long enough for the bias to start from power-up
+*   55-63   1-0-1-0 at 500 Mb/s
+*   66-76   REFRESH with OUT low
+*   80      rise
+*   85-95   REFRESH with OUT high
+*   100     fall
+VRSTS  rst_s  0  pwl(0 {vdd} 50n {vdd} 50.05n 0)
+VDATS  data   0  pwl(0 0 55n 0 55.05n {vdd} 57n {vdd} 57.05n 0 59n 0 59.05n {vdd} 61n {vdd} 61.05n 0
++                    80n 0 80.05n {vdd} 100n {vdd} 100.05n 0)
+VREFS  ref_s  0  pwl(0 0 66n 0 66.05n {vdd} 76n {vdd} 76.05n 0 85n 0 85.05n {vdd} 95n {vdd} 95.05n 0)
 XBIN   in     data   vbench 0  sg13g2_buf_2
 XBRST  reset  rst_s  vbench 0  sg13g2_buf_2
+XBREF  refr   ref_s  vbench 0  sg13g2_buf_2
 XTLO   low    vbench 0         sg13g2_tielo
 XTHI   high   vbench 0         sg13g2_tiehi
 
 XDRV   in  reset tx vdd vddi 0                           driver
 XWIRE  tx  rx  0                                         wire
-XRX    rx  out reset low low high low low vdd 0          receiver
+XRX    rx  out reset refr low high low low vdd 0         receiver
 XLOAD  outl out vbench 0                                 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Equilibria from replicas of the first stage
 * ----------------------------------------------------------------------------
-* V_M: A tied to B, C at VSS, OUT held low by HOLD2 so the keeper is off.
-* V_C: C tied to B, A at VSS, OUT held high by HOLD1 so the keeper is on.
-XVM    nm  nm  low  outm  outbm  low  high low low high vdd 0   first_stage
-XVC    low nc  nc   outc  outbc  high low  low low high vdd 0   first_stage
+* V_M: A tied to B, C at VSS, limit closed, OUT held low so the keeper is off.
+* V_C: C tied to B, A at VSS, limit open, OUT held high so the keeper is on.
+XBREP  low vbnr vbpr vdd 0                                          bias
+XVM    nm  nm  low outm outbm low  high low low high high low vbnr vbpr vdd 0 first_stage
+XVC    low nc  nc  outc outbc high low  low low high low  low vbnr vbpr vdd 0 first_stage
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xrx.a) v(xrx.c) v(xrx.za) v(xrx.phi1) v(nm) v(nc) v(vdd)
-tran 20p 36n
-wrdata autozero.txt v(xrx.a) v(xrx.c) v(xrx.za) v(xrx.phi1) v(nm) v(nc) v(vdd)
+save v(xrx.a) v(xrx.c) v(xrx.p1s) v(xrx.p2s) v(nm) v(nc) v(vdd)
+tran 20p 104n 0 50p
+wrdata autozero.txt v(xrx.a) v(xrx.c) v(xrx.p1s) v(xrx.p2s) v(nm) v(nc) v(vdd)
 .endc
 .end

@@ -13,16 +13,16 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Schedule (ns)
 * ----------------------------------------------------------------------------
-*   0-20       RESET
-*   30-50      burst 1010..., ends low
+*   0-38       RESET, long enough for the bias to start from power-up
+*   40-50      burst 1010..., ends low
 *   50-5050    low state, IDLE low (drift)
 *   5050-10050 low state, IDLE high (current, drift)
 *   10100      rising edge, high state
 *   10100-15100 high state, IDLE low (drift)
 *   15100-20100 high state, IDLE high (current, drift)
 *   20100-20300 IDLE low, state held
-VRSTS  rst_s  0  pwl(0 {vdd} 20n {vdd} 20.05n 0)
-VDATS  data   0  pwl(0 0 30n 0 30.05n {vdd} 32n {vdd} 32.05n 0 34n 0 34.05n {vdd} 36n {vdd} 36.05n 0
+VRSTS  rst_s  0  pwl(0 {vdd} 38n {vdd} 38.05n 0)
+VDATS  data   0  pwl(0 0 40n 0 40.05n {vdd} 42n {vdd} 42.05n 0 44n 0 44.05n {vdd} 46n {vdd} 46.05n 0
 +                    10100n 0 10100.05n {vdd})
 VIDLS  idle_s 0  pwl(0 0 5050n 0 5050.05n {vdd} 10050n {vdd} 10050.05n 0
 +                    15100n 0 15100.05n {vdd} 20100n {vdd} 20100.05n 0)

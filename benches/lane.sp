@@ -21,7 +21,7 @@ VMFS   vdd    vdd_fs  0
 * ----------------------------------------------------------------------------
 * Stimulus through standard cells
 * ----------------------------------------------------------------------------
-VRSTS  rst_s  0  pwl(0 {vdd} 20n {vdd} 20.05n 0)
+VRSTS  rst_s  0  pwl(0 {vdd} 50n {vdd} 50.05n 0)
 XBIN   in     data   vbench 0  sg13g2_buf_2
 XBRST  reset  rst_s  vbench 0  sg13g2_buf_2
 XTLO   low    vbench 0         sg13g2_tielo
@@ -46,7 +46,7 @@ XLOAD  outl out vbench 0                                                    sg13
 set num_threads=1
 save v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi)
 +    vdd#branch vddi#branch vmdrv#branch vmbi#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
-tran 100p 430n
+tran 100p 460n
 let ivdd = -vdd#branch
 let ivddi = -vddi#branch
 wrdata lane.txt v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi) ivdd ivddi

@@ -14,7 +14,7 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Stimulus through standard cells
 * ----------------------------------------------------------------------------
-VRSTS  rst_s  0  pwl(0 {vdd} 20n {vdd} 20.05n 0)
+VRSTS  rst_s  0  pwl(0 {vdd} 50n {vdd} 50.05n 0)
 XBIN   in     data   vbench 0  sg13g2_buf_2
 XBRST  reset  rst_s  vbench 0  sg13g2_buf_2
 XTLO   low    vbench 0         sg13g2_tielo
@@ -32,7 +32,7 @@ XLOAD  outl out vbench 0                                 sg13g2_buf_1
 .control
 set num_threads=1
 save v(in) v(out) v(vdd)
-tran 50p 230n
+tran 50p 260n
 wrdata lane_1g.txt v(in) v(out) v(vdd)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# autozero_figures.py  --  residual of the A and C autozero
+# autozero_figures.py  --  residual and spread of the A and C autozero
 # ----------------------------------------------------------------------------
 import sys
 
@@ -7,28 +7,43 @@ import numpy as np
 
 from pyrecv.waves import MeasureError, crossings, emit, file_main, load_wrdata
 
-VECTORS = ["a", "c", "za", "phi1", "vm", "vc", "vdd"]
-RELEASE = 0.9
+VECTORS = ["a", "c", "p1s", "p2s", "vm", "vc", "vdd"]
+
+# A switch is taken as open where its gate has fallen to this far above the
+# net it connects, which leaves it in weak inversion.
+OPEN_ABOVE = 0.1
+
+# openings in the run: A after RESET, three data falls and a refresh with OUT
+# low; C after three data rises and a refresh with OUT high
+A_OPENINGS = 5
+C_OPENINGS = 4
 
 
-def residuals(time, net, pulse, target, vdd):
-    """net minus target where each pulse starts to fall (RELEASE x VDD)."""
-    ends, _ = crossings(time, pulse, RELEASE * vdd, -1)
-    if len(ends) == 0:
-        raise MeasureError("no pulse ends in the run")
+def openings(time, net, gate, count):
+    """Times where the gate falls through the net's level plus OPEN_ABOVE."""
+    ends, _ = crossings(time, gate - net, OPEN_ABOVE, -1)
+    if len(ends) != count:
+        raise MeasureError(f"{len(ends)} switch openings in the run, expected {count}")
+    return ends
+
+
+def residuals(time, net, gate, target, count):
+    """net minus its equilibrium at every opening of its switch."""
+    ends = openings(time, net, gate, count)
     return np.interp(ends, time, net) - np.interp(ends, time, target)
 
 
 def figures(path):
     waves = load_wrdata(path, VECTORS)
     time = waves["time"]
-    vdd = float(np.median(waves["vdd"]))
-    a = residuals(time, waves["a"], waves["za"], waves["vm"], vdd)
-    c = residuals(time, waves["c"], waves["phi1"], waves["vc"], vdd)
+    a = residuals(time, waves["a"], waves["p2s"], waves["vm"], A_OPENINGS)
+    c = residuals(time, waves["c"], waves["p1s"], waves["vc"], C_OPENINGS)
     emit("residual_a_mv", float(np.max(np.abs(a))), 1e3)
     emit("residual_c_mv", float(np.max(np.abs(c))), 1e3)
-    emit("v_m_mv", float(np.median(waves["vm"])), 1e3)
-    emit("v_c_mv", float(np.median(waves["vc"])), 1e3)
+    emit("spread_a_mv", float(np.ptp(a)), 1e3)
+    emit("spread_c_mv", float(np.ptp(c)), 1e3)
+    emit("v_m_mv", float(np.median(waves["vm"][time > time[-1] / 2])), 1e3)
+    emit("v_c_mv", float(np.median(waves["vc"][time > time[-1] / 2])), 1e3)
 
 
 def main(argv=None):

@@ -75,7 +75,7 @@ def main(argv=None):
     parser.add_argument("--file", default=None, help="wrdata file (default $SIGNOFF_DIR/lane.txt)")
     parser.add_argument("--bits", type=int, default=200)
     parser.add_argument("--ui", type=float, default=2e-9)
-    parser.add_argument("--start", type=float, default=25e-9)
+    parser.add_argument("--start", type=float, default=55e-9)
     parser.add_argument("--errors-only", action="store_true")
     parser.add_argument("--wave", default="lane.txt", help="wrdata file name in $SIGNOFF_DIR")
     args = parser.parse_args(argv)

@@ -39,7 +39,7 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--bits", type=int, default=200)
     parser.add_argument("--ui", type=float, default=2e-9)
-    parser.add_argument("--start", type=float, default=25e-9)
+    parser.add_argument("--start", type=float, default=55e-9)
     parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F)
     args = parser.parse_args(argv)
     bits = prbs7(args.bits, args.seed)

@@ -21,13 +21,14 @@ FULL_SWING = 0.35
 
 # Every run starts from all nodes at 0 V (uic) and is initialised by its RESET,
 # because the operating point does not converge for some samples at slow.
-RESET_END = 12e-9
+# RESET lasts until the bias has started.
+RESET_END = 45e-9
 
 # ramp run: one slow rise from the settled low state at every code, each
 # followed by a fast fall, then one fast rise and one slow fall for s_fall,
 # which the trim of the A coupling does not move
 CODE_PERIOD = 14e-9
-FIRST_CODE = 14e-9
+FIRST_CODE = RESET_END + 2e-9
 RISE_DELAY = 1e-9
 RISE_RAMP = 10e-9
 RISE_TOP = 0.30
@@ -44,7 +45,7 @@ LEAVE = 0.1
 # pattern run: 32 bits of PRBS7 after RESET, bisected to RESOLUTION above the
 # larger ramp threshold, which is taken as the failing end
 PATTERN_BITS = 32
-PATTERN_START = 14e-9
+PATTERN_START = RESET_END + 2e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
 SWING_STEP = 0.010

@@ -227,18 +227,46 @@ def test_idle_garbled_file_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # Autozero residual
 # ---------------------------------------------------------------------------
-def test_autozero_residual_takes_the_worst_pulse_either_sign(tmp_path, capsys):
-    from pyrecv import autozero_figures
-    time = np.arange(0, 40e-9, 10e-12)
-    za = np.where(((time > 5e-9) & (time < 6e-9)) | ((time > 15e-9) & (time < 16e-9)), VDD, 0.0)
-    phi1 = np.where((time > 10e-9) & (time < 11e-9), VDD, 0.0)
-    # A ends 4 mV high at the first pulse and 7 mV low at the second
-    a = np.where(time < 10e-9, 0.504, 0.493)
-    c = np.full_like(time, 0.409)
-    path = tmp_path / "autozero.txt"
-    write_wrdata(path, time, [a, c, za, phi1, np.full_like(time, 0.5), np.full_like(time, 0.4),
+def autozero_file(path, a_levels, c_levels, extra_pulse=False):
+    """Switch pulses of the autozero run with the net level at each opening."""
+    time = np.arange(0, 104e-9, 10e-12)
+    p2s_at = [50e-9, 57.5e-9, 61.5e-9, 67e-9, 100.5e-9]
+    p1s_at = [55.5e-9, 59.5e-9, 80.5e-9, 86e-9] + ([90e-9] if extra_pulse else [])
+    a = np.full_like(time, 0.2)
+    c = np.full_like(time, 0.1)
+    p1s = np.zeros_like(time)
+    p2s = np.zeros_like(time)
+    for end, level in zip(p2s_at, a_levels):
+        p2s[(time > end - 0.5e-9) & (time < end)] = VDD
+        a[(time > end - 0.5e-9) & (time < end + 0.2e-9)] = level
+    for end, level in zip(p1s_at, c_levels + [0.4] * extra_pulse):
+        p1s[(time > end - 0.5e-9) & (time < end)] = VDD
+        c[(time > end - 0.5e-9) & (time < end + 0.2e-9)] = level
+    write_wrdata(path, time, [a, c, p1s, p2s, np.full_like(time, 0.5), np.full_like(time, 0.4),
                               np.full_like(time, VDD)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_autozero_residual_and_spread_at_the_switch_openings(tmp_path, capsys, order):
+    from pyrecv import autozero_figures
+    # A ends 4 mV high once and 7 mV low once; C 9 mV low once and 2 mV high once
+    a_levels = [0.504, 0.5, 0.5, 0.493, 0.5][::order]
+    c_levels = [0.391, 0.4, 0.402, 0.4][::order]
+    path = tmp_path / "autozero.txt"
+    autozero_file(path, a_levels, c_levels)
     assert autozero_figures.main(["--file", str(path)]) == 0
     figures = parse(capsys.readouterr().out)
     assert figures["residual_a_mv"] == pytest.approx(7, abs=0.01)
     assert figures["residual_c_mv"] == pytest.approx(9, abs=0.01)
+    assert figures["spread_a_mv"] == pytest.approx(11, abs=0.01)
+    assert figures["spread_c_mv"] == pytest.approx(11, abs=0.01)
+    assert figures["v_m_mv"] == pytest.approx(500) and figures["v_c_mv"] == pytest.approx(400)
+
+
+def test_autozero_needs_every_opening(tmp_path):
+    from pyrecv import autozero_figures
+    path = tmp_path / "autozero.txt"
+    autozero_file(path, [0.5] * 5, [0.4] * 4, extra_pulse=True)
+    assert autozero_figures.main(["--file", str(path)]) == 1
+    autozero_file(path, [0.5] * 4, [0.4] * 4)
+    assert autozero_figures.main(["--file", str(path)]) == 1
