@@ -14,10 +14,13 @@ VBENCH vbench 0  {vdd}
 * Sequencer and sender in Icarus
 * ----------------------------------------------------------------------------
 * The 500 MHz bit clock is the only input. Outputs follow the module port
-* order, the phase marker most significant bit first.
-VCLK   clk_a 0 pulse(0 {vdd} 1n 10p 10p 0.99n 2n)
-ACLK   [clk_a] [clk_d] clock_in
-.model clock_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* order, the phase marker most significant bit first. The clock is an
+* event-driven oscillator rather than a pulse source, so its edges set no
+* analog time points and the idles can take 1 ns steps.
+VCLK   clk_set 0 1
+ACLK   clk_set clk_d clock_in
+.model clock_in d_osc (cntl_array=[0 2] freq_array=[500e6 500e6] duty_cycle=0.5
++                      init_phase=180 rise_delay=1p fall_delay=1p)
 ASCEN  [clk_d]
 +      [lane_in_d lane_reset_d refresh_d idle_d ready_d enable_d tx_valid_d
 +       phase_4 phase_3 phase_2 phase_1 phase_0]
@@ -64,7 +67,7 @@ XLOAD  outl out vbench 0                                       sg13g2_buf_1
 .control
 set num_threads=1
 save v(in) v(out) v(rst_far) v(refresh) v(vdd) v(xrx.a) v(ready)
-tran 20p 19.66u 0 200p uic
+tran 20p 19.66u 0 1n uic
 wrdata sequence.txt v(in) v(out) v(rst_far) v(refresh) v(vdd) v(xrx.a) v(ready)
 .endc
 .end
