@@ -6,7 +6,7 @@ SCENARIOS  := build/sequencer/scenario_sequence.vvp build/sequencer/scenario_lon
 STIMULUS   := benches/data_500m.inc benches/data_1g.inc
 SEQUENCER  := rtl/sequencer.sv benches/lane_scenario.sv
 
-.PHONY: all typ corners sequence long idle trim test signoff pytest clean
+.PHONY: all typ corners sequence long idle bias trim test signoff pytest results clean
 
 all: $(SCENARIOS)
 
@@ -34,7 +34,7 @@ typ: all
 	signoff sim $(CONFIG) lane --corner tt
 
 corners: all
-	for corner in tt slow fast; do signoff sim $(CONFIG) lane --corner $$corner; done
+	for corner in tt slow slow_hot fast; do signoff sim $(CONFIG) lane --corner $$corner; done
 	signoff sim $(CONFIG) trim --corner tt
 
 sequence: all
@@ -46,6 +46,9 @@ long: all
 
 idle: all
 	signoff sim $(CONFIG) idle --corner fast
+
+bias:
+	for corner in tt slow slow_hot fast; do signoff sim $(CONFIG) bias --corner $$corner; done
 
 trim: all
 	signoff sim $(CONFIG) trim --corner slow
@@ -60,6 +63,9 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+results:
+	python3 doc/results_table.py README.md
 
 clean:
 	rm -rf build

@@ -15,8 +15,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot a window of a lane run")
     parser.add_argument("lane_file", help="lane.txt of a lane bench run")
     parser.add_argument("output")
-    parser.add_argument("--start", type=float, default=35e-9)
-    parser.add_argument("--stop", type=float, default=60e-9)
+    parser.add_argument("--start", type=float, default=65e-9)
+    parser.add_argument("--stop", type=float, default=90e-9)
     args = parser.parse_args(argv)
     waves = load_wrdata(args.lane_file, VECTORS)
     time = waves["time"]
@@ -27,8 +27,9 @@ def main(argv=None):
     axes[0].plot(ns, waves["out"][window], label="OUT")
     axes[1].plot(ns, waves["a"][window], label="A")
     axes[1].plot(ns, waves["b"][window], label="B")
-    axes[2].plot(ns, waves["phi1"][window], label="PHI1")
-    axes[2].plot(ns, waves["za"][window], label="ZA")
+    axes[1].plot(ns, waves["c"][window], label="C")
+    axes[2].plot(ns, waves["p1s"][window], label="P1S")
+    axes[2].plot(ns, waves["p2s"][window], label="P2S")
     for axis in axes:
         axis.set_ylabel("V")
         axis.grid(True, alpha=0.3)
