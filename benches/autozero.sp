@@ -10,7 +10,7 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Schedule (ns)
 * ----------------------------------------------------------------------------
-*   0-50    RESET, long enough for the bias to start from power-up
+*   0-50    RESET from power-up
 *   55-63   1-0-1-0 at 500 Mb/s
 *   66-76   REFRESH with OUT low
 *   80      rise
@@ -34,17 +34,16 @@ XLOAD  outl out vbench 0                                 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Equilibria from replicas of the first stage
 * ----------------------------------------------------------------------------
-* V_M: A tied to B, C at VSS, limit closed, OUT held low so the keeper is off.
-* V_C: C tied to B, A at VSS, limit open, OUT held high so the keeper is on.
-XBREP  low vbnr vbpr vdd 0                                          bias
-XVM    nm  nm  low outm outbm low  high low low high high low vbnr vbpr vdd 0 first_stage
-XVC    low nc  nc  outc outbc high low  low low high low  low vbnr vbpr vdd 0 first_stage
+* V_M: A tied to B, C at VSS, OUT held low by HOLD2 so the keeper is off.
+* V_C: C tied to B, A at VSS, OUT held high by HOLD1 so the keeper is on.
+XVM    nm  nm  low outm outbm low  high low low high vdd 0   first_stage
+XVC    low nc  nc  outc outbc high low  low low high vdd 0   first_stage
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xrx.a) v(xrx.c) v(xrx.p1s) v(xrx.p2s) v(nm) v(nc) v(vdd)
+save v(xrx.a) v(xrx.c) v(xrx.xcp.p1s) v(xrx.xcp.zs) v(nm) v(nc) v(vdd)
 tran 20p 104n 0 50p
-wrdata autozero.txt v(xrx.a) v(xrx.c) v(xrx.p1s) v(xrx.p2s) v(nm) v(nc) v(vdd)
+wrdata autozero.txt v(xrx.a) v(xrx.c) v(xrx.xcp.p1s) v(xrx.xcp.zs) v(nm) v(nc) v(vdd)
 .endc
 .end

@@ -13,7 +13,7 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Schedule (ns)
 * ----------------------------------------------------------------------------
-*   0-38       RESET, long enough for the bias to start from power-up
+*   0-38       RESET from power-up
 *   40-50      burst 1010..., ends low
 *   50-5050    low state, IDLE low (drift)
 *   5050-10050 low state, IDLE high (current, drift)

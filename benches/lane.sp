@@ -12,7 +12,6 @@ VDD    vdd    0       {vdd}
 VDDI   vddi   0       {vddi}
 VBENCH vbench 0       {vdd}
 VMDRV  vdd    vdd_drv 0
-VMBI   vdd    vdd_bi  0
 VMPG   vdd    vdd_pg  0
 VMCP   vdd    vdd_cp  0
 VMTR   vdd    vdd_tr  0
@@ -34,22 +33,21 @@ XTHI   high   vbench 0         sg13g2_tiehi
 * test compares with this list.
 XDRV   in  reset tx vdd_drv vddi 0                                          driver
 XWIRE  tx  rx  0                                                            wire
-XBI    low vbn vbp vdd_bi 0                                                 bias
-XPG    out reset low vbn vbp p1s p4s kc p2s kab lim hold1 tail1 hold2 tail2b vdd_pg 0 pulse_gen
-XCP    rx a b c outb p1s p4s kc p2s kab vdd_cp 0                            charge_pump
+XCP    rx a b c out outb phi1 za low vdd_cp 0                               charge_pump
 XTR    a rx high low low vdd_tr 0                                           trim_array
-XFS    a b c out outb hold1 hold2 reset tail1 tail2b lim low vbn vbp vdd_fs 0 first_stage
+XFS    a b c out outb hold1 hold2 reset tail1 tail2b vdd_fs 0               first_stage
+XPG    out reset low phi1 phi1b hold1 hold1b tail1 za hold2 tail2b vdd_pg 0 pulse_gen
 XLOAD  outl out vbench 0                                                    sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi)
-+    vdd#branch vddi#branch vmdrv#branch vmbi#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
+save v(in) v(out) v(rx) v(a) v(b) v(c) v(xcp.p1s) v(xcp.zs) v(hold1) v(vdd) v(vddi)
++    vdd#branch vddi#branch vmdrv#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
 tran 100p 460n
 let ivdd = -vdd#branch
 let ivddi = -vddi#branch
-wrdata lane.txt v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi) ivdd ivddi
-+      vmdrv#branch vmbi#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
+wrdata lane.txt v(in) v(out) v(rx) v(a) v(b) v(c) v(xcp.p1s) v(xcp.zs) v(hold1) v(vdd) v(vddi) ivdd ivddi
++      vmdrv#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
 .endc
 .end

@@ -19,25 +19,40 @@ A_OPENINGS = 5
 C_OPENINGS = 4
 
 
-def openings(time, net, gate, count):
-    """Times where the gate falls through the net's level plus OPEN_ABOVE."""
-    ends, _ = crossings(time, gate - net, OPEN_ABOVE, -1)
-    if len(ends) != count:
-        raise MeasureError(f"{len(ends)} switch openings in the run, expected {count}")
-    return ends
+def openings(time, net, gate, count, vdd):
+    """Where the gate of each switch pulse first comes down to OPEN_ABOVE
+    over the net. A pulse runs from a rise of the gate through VDD/2, or from
+    the start of the run, and the opening must come before the next rise."""
+    rises, _ = crossings(time, gate, vdd / 2, 1)
+    falls, _ = crossings(time, gate, vdd / 2, -1)
+    if len(falls) != count:
+        raise MeasureError(f"{len(falls)} switch pulses in the run, expected {count}")
+    closes, _ = crossings(time, gate - net, OPEN_ABOVE, -1)
+    ends = []
+    for fall in falls:
+        earlier = rises[rises < fall]
+        begin = earlier[-1] if len(earlier) else time[0]
+        later = rises[rises > fall]
+        end = later[0] if len(later) else time[-1]
+        inside = closes[(closes > begin) & (closes < end)]
+        if len(inside) == 0:
+            raise MeasureError("a switch pulse ends without its gate reaching the net")
+        ends.append(inside[0])
+    return np.array(ends)
 
 
-def residuals(time, net, gate, target, count):
+def residuals(time, net, gate, target, count, vdd):
     """net minus its equilibrium at every opening of its switch."""
-    ends = openings(time, net, gate, count)
+    ends = openings(time, net, gate, count, vdd)
     return np.interp(ends, time, net) - np.interp(ends, time, target)
 
 
 def figures(path):
     waves = load_wrdata(path, VECTORS)
     time = waves["time"]
-    a = residuals(time, waves["a"], waves["p2s"], waves["vm"], A_OPENINGS)
-    c = residuals(time, waves["c"], waves["p1s"], waves["vc"], C_OPENINGS)
+    vdd = float(np.median(waves["vdd"]))
+    a = residuals(time, waves["a"], waves["p2s"], waves["vm"], A_OPENINGS, vdd)
+    c = residuals(time, waves["c"], waves["p1s"], waves["vc"], C_OPENINGS, vdd)
     emit("residual_a_mv", float(np.max(np.abs(a))), 1e3)
     emit("residual_c_mv", float(np.max(np.abs(c))), 1e3)
     emit("spread_a_mv", float(np.ptp(a)), 1e3)

@@ -12,9 +12,9 @@ from pyrecv.lane import (bit_starts, count_errors, coupling_ratios, edge_delays,
 from pyrecv.waves import MeasureError, crossings, emit, load_wrdata, measure_each
 
 VECTORS = ["in", "out", "rx", "a", "b", "c", "p1s", "p2s", "hold1", "vdd", "vddi", "ivdd", "ivddi",
-           "driver", "bias", "pulse_gen", "charge_pump", "trim_array", "first_stage"]
+           "driver", "pulse_gen", "charge_pump", "trim_array", "first_stage"]
 ERROR_VECTORS = ["in", "out", "vdd"]
-BLOCKS = VECTORS[-6:]
+BLOCKS = VECTORS[-5:]
 
 
 def figures(path, bits, start, ui, full):

@@ -21,8 +21,7 @@ FULL_SWING = 0.35
 
 # Every run starts from all nodes at 0 V (uic) and is initialised by its RESET,
 # because the operating point does not converge for some samples at slow.
-# RESET lasts until the bias has started.
-RESET_END = 45e-9
+RESET_END = 12e-9
 
 # ramp run: one slow rise from the settled low state at every code, each
 # followed by a fast fall, then one fast rise and one slow fall for s_fall,

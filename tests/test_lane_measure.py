@@ -245,7 +245,7 @@ def test_bench_entry_point_prints_figures(tmp_path, capsys):
                     "vddi": np.full_like(time, 0.3), "ivdd": np.full_like(time, 50e-6),
                     "ivddi": np.full_like(time, 10e-6), "a": 0.45 + 0.7 * rx,
                     "b": np.full_like(time, 0.02), "c": 0.5 + 0.75 * rx})
-    # block currents of 1 to 6 uA in file order
+    # block currents of 1 to 5 uA in file order
     for index, block in enumerate(lane_figures.BLOCKS):
         columns[block] = np.full_like(time, (index + 1) * 1e-6)
     path = tmp_path / "lane.txt"
@@ -257,10 +257,10 @@ def test_bench_entry_point_prints_figures(tmp_path, capsys):
     assert float(printed["restore_ps"]) == pytest.approx(800, abs=6)
     # (60 uW + 3 uW) x 2 ns = 126 fJ per bit
     assert float(printed["energy_fj"]) == pytest.approx(126, rel=1e-3)
-    # driver 1 uA from VDD plus all of VDDI: (1.2 + 3) uW x 2 ns; bias 2 uA x 1.2 V x 2 ns
+    # driver 1 uA from VDD plus all of VDDI: (1.2 + 3) uW x 2 ns; pulse_gen 2 uA x 1.2 V x 2 ns
     assert float(printed["energy_driver_fj"]) == pytest.approx(8.4, rel=1e-3)
-    assert float(printed["energy_bias_fj"]) == pytest.approx(4.8, rel=1e-3)
-    assert float(printed["energy_first_stage_fj"]) == pytest.approx(14.4, rel=1e-3)
+    assert float(printed["energy_pulse_gen_fj"]) == pytest.approx(4.8, rel=1e-3)
+    assert float(printed["energy_first_stage_fj"]) == pytest.approx(12.0, rel=1e-3)
     assert float(printed["k_a"]) == pytest.approx(0.70, abs=1e-3)
     assert float(printed["k_c"]) == pytest.approx(0.75, abs=1e-3)
     # A rests at 0.45 V with the wire low at every rising edge

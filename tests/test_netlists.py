@@ -27,7 +27,7 @@ def instances(text, names):
 
 
 def test_lane_deck_wires_the_blocks_as_the_receiver_does():
-    names = {"XBI", "XPG", "XCP", "XTR", "XFS"}
+    names = {"XPG", "XCP", "XTR", "XFS"}
     receiver = instances((ROOT / "cells" / "receiver.sp").read_text(), names)
     lane = instances((ROOT / "benches" / "lane.sp").read_text(), names)
     assert set(receiver) == names and set(lane) == names

@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* first_stage.sp  --  limited PMOS-over-NMOS stack, keeper and output gate
+* ----------------------------------------------------------------------------
+* Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
+.subckt first_stage A B C OUT OUTB HOLD1 HOLD2 RESET TAIL1 TAIL2B LIM IDLE VBN VBP VDD VSS
+
+* ----------------------------------------------------------------------------
+* Idle control
+* ----------------------------------------------------------------------------
+* HG = IDLE and OUT opens the header. In the low state the header stays closed,
+* so the footer alone stops the stack and B is held at VDD through the limit.
+XIDN  IDLEB IDLE   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XIDP  IDLEB IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XHGN1 HGB   IDLE   HGN  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XHGN2 HGN   OUT    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XHGP1 HGB   IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XHGP2 HGB   OUT    VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XHIN  HG    HGB    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XHIP  HG    HGB    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
+* ----------------------------------------------------------------------------
+* A-path limit
+* ----------------------------------------------------------------------------
+* header 4u: 20 mV at the autozero slew current at slow
+XMH   S     HG     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+* limit, 9 units of VBP: I_A of 45 uA at tt
+XML   T     VBP    S    VDD  sg13_lv_pmos w=6u    l=1u    ng=6 as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+* bypass while LIM is low; 4u keeps the falling decision off the header path
+XMY   T     LIM    S    VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+
+* ----------------------------------------------------------------------------
+* Decision stack
+* ----------------------------------------------------------------------------
+* MP2 short: V_C stays low enough for the NMOS C switch at slow
+XMP2  M     C      T    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+* MP1 6u: carries the C precharge slew with A at VSS
+XMP1  B     A      M    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+* MN1 4u / 0.3u: moderate inversion at I_A, threshold clear of the slow dead band
+XMN1  F     A      VSS  VSS  sg13_lv_nmos w=8u    l=0.3u  as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
+* footer 3u, open while IDLE is high
+XMF   B     IDLEB  F    VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+
+* ----------------------------------------------------------------------------
+* Keeper
+* ----------------------------------------------------------------------------
+* 10 units of VBN: I_K of 50 uA at tt, enabled while OUT is high
+XMXS  B     OUT    KX   VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMX   KX    VBN    VSS  VSS  sg13_lv_nmos w=10u   l=1u    ng=10 as=3p   ad=3p   ps=20.6u pd=20.6u
+
+* ----------------------------------------------------------------------------
+* Hold tails
+* ----------------------------------------------------------------------------
+* B to its rail within the 100 ps tail at slow
+XMNB  B     TAIL1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XMPB  B     TAIL2B VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+
+* ----------------------------------------------------------------------------
+* B sense
+* ----------------------------------------------------------------------------
+* The OUT-gated legs move the threshold towards the rail B rests at.
+XMSP  BN    B      VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMSN  BN    B      VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMSP3 SP    OUT    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XMSN3 SN    OUT    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+
+* ----------------------------------------------------------------------------
+* Output gate
+* ----------------------------------------------------------------------------
+* HR = not(HOLD2 or RESET), off the data path
+XMRP1 HR    HOLD2  NR1  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XMRP2 NR1   RESET  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XMRN1 HR    HOLD2  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRN2 HR    RESET  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* OUTB = not((BN or HOLD1) and HR)
+XMON1 OUTB  BN     NO1  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMON2 OUTB  HOLD1  NO1  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMON3 NO1   HR     VSS  VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+XMOP1 OUTB  BN     NO2  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+XMOP2 NO2   HOLD1  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+XMOP3 OUTB  HR     VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+
+* OUT drives the pulse generator, the keeper switch and the sense legs
+XMOUN OUT   OUTB   VSS  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMOUP OUT   OUTB   VDD  VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+
+* ----------------------------------------------------------------------------
+* Estimated wiring
+* ----------------------------------------------------------------------------
+CWB   B     VSS    3f
+CWT   T     VSS    2f
+CWO   OUT   VSS    2f
+.ends first_stage
