@@ -276,10 +276,10 @@ def test_autozero_opening_is_where_the_gate_reaches_the_net():
     from pyrecv import autozero_figures
     time = np.arange(0, 10e-9, 1e-12)
     # gate falls from 1.2 V to 0 over 4 to 5 ns; the net rises 0.40 to 0.50 V
-    # over the same ns, so they meet 0.1 V apart at 4.5 ns, at 0.45 V
+    # over the same ns, so they come 0.1 V apart 7/13 ns into the fall
     gate = np.interp(time, [0, 1e-9, 1.01e-9, 4e-9, 5e-9], [0, 0, 1.2, 1.2, 0])
     net = np.interp(time, [0, 4e-9, 5e-9], [0.4, 0.4, 0.5])
     ends = autozero_figures.openings(time, net, gate, 1, VDD)
-    assert ends[0] == pytest.approx(4.5e-9, abs=2e-12)
+    assert ends[0] == pytest.approx(4e-9 + 7e-9 / 13, abs=2e-12)
     residual = autozero_figures.residuals(time, net, gate, np.full_like(time, 0.44), 1, VDD)
-    assert residual[0] == pytest.approx(0.010, abs=1e-4)
+    assert residual[0] == pytest.approx(0.4 + 0.07 / 13 - 0.44, abs=1e-4)
