@@ -282,4 +282,4 @@ def test_autozero_opening_is_where_the_gate_reaches_the_net():
     ends = autozero_figures.openings(time, net, gate, 1, VDD)
     assert ends[0] == pytest.approx(4e-9 + 7e-9 / 13, abs=2e-12)
     residual = autozero_figures.residuals(time, net, gate, np.full_like(time, 0.44), 1, VDD)
-    assert residual[0] == pytest.approx(0.4 + 0.07 / 13 - 0.44, abs=1e-4)
+    assert residual[0] == pytest.approx(0.4 + 0.1 * 7 / 13 - 0.44, abs=1e-4)
