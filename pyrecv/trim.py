@@ -23,15 +23,20 @@ FULL_SWING = 0.35
 # because the operating point does not converge for some samples at slow.
 RESET_END = 12e-9
 
-# ramp run: one slow rise from the settled low state at every code, each
-# followed by a fast fall, then one fast rise and one slow fall for s_fall,
-# which the trim of the A coupling does not move
-CODE_PERIOD = 14e-9
-FIRST_CODE = RESET_END + 2e-9
+# ramp run: a priming rise and fall after RESET, so that every code is read
+# after a data fall as on the wire, then one slow rise from the settled low
+# state at every code, each followed by a fast step to the full swing and a
+# fast fall, then one fast rise and one slow fall for s_fall, which the trim
+# of the A coupling does not move
+FAST_EDGE = 0.2e-9
+SETTLE = 2.8e-9
+PRIME_RISE = RESET_END + 2e-9
+PRIME_FALL = PRIME_RISE + 5e-9
 RISE_DELAY = 1e-9
 RISE_RAMP = 10e-9
 RISE_TOP = 0.30
-FAST_EDGE = 0.2e-9
+CODE_PERIOD = RISE_DELAY + RISE_RAMP + 2 * FAST_EDGE + SETTLE
+FIRST_CODE = PRIME_FALL + FAST_EDGE + SETTLE
 FALL_START = FIRST_CODE + len(CODES) * CODE_PERIOD
 FALL_HOLD = 3e-9
 FALL_RAMP = 12e-9
@@ -47,7 +52,7 @@ PATTERN_BITS = 32
 PATTERN_START = RESET_END + 2e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
-SWING_STEP = 0.010
+SWING_STEP = 0.040
 RESOLUTION = 0.005
 
 DECK = """* pyrecv trim session
@@ -61,17 +66,12 @@ DECK = """* pyrecv trim session
 VDD    vdd    0  {{vdd}}
 VBENCH vbench 0  {{vdd}}
 VDDI   vddi   0  pwl({vddi})
-VRSTS  rst_s  0  pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_edge} 0)
-VDATA  data   0  pwl({pattern})
-VT2S   t2s    0  pwl({trim2})
-VT1S   t1s    0  pwl({trim1})
-VT0S   t0s    0  pwl({trim0})
-XBIN   in     data   vbench 0  sg13g2_buf_2
-XBRST  reset  rst_s  vbench 0  sg13g2_buf_2
-XBT2   trim2  t2s    vbench 0  sg13g2_buf_1
-XBT1   trim1  t1s    vbench 0  sg13g2_buf_1
-XBT0   trim0  t0s    vbench 0  sg13g2_buf_1
-XTLO   low    vbench 0         sg13g2_tielo
+VIN    in     0  pwl({pattern})
+VRESET reset  0  pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_edge} 0)
+VTRIM2 trim2  0  pwl({trim2})
+VTRIM1 trim1  0  pwl({trim1})
+VTRIM0 trim0  0  pwl({trim0})
+VLOW   low    0  0
 
 XDRV   in  reset tx vdd vddi 0                               driver
 XWIRE  tx  rx  0                                             wire
@@ -89,10 +89,13 @@ def code_start(index):
 
 def ramp_profile():
     """(time, RX level) points of the ramp run, which IN high passes to TX."""
-    points = [(0.0, 0.0)]
+    points = [(0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + FAST_EDGE, FULL_SWING),
+              (PRIME_FALL, FULL_SWING), (PRIME_FALL + FAST_EDGE, 0.0)]
     for index in range(len(CODES)):
         rise = code_start(index) + RISE_DELAY
-        points += [(rise, 0.0), (rise + RISE_RAMP, RISE_TOP), (rise + RISE_RAMP + FAST_EDGE, 0.0)]
+        top = rise + RISE_RAMP
+        points += [(rise, 0.0), (top, RISE_TOP), (top + FAST_EDGE, FULL_SWING),
+                   (top + 2 * FAST_EDGE, 0.0)]
     top = FALL_START + FAST_EDGE
     points += [(FALL_START, 0.0), (top, FULL_SWING), (top + FALL_HOLD, FULL_SWING),
                (top + FALL_HOLD + FALL_RAMP, 0.0)]
@@ -241,8 +244,16 @@ def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION)
     return high
 
 
+def print_table(table):
+    text = lambda value: "none" if value is None else f"{value * 1e3:.1f} mV"
+    for code in sorted(table):
+        s_rise, s_fall = table[code]
+        print(f"code {code:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
+
+
 def search(session, folder, vdd):
     table = ramp(session, folder, vdd)
+    print_table(table)
     code = best_code(table)
     bits = prbs7(PATTERN_BITS)
     test = lambda swing: pattern_errors(session, folder, code, swing, vdd, bits) == 0
@@ -287,10 +298,6 @@ def main(argv=None):
     finally:
         if session is not None:
             session.close()
-    for entry in sorted(table):
-        s_rise, s_fall = table[entry]
-        text = lambda value: "none" if value is None else f"{value * 1e3:.1f} mV"
-        print(f"code {entry:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
     before = margin(*table[DEFAULT_CODE])
     s_rise, s_fall = table[code]
     emit("code", code)

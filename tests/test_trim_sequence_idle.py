@@ -73,6 +73,21 @@ def test_ramp_run_steps_through_every_code_while_rx_is_low():
     assert [int(round(pin(bit, 60e-9, ramp=0))) for bit in range(3)] == [0, 1, 1]
 
 
+def test_every_code_is_read_after_a_full_swing_fall():
+    times = np.array([point[0] for point in trim.ramp_profile()])
+    levels = np.array([point[1] for point in trim.ramp_profile()])
+    assert np.all(np.diff(times) >= 0)
+    for index in range(len(trim.CODES)):
+        rise = trim.code_start(index) + trim.RISE_DELAY
+        before = np.arange(trim.RESET_END, rise, 10e-12)
+        wave = np.interp(before, times, levels)
+        top = np.nonzero(wave >= trim.FULL_SWING - 1e-9)[0]
+        assert len(top), f"code {index} has no full-swing level before its rise"
+        gap = rise - before[top[-1]]
+        assert trim.SETTLE < gap < trim.SETTLE + trim.RISE_DELAY + trim.FAST_EDGE + 1e-12
+        assert np.all(wave[top[-1] + 30:] == 0.0)
+
+
 def test_margin_is_the_smaller_of_both_bounds():
     # hysteresis 70 mV leaves 10 mV, largest threshold 150 mV leaves 30 mV
     assert trim.margin(0.070, 0.150) == pytest.approx(0.010)
@@ -99,7 +114,9 @@ def test_search_steps_up_and_bisects_to_the_resolution(edge, floor):
     found = trim.smallest_swing(passes, floor, trim.FULL_SWING)
     assert edge <= found <= edge + trim.RESOLUTION + 1e-9
     assert all(swing > floor for swing in calls)
-    assert len(calls) <= (edge - floor) / trim.SWING_STEP + 3
+    steps = np.ceil((edge - floor) / trim.SWING_STEP - 1e-9)
+    halvings = np.ceil(np.log2(trim.SWING_STEP / trim.RESOLUTION))
+    assert len(calls) <= steps + halvings
 
 
 def test_search_fails_when_the_full_swing_fails():
