@@ -6,7 +6,7 @@ SCENARIOS  := build/sequencer/scenario_sequence.vvp build/sequencer/scenario_lon
 STIMULUS   := benches/data_500m.inc benches/data_1g.inc
 SEQUENCER  := rtl/sequencer.sv benches/lane_scenario.sv
 
-.PHONY: all typ corners sequence long idle bias trim test signoff pytest results clean
+.PHONY: all typ corners sequence long idle bias trim layout layout_image test signoff pytest results clean
 
 all: $(SCENARIOS)
 
@@ -52,6 +52,19 @@ bias:
 
 trim: all
 	signoff sim $(CONFIG) trim --corner slow
+
+# ----------------------------------------------------------------------------
+# Receiver core layout
+# ----------------------------------------------------------------------------
+PYTHON_EXE   ?= python3
+LAYOUT_CELLS := trim_array
+
+layout:
+	$(PYTHON_EXE) layout/receiver_core.py $(LAYOUT_CELLS)
+	for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml && signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+layout_image:
+	$(PYTHON_EXE) layout/receiver_core.py $(LAYOUT_CELLS) --image doc
 
 # ----------------------------------------------------------------------------
 # Tests, as CI runs them
