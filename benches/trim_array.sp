@@ -71,7 +71,7 @@ let load[5] = mag(val5#branch) / omega * 1e15
 let load[6] = mag(val6#branch) / omega * 1e15
 let load[7] = mag(val7#branch) / omega * 1e15
 
-* step, worst step error in steps, and load spread over the codes
+* Figures
 let step_ff = (coupling[7] - coupling[0]) / 7
 let offset_ff = coupling[0]
 let dnl_steps = 0

@@ -29,6 +29,7 @@ LAYERS = {
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
+    "MIM":       (36, 0),
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
 }
@@ -84,20 +85,21 @@ PLATE       = 0.6     # Metal5 margin round each MIM (MIM.c)
 UNIT_GAP    = 1.44    # MIM to MIM where the top plates are joined
 DUMMY_GAP   = 1.72    # MIM to MIM across a TopMetal1 gap (TM1.b)
 TOP_OVER    = 0.22    # TopMetal1 beyond the MIM, for a 1.64 um strip (TM1.a)
-CAP_Y       = 3.8     # bottom of the Metal5 plates
 ROW_ORDER   = ["dummy", 2, 1, 2, 0, 2, 1, 2, "dummy"]
+LINE_Y      = {2: 0.3, 1: 1.2, 0: 2.1}   # Metal4 bit lines above the plate edge
 
-# Switch columns
-WIDTHS      = {0: 0.5, 1: 1.0, 2: 2.0}
+# Switches, one column a bit
 COLUMNS     = [2, 1, 0]
-COLUMN_STEP = 3.0
-PAIR_Y      = 1.4     # bottom of the NMOS switch diffusions
-INVERTER_X  = 1.6     # inverter from the left of its switch pair
-NMOS_INV_Y  = 3.1
-PMOS_INV_Y  = 4.65
-GATE_BUS_Y  = 3.77    # TB route above the tallest pair
-TRIM_PAD_Y  = 4.29    # inverter gate contact
-LINE_Y      = {2: 0.3, 1: 1.2, 0: 2.1}   # bit lines on Metal4, above CAP_Y
+FINGERS     = {0: (1, 0.5), 1: (1, 1.0), 2: (2, 1.0)}   # fingers, width of each
+COLUMN_GAP  = 0.4     # NWell to the next pair (NW.d)
+NMOS_GAP    = 0.35    # pair to XIN
+PMOS_STEP   = 1.43    # XIN to XIP, with the well edge between (NW.c, NW.d)
+PAIR_Y      = 1.3     # bottom of every diffusion
+TRIM_Y      = 0.88    # gate contacts below the diffusions
+GATE_BUS_Y  = 2.67    # TB route above the tallest pair
+VDD_Y       = 3.05
+HEIGHT      = 3.75
+CAP_Y       = HEIGHT - 2 * PLATE - UNIT
 
 
 def draw_trim_array(layout):
@@ -112,7 +114,6 @@ def draw_trim_array(layout):
         x += UNIT + (DUMMY_GAP if "dummy" in (use, following) else UNIT_GAP)
     width = lefts[-1] + UNIT + 1.44
     mim_bottom, mim_top = CAP_Y + PLATE, CAP_Y + PLATE + UNIT
-    height = max(CAP_Y + 2 * PLATE + UNIT, 6.2)
 
     # Capacitor units from the kit's PCell
     for left in lefts:
@@ -123,19 +124,19 @@ def draw_trim_array(layout):
     box("TopMetal1", active[0] - 0.03, mim_bottom - TOP_OVER, active[-1] + UNIT + 0.03, mim_top + TOP_OVER)
     sketch.pin("TopMetal1", "A", active[3], mim_bottom, active[3] + UNIT, mim_top)
 
-    # Dummy units, both plates on VSS through TopVia1 and a Metal5 strap to the rail
+    # Dummy units tied to VSS
     for left, outward in ((lefts[0], -1), (lefts[-1], 1)):
         edge = left if outward < 0 else left + UNIT
         inner = left + UNIT + 0.03 if outward < 0 else left - 0.03
         via = edge + outward * 0.6
         box("TopMetal1", inner, mim_bottom - TOP_OVER, via + outward * (0.42 + 0.42), mim_top + TOP_OVER)
         box("TopVia1", via, mim_bottom + 0.39, via + outward * 0.42, mim_top - 0.39)
-        box("Metal5", edge, CAP_Y, via + outward * 0.52, CAP_Y + 2 * PLATE + UNIT)
+        box("Metal5", edge, CAP_Y, via + outward * 0.52, HEIGHT)
         strap = via + outward * 0.52
         box("Metal5", strap, 0.0, strap - outward * 0.68, CAP_Y)
         sketch.stack(strap - outward * 0.34, 0.25, "Metal1", "Metal5", 0.5)
 
-    # Supply rails, substrate tie and well tie
+    # Rails and substrate tie
     box("Metal1", 0.0, 0.0, width, 0.5)
     box("Activ", 0.2, 0.1, width - 0.2, 0.4)
     box("pSD", 0.17, 0.07, width - 0.17, 0.43)
@@ -143,102 +144,129 @@ def draw_trim_array(layout):
     while x + 0.16 < width - 0.4:
         box("Cont", x, 0.17, x + 0.16, 0.33)
         x += 0.5
+    box("Metal1", 0.0, VDD_Y, width, VDD_Y + 0.5)
     sketch.pin("Metal1", "VSS", 0.0, 0.0, 1.0, 0.5)
+    sketch.pin("Metal1", "VDD", 0.0, VDD_Y, 1.0, VDD_Y + 0.5)
 
-    first = (width - (len(COLUMNS) - 1) * COLUMN_STEP - INVERTER_X - 0.81) / 2
-    last = first + (len(COLUMNS) - 1) * COLUMN_STEP + INVERTER_X + 0.81
-    box("Metal1", first - 0.6, 5.5, last + 0.6, 6.0)
-    box("Activ", first - 0.4, 5.6, last + 0.4, 5.9)
-    box("NWell", first - 0.7, 4.34, last + 0.7, 6.2)
-    x = first - 0.3
-    while x + 0.16 < last + 0.3:
-        box("Cont", x, 5.67, x + 0.16, 5.83)
-        x += 0.5
-    sketch.pin("Metal1", "VDD", first - 0.6, 5.5, first + 0.4, 6.0)
+    # Switch columns, centred under the row
+    spans, x = [], 0.0
+    for bit in COLUMNS:
+        spans.append(x)
+        x += column_width(bit) + COLUMN_GAP
+    start = (width - (x - COLUMN_GAP)) / 2
+    drops, rx = {}, []
+    for bit, offset in zip(COLUMNS, spans):
+        drops[bit], taps = draw_switches(sketch, start + offset, bit)
+        rx += taps
 
     # RX bus on Metal3
-    box("Metal3", first - 0.05, 0.1, first + (len(COLUMNS) - 1) * COLUMN_STEP + 0.3, 0.4)
-    sketch.pin("Metal3", "RX", first - 0.05, 0.1, first + 0.45, 0.4)
+    box("Metal3", min(rx) - 0.13, 0.1, max(rx) + 0.13, 0.4)
+    sketch.pin("Metal3", "RX", min(rx) - 0.13, 0.1, min(rx) + 0.37, 0.4)
 
     # Bit lines under the plates
-    drops = {}
-    for n, bit in enumerate(COLUMNS):
-        drops[bit] = first + n * COLUMN_STEP + 0.66
     for bit, offset in LINE_Y.items():
         centres = [left + UNIT / 2 for left, use in zip(lefts, ROW_ORDER) if use == bit]
         y = CAP_Y + offset
-        box("Metal4", min(centres + [drops[bit]]) - 0.15, y - 0.15, max(centres + [drops[bit]]) + 0.15, y + 0.15)
+        ends = centres + drops[bit]
+        box("Metal4", min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)
         for centre in centres:
             box("Via4", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
-
-    # Switch columns
-    for n, bit in enumerate(COLUMNS):
-        draw_switches(sketch, first + n * COLUMN_STEP, bit)
     return sketch.cell
 
 
-def draw_switches(sketch, x, bit):
-    """Switch pair XSR/XSG on one diffusion, and the inverter XIN/XIP, for one bit at x."""
-    box, w = sketch.box, WIDTHS[bit]
-    y, middle = PAIR_Y, PAIR_Y + w / 2
-    size = f"{w:g}u"
+def pair_width(bit):
+    return 0.81 + 0.51 * (2 * FINGERS[bit][0] - 1)
 
-    # Pair: RX, gate TRIM, T, gate TB, VSS
-    sketch.place("nmos", x, y, w=size, l="0.13u", ng=1)
-    sketch.place("nmos", x + 0.51, y, w=size, l="0.13u", ng=1)
+
+def column_width(bit):
+    return pair_width(bit) + NMOS_GAP + PMOS_STEP + 1.12
+
+
+def draw_switches(sketch, x, bit):
+    """Switch pair XSR/XSG on one diffusion, folded for bit 2, and the inverter XIN/XIP beside it.
+    Returns the x of the T and RX strips."""
+    box = sketch.box
+    fingers, w = FINGERS[bit]
+    y, middle, size = PAIR_Y, PAIR_Y + w / 2, f"{w:g}u"
+    gates = 2 * fingers
+    strips = [x + 0.15 + 0.51 * n for n in range(gates + 1)]
+
+    # Switch pair, folded for bit 2
+    for n in range(gates):
+        sketch.place("nmos", x + 0.51 * n, y, w=size, l="0.13u", ng=1)
+    nets = ["RX", "T", "VSS", "T", "RX"][:gates + 1]
+    line = CAP_Y + LINE_Y[bit]
+    for strip, net in zip(strips, nets):
+        if net == "VSS":
+            box("Metal1", strip - 0.08, 0.5, strip + 0.08, y + 0.1)
+            continue
+        sketch.stack(strip, middle, "Metal1", "Metal3", min(w, 0.5))
+    drops = [strip for strip, net in zip(strips, nets) if net == "T"]
+    taps = [strip for strip, net in zip(strips, nets) if net == "RX"]
 
     # RX down to the bus, T up to its bit line
-    sketch.stack(x + 0.15, middle, "Metal1", "Metal3", min(w, 0.5))
-    box("Metal3", x + 0.02, 0.1, x + 0.28, middle + 0.1)
-    sketch.stack(x + 0.66, middle, "Metal1", "Metal3", min(w, 0.5))
-    line = CAP_Y + LINE_Y[bit]
-    box("Metal3", x + 0.53, middle - 0.1, x + 0.79, line + 0.145)
-    box("Via3", x + 0.565, line - 0.095, x + 0.755, line + 0.095)
-    box("Metal4", x + 0.51, line - 0.15, x + 0.81, line + 0.15)
+    for tap in taps:
+        box("Metal3", tap - 0.13, 0.1, tap + 0.13, middle + 0.1)
+    for drop in drops:
+        box("Metal3", drop - 0.13, min(middle, line) - 0.145, drop + 0.13, max(middle, line) + 0.145)
+        box("Via3", drop - 0.095, line - 0.095, drop + 0.095, line + 0.095)
+        box("Metal4", drop - 0.15, line - 0.15, drop + 0.15, line + 0.15)
 
-    # VSS side of the pair to the rail
-    box("Metal1", x + 1.09, 0.5, x + 1.25, y + 0.1)
+    # TRIM and TB gates, below and above the pair
+    trim_gates = [x + 0.405 + 0.51 * n for n in range(gates) if n % 4 in (0, 3)]
+    tb_gates = [x + 0.405 + 0.51 * n for n in range(gates) if n % 4 in (1, 2)]
+    for gate in trim_gates:
+        box("GatPoly", gate - 0.065, TRIM_Y, gate + 0.065, y)
+        sketch.gate_contact(gate, TRIM_Y)
+        box("Via1", gate - 0.095, TRIM_Y - 0.095, gate + 0.095, TRIM_Y + 0.095)
+    for gate in tb_gates:
+        box("GatPoly", gate - 0.065, y + w, gate + 0.065, GATE_BUS_Y)
+        sketch.gate_contact(gate, GATE_BUS_Y)
+    box("Metal2", trim_gates[0] - 0.15, 0.0, trim_gates[0] + 0.15, TRIM_Y + 0.17)
+    sketch.pin("Metal2", f"TRIM{bit}", trim_gates[0] - 0.15, 0.0, trim_gates[0] + 0.15, 0.5)
 
-    # TRIM gate below the pair, with the port stub to the lower edge
-    box("GatPoly", x + 0.34, y - 0.57, x + 0.47, y)
-    sketch.gate_contact(x + 0.405, y - 0.42)
-    box("Via1", x + 0.31, y - 0.515, x + 0.5, y - 0.325)
-    box("Metal2", x + 0.255, 0.0, x + 0.555, y - 0.25)
-    sketch.pin("Metal2", f"TRIM{bit}", x + 0.255, 0.0, x + 0.555, 0.5)
+    # Inverter beside the pair
+    # XIP is mirrored, with its output facing XIN, and the TB route ends before its VDD strip.
+    nmos = x + pair_width(bit) + NMOS_GAP
+    pmos = nmos + PMOS_STEP
+    sketch.place("nmos", nmos, y, w="0.3u", l="0.13u", ng=1)
+    sketch.place("pmos", pmos, y, w="0.6u", l="0.13u", ng=1)
 
-    # TB gate above the pair
-    box("GatPoly", x + 0.85, y + w, x + 0.98, GATE_BUS_Y)
-    sketch.gate_contact(x + 0.915, GATE_BUS_Y)
+    # The XIN gate contact is set to the right, clear of the source strip that runs down to VSS.
+    box("GatPoly", nmos + 0.34, TRIM_Y - 0.15, nmos + 0.47, y)
+    box("GatPoly", nmos + 0.34, TRIM_Y - 0.15, nmos + 0.72, TRIM_Y + 0.15)
+    box("Cont", nmos + 0.49, TRIM_Y - 0.08, nmos + 0.65, TRIM_Y + 0.08)
+    box("Metal1", nmos + 0.42, TRIM_Y - 0.17, nmos + 0.72, TRIM_Y + 0.17)
+    box("Via1", nmos + 0.475, TRIM_Y - 0.095, nmos + 0.665, TRIM_Y + 0.095)
+    box("GatPoly", pmos + 0.34, TRIM_Y, pmos + 0.47, y)
+    sketch.gate_contact(pmos + 0.405, TRIM_Y)
+    box("Via1", pmos + 0.31, TRIM_Y - 0.095, pmos + 0.5, TRIM_Y + 0.095)
+    box("Metal2", trim_gates[0] - 0.15, TRIM_Y - 0.17, pmos + 0.555, TRIM_Y + 0.17)
 
-    # Inverter XIN/XIP
-    inverter = x + INVERTER_X
-    sketch.place("nmos", inverter, NMOS_INV_Y, w="0.3u", l="0.13u", ng=1)
-    sketch.place("pmos", inverter, PMOS_INV_Y, w="0.6u", l="0.13u", ng=1)
-    box("GatPoly", inverter + 0.34, NMOS_INV_Y + 0.3, inverter + 0.47, PMOS_INV_Y)
-    box("GatPoly", inverter + 0.10, TRIM_PAD_Y - 0.15, inverter + 0.47, TRIM_PAD_Y + 0.15)
-    box("Cont", inverter + 0.17, TRIM_PAD_Y - 0.08, inverter + 0.33, TRIM_PAD_Y + 0.08)
-    box("Metal1", inverter + 0.10, TRIM_PAD_Y - 0.17, inverter + 0.40, TRIM_PAD_Y + 0.17)
-    box("Via1", inverter + 0.155, TRIM_PAD_Y - 0.095, inverter + 0.345, TRIM_PAD_Y + 0.095)
-    box("Metal2", inverter + 0.10, y - 0.59, inverter + 0.40, TRIM_PAD_Y + 0.17)
-    box("Metal2", x + 0.255, y - 0.59, inverter + 0.40, y - 0.25)
+    # TB from the inverter outputs to the XSG gates
+    box("Metal1", nmos + 0.58, y, nmos + 0.74, GATE_BUS_Y)
+    box("Metal1", pmos + 0.07, y, pmos + 0.23, GATE_BUS_Y)
+    box("Metal1", tb_gates[0] - 0.15, GATE_BUS_Y - 0.17, pmos + 0.23, GATE_BUS_Y + 0.17)
 
-    # TB: inverter output to the XSG gate
-    box("Metal1", inverter + 0.58, NMOS_INV_Y, inverter + 0.74, PMOS_INV_Y + 0.6)
-    box("Metal1", x + 0.765, GATE_BUS_Y - 0.17, inverter + 0.74, GATE_BUS_Y + 0.17)
-
-    # Inverter supplies
-    box("Metal1", inverter + 0.07, 0.5, inverter + 0.23, NMOS_INV_Y + 0.3)
-    box("Metal1", inverter + 0.07, PMOS_INV_Y, inverter + 0.23, 5.5)
+    # Inverter supplies and well tie
+    box("Metal1", nmos + 0.07, 0.5, nmos + 0.23, y + 0.3)
+    box("Metal1", pmos + 0.58, y, pmos + 0.74, VDD_Y)
+    box("NWell", pmos - 0.31, y - 0.31, pmos + 1.12, HEIGHT)
+    box("Activ", pmos - 0.05, VDD_Y + 0.1, pmos + 0.86, VDD_Y + 0.4)
+    for n in range(2):
+        box("Cont", pmos + 0.1 + 0.45 * n, VDD_Y + 0.17, pmos + 0.26 + 0.45 * n, VDD_Y + 0.33)
+    return drops, taps
 
 
 # ----------------------------------------------------------------------------
 # Cells and output
 # ----------------------------------------------------------------------------
-CELLS = {"trim_array": draw_trim_array}
+CELLS    = {"trim_array": draw_trim_array}
+PICTURED = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "NWell"]
 
 
-def picture(gds, png, width=900):
-    """A flat view of the cell with the kit's layer colours, at a height that keeps its shape."""
+def picture(gds, png, width=1200):
+    """The drawing layers of the cell in the kit's colours, at a height that keeps its shape."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -246,10 +274,17 @@ def picture(gds, png, width=900):
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(KIT_PYTHON, "..", "tech", "sg13g2.lyp"))
+    shown = {LAYERS[name] for name in PICTURED}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current()
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+        view.set_layer_properties(layers, properties)
+        layers.next()
     view.max_hier()
-    box = view.active_cellview().cell.dbbox()
-    view.zoom_box(box.enlarged(0.5, 0.5))
-    view.save_image(png, width, round(width * (box.height() + 1) / (box.width() + 1)))
+    box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
+    view.zoom_box(box)
+    view.save_image(png, width, round(width * box.height() / box.width()))
 
 
 def main():
