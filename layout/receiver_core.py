@@ -1,0 +1,313 @@
+# ----------------------------------------------------------------------------
+# receiver_core.py  --  drawn cells of the pyrecv receiver core
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "MIM":       (36, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+}
+PIN, LABEL = 2, 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+# ----------------------------------------------------------------------------
+# Drawing helpers, all in um
+# ----------------------------------------------------------------------------
+class Sketch:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.devices = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pin(self, layer, text, x1, y1, x2, y2):
+        number = LAYERS[layer][0]
+        self.cell.shapes(self.layout.layer(number, PIN)).insert(db.DBox(x1, y1, x2, y2))
+        self.cell.shapes(self.layout.layer(number, LABEL)).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+
+    def place(self, pcell, x, y, **params):
+        key = (pcell, tuple(sorted(params.items())))
+        if key not in self.devices:
+            self.devices[key] = self.layout.create_cell(pcell, "SG13_dev", params)
+        self.cell.insert(db.DCellInstArray(self.devices[key].cell_index(), db.DTrans(x, y)))
+
+    def stack(self, x, y, bottom, top, height=0.5):
+        """Vias from metal bottom to metal top at (x, y), on pads 0.29 wide and height tall."""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for metal in METALS[first:last + 1]:
+            self.box(metal, x - 0.145, y - height / 2, x + 0.145, y + height / 2)
+        for cut in CUTS[first:last]:
+            self.box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def gate_contact(self, x, y):
+        """Poly pad, contact and Metal1 pad centred on (x, y)."""
+        self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("Metal1", x - 0.15, y - 0.17, x + 0.15, y + 0.17)
+
+
+# ----------------------------------------------------------------------------
+# Trim array
+# ----------------------------------------------------------------------------
+# Capacitor row
+UNIT        = 1.2     # MIM side
+PLATE       = 0.6     # Metal5 margin round each MIM (MIM.c)
+UNIT_GAP    = 1.44    # MIM to MIM where the top plates are joined
+DUMMY_GAP   = 1.72    # MIM to MIM across a TopMetal1 gap (TM1.b)
+TOP_OVER    = 0.22    # TopMetal1 beyond the MIM, for a 1.64 um strip (TM1.a)
+ROW_ORDER   = ["dummy", 2, 1, 2, 0, 2, 1, 2, "dummy"]
+LINE_Y      = {2: 0.3, 1: 1.2, 0: 2.1}   # Metal4 bit lines above the plate edge
+
+# Switches, one column a bit
+COLUMNS     = [2, 1, 0]
+FINGERS     = {0: (1, 0.5), 1: (1, 1.0), 2: (2, 1.0)}   # fingers, width of each
+COLUMN_GAP  = 0.4     # NWell to the next pair (NW.d)
+NMOS_GAP    = 0.35    # pair to XIN
+PMOS_STEP   = 1.43    # XIN to XIP, with the well edge between (NW.c, NW.d)
+PAIR_Y      = 1.3     # bottom of every diffusion
+TRIM_Y      = 0.88    # gate contacts below the diffusions
+GATE_BUS_Y  = 2.67    # TB route above the tallest pair
+VDD_Y       = 3.05
+HEIGHT      = 3.75
+CAP_Y       = HEIGHT - 2 * PLATE - UNIT
+
+
+def draw_trim_array(layout):
+    sketch = Sketch(layout, "trim_array")
+    box = sketch.box
+
+    # Unit positions along the row
+    lefts, x = [], 1.44
+    for n, use in enumerate(ROW_ORDER):
+        lefts.append(x)
+        following = ROW_ORDER[n + 1] if n + 1 < len(ROW_ORDER) else None
+        x += UNIT + (DUMMY_GAP if "dummy" in (use, following) else UNIT_GAP)
+    width = lefts[-1] + UNIT + 1.44
+    mim_bottom, mim_top = CAP_Y + PLATE, CAP_Y + PLATE + UNIT
+
+    # Capacitor units from the kit's PCell
+    for left in lefts:
+        sketch.place("cmim", left, mim_bottom, w="1.2u", l="1.2u")
+
+    # Top plate A over the active units
+    active = [left for left, use in zip(lefts, ROW_ORDER) if use != "dummy"]
+    box("TopMetal1", active[0] - 0.03, mim_bottom - TOP_OVER, active[-1] + UNIT + 0.03, mim_top + TOP_OVER)
+    sketch.pin("TopMetal1", "A", active[3], mim_bottom, active[3] + UNIT, mim_top)
+
+    # Dummy units tied to VSS
+    for left, outward in ((lefts[0], -1), (lefts[-1], 1)):
+        edge = left if outward < 0 else left + UNIT
+        inner = left + UNIT + 0.03 if outward < 0 else left - 0.03
+        via = edge + outward * 0.6
+        box("TopMetal1", inner, mim_bottom - TOP_OVER, via + outward * (0.42 + 0.42), mim_top + TOP_OVER)
+        box("TopVia1", via, mim_bottom + 0.39, via + outward * 0.42, mim_top - 0.39)
+        box("Metal5", edge, CAP_Y, via + outward * 0.52, HEIGHT)
+        strap = via + outward * 0.52
+        box("Metal5", strap, 0.0, strap - outward * 0.68, CAP_Y)
+        sketch.stack(strap - outward * 0.34, 0.25, "Metal1", "Metal5", 0.5)
+
+    # Rails and substrate tie
+    box("Metal1", 0.0, 0.0, width, 0.5)
+    box("Activ", 0.2, 0.1, width - 0.2, 0.4)
+    box("pSD", 0.17, 0.07, width - 0.17, 0.43)
+    x = 0.4
+    while x + 0.16 < width - 0.4:
+        box("Cont", x, 0.17, x + 0.16, 0.33)
+        x += 0.5
+    box("Metal1", 0.0, VDD_Y, width, VDD_Y + 0.5)
+    sketch.pin("Metal1", "VSS", 0.0, 0.0, 1.0, 0.5)
+    sketch.pin("Metal1", "VDD", 0.0, VDD_Y, 1.0, VDD_Y + 0.5)
+
+    # Switch columns, centred under the row
+    spans, x = [], 0.0
+    for bit in COLUMNS:
+        spans.append(x)
+        x += column_width(bit) + COLUMN_GAP
+    start = (width - (x - COLUMN_GAP)) / 2
+    drops, rx = {}, []
+    for bit, offset in zip(COLUMNS, spans):
+        drops[bit], taps = draw_switches(sketch, start + offset, bit)
+        rx += taps
+
+    # RX bus on Metal3
+    box("Metal3", min(rx) - 0.13, 0.1, max(rx) + 0.13, 0.4)
+    sketch.pin("Metal3", "RX", min(rx) - 0.13, 0.1, min(rx) + 0.37, 0.4)
+
+    # Bit lines under the plates
+    for bit, offset in LINE_Y.items():
+        centres = [left + UNIT / 2 for left, use in zip(lefts, ROW_ORDER) if use == bit]
+        y = CAP_Y + offset
+        ends = centres + drops[bit]
+        box("Metal4", min(ends) - 0.15, y - 0.15, max(ends) + 0.15, y + 0.15)
+        for centre in centres:
+            box("Via4", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+    return sketch.cell
+
+
+def pair_width(bit):
+    return 0.81 + 0.51 * (2 * FINGERS[bit][0] - 1)
+
+
+def column_width(bit):
+    return pair_width(bit) + NMOS_GAP + PMOS_STEP + 1.12
+
+
+def draw_switches(sketch, x, bit):
+    """Switch pair XSR/XSG on one diffusion, folded for bit 2, and the inverter XIN/XIP beside it.
+    Returns the x of the T and RX strips."""
+    box = sketch.box
+    fingers, w = FINGERS[bit]
+    y, middle, size = PAIR_Y, PAIR_Y + w / 2, f"{w:g}u"
+    gates = 2 * fingers
+    strips = [x + 0.15 + 0.51 * n for n in range(gates + 1)]
+
+    # Switch pair, folded for bit 2
+    for n in range(gates):
+        sketch.place("nmos", x + 0.51 * n, y, w=size, l="0.13u", ng=1)
+    nets = ["RX", "T", "VSS", "T", "RX"][:gates + 1]
+    line = CAP_Y + LINE_Y[bit]
+    for strip, net in zip(strips, nets):
+        if net == "VSS":
+            box("Metal1", strip - 0.08, 0.5, strip + 0.08, y + 0.1)
+            continue
+        sketch.stack(strip, middle, "Metal1", "Metal3", min(w, 0.5))
+    drops = [strip for strip, net in zip(strips, nets) if net == "T"]
+    taps = [strip for strip, net in zip(strips, nets) if net == "RX"]
+
+    # RX down to the bus, T up to its bit line
+    for tap in taps:
+        box("Metal3", tap - 0.13, 0.1, tap + 0.13, middle + 0.1)
+    for drop in drops:
+        box("Metal3", drop - 0.13, min(middle, line) - 0.145, drop + 0.13, max(middle, line) + 0.145)
+        box("Via3", drop - 0.095, line - 0.095, drop + 0.095, line + 0.095)
+        box("Metal4", drop - 0.15, line - 0.15, drop + 0.15, line + 0.15)
+
+    # TRIM and TB gates, below and above the pair
+    trim_gates = [x + 0.405 + 0.51 * n for n in range(gates) if n % 4 in (0, 3)]
+    tb_gates = [x + 0.405 + 0.51 * n for n in range(gates) if n % 4 in (1, 2)]
+    for gate in trim_gates:
+        box("GatPoly", gate - 0.065, TRIM_Y, gate + 0.065, y)
+        sketch.gate_contact(gate, TRIM_Y)
+        box("Via1", gate - 0.095, TRIM_Y - 0.095, gate + 0.095, TRIM_Y + 0.095)
+    for gate in tb_gates:
+        box("GatPoly", gate - 0.065, y + w, gate + 0.065, GATE_BUS_Y)
+        sketch.gate_contact(gate, GATE_BUS_Y)
+    box("Metal2", trim_gates[0] - 0.15, 0.0, trim_gates[0] + 0.15, TRIM_Y + 0.17)
+    sketch.pin("Metal2", f"TRIM{bit}", trim_gates[0] - 0.15, 0.0, trim_gates[0] + 0.15, 0.5)
+
+    # Inverter beside the pair
+    # XIP is mirrored, with its output facing XIN, and the TB route ends before its VDD strip.
+    nmos = x + pair_width(bit) + NMOS_GAP
+    pmos = nmos + PMOS_STEP
+    sketch.place("nmos", nmos, y, w="0.3u", l="0.13u", ng=1)
+    sketch.place("pmos", pmos, y, w="0.6u", l="0.13u", ng=1)
+
+    # The XIN gate contact is set to the right, clear of the source strip that runs down to VSS.
+    box("GatPoly", nmos + 0.34, TRIM_Y - 0.15, nmos + 0.47, y)
+    box("GatPoly", nmos + 0.34, TRIM_Y - 0.15, nmos + 0.72, TRIM_Y + 0.15)
+    box("Cont", nmos + 0.49, TRIM_Y - 0.08, nmos + 0.65, TRIM_Y + 0.08)
+    box("Metal1", nmos + 0.42, TRIM_Y - 0.17, nmos + 0.72, TRIM_Y + 0.17)
+    box("Via1", nmos + 0.475, TRIM_Y - 0.095, nmos + 0.665, TRIM_Y + 0.095)
+    box("GatPoly", pmos + 0.34, TRIM_Y, pmos + 0.47, y)
+    sketch.gate_contact(pmos + 0.405, TRIM_Y)
+    box("Via1", pmos + 0.31, TRIM_Y - 0.095, pmos + 0.5, TRIM_Y + 0.095)
+    box("Metal2", trim_gates[0] - 0.15, TRIM_Y - 0.17, pmos + 0.555, TRIM_Y + 0.17)
+
+    # TB from the inverter outputs to the XSG gates
+    box("Metal1", nmos + 0.58, y, nmos + 0.74, GATE_BUS_Y)
+    box("Metal1", pmos + 0.07, y, pmos + 0.23, GATE_BUS_Y)
+    box("Metal1", tb_gates[0] - 0.15, GATE_BUS_Y - 0.17, pmos + 0.23, GATE_BUS_Y + 0.17)
+
+    # Inverter supplies and well tie
+    box("Metal1", nmos + 0.07, 0.5, nmos + 0.23, y + 0.3)
+    box("Metal1", pmos + 0.58, y, pmos + 0.74, VDD_Y)
+    box("NWell", pmos - 0.31, y - 0.31, pmos + 1.12, HEIGHT)
+    box("Activ", pmos - 0.05, VDD_Y + 0.1, pmos + 0.86, VDD_Y + 0.4)
+    for n in range(2):
+        box("Cont", pmos + 0.1 + 0.45 * n, VDD_Y + 0.17, pmos + 0.26 + 0.45 * n, VDD_Y + 0.33)
+    return drops, taps
+
+
+# ----------------------------------------------------------------------------
+# Cells and output
+# ----------------------------------------------------------------------------
+CELLS    = {"trim_array": draw_trim_array}
+PICTURED = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "NWell"]
+
+
+def picture(gds, png, width=1200):
+    """The drawing layers of the cell in the kit's colours, at a height that keeps its shape."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KIT_PYTHON, "..", "tech", "sg13g2.lyp"))
+    shown = {LAYERS[name] for name in PICTURED}
+    layers = view.begin_layers()
+    while not layers.at_end():
+        properties = layers.current()
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+        view.set_layer_properties(layers, properties)
+        layers.next()
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
+    view.zoom_box(box)
+    view.save_image(png, width, round(width * box.height() / box.width()))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the receiver core cells.")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--out", default="build/layout")
+    parser.add_argument("--image", metavar="FOLDER", help="also write FOLDER/CELL_layout.png")
+    arguments = parser.parse_args()
+    os.makedirs(arguments.out, exist_ok=True)
+
+    for name in arguments.cells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = CELLS[name](layout)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        path = os.path.join(arguments.out, f"{name}.gds")
+        layout.write(path, options)
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.1f} um2, {path}")
+        if arguments.image:
+            picture(path, os.path.join(arguments.image, f"{name}_layout.png"))
+
+
+if __name__ == "__main__":
+    main()
