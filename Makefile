@@ -75,7 +75,7 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest layout signoff
 
 results:
 	python3 doc/results_table.py README.md

@@ -15,7 +15,7 @@ VBENCH vbench 0  {vdd}
 *   66-76   REFRESH with OUT low
 *   80      rise
 *   85-95   REFRESH with OUT high
-*   100     fall
+*   100     fall, with 10 ns for its PHI2 where the fall is late
 VRSTS  rst_s  0  pwl(0 {vdd} 50n {vdd} 50.05n 0)
 VDATS  data   0  pwl(0 0 55n 0 55.05n {vdd} 57n {vdd} 57.05n 0 59n 0 59.05n {vdd} 61n {vdd} 61.05n 0
 +                    80n 0 80.05n {vdd} 100n {vdd} 100.05n 0)
@@ -43,7 +43,7 @@ XVC    low nc  nc  outc outbc high low  low low high vdd 0   first_stage
 .control
 set num_threads=1
 save v(xrx.a) v(xrx.c) v(xrx.xcp.p1s) v(xrx.xcp.zs) v(nm) v(nc) v(vdd)
-tran 20p 104n 0 50p
+tran 20p 110n 0 50p
 wrdata autozero.txt v(xrx.a) v(xrx.c) v(xrx.xcp.p1s) v(xrx.xcp.zs) v(nm) v(nc) v(vdd)
 .endc
 .end
