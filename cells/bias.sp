@@ -29,17 +29,108 @@ XMPC2  PC    VBP   VDD   VDD  sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=
 XMND1  VBN   VBN   ND    VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMND2  ND    VBN   VSS   VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
-* start-up
-* X is held high by MS3 whenever NG is low, and MS1 then pulls VBP towards
-* VSS until the PMOS legs lift NG. CSX lifts X with the VDD ramp so that the
-* kick starts before MS3 has charged it.
-* MS1 1u / 0.13u: strong kick to VSS, off once X is low
-XMS1   VBP   X     VSS   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* ----------------------------------------------------------------------------
+* Start-up kick
+* ----------------------------------------------------------------------------
+* X is held high by MS3 whenever NG is low, and MS1 and MS1X then pull the
+* line and the boost copy of VBP towards VSS until the PMOS legs lift NG.
+* CSX lifts X with the VDD ramp so that the kick starts before MS3 has
+* charged it. The kick gates are analog, so the kick fades as NG rises.
+* MS1 1u / 0.5u: L = 0.5u lowers the threshold, so that X at about half VDD
+* still kicks at slow
+XMS1   VBP   X     VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* MS1X 1u / 0.5u: same kick on VBPX, which carries the boost diodes
+XMS1X  VBPX  X     VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * MS2 1u / 1u on NG, the fastest node to answer the kick, which keeps the
 * overshoot of VBP small
 XMS2   X     NG    VSS   VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * MS3 0.15u / 20u: weakest practical pull-up, its current runs all the time
 XMS3   X     VSS   VDD   VDD  sg13_lv_pmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-* CSX 3u x 3u: about 13 fF, well above the gate of MS1 and the drain of MS2
+* CSX 3u x 3u: about 13 fF, above the gates of MS1 and MS1X and the drain of MS2
 XCSX   VDD   X     cap_cmim w=3u l=3u
+
+* ----------------------------------------------------------------------------
+* Boost timer
+* ----------------------------------------------------------------------------
+* The 2.5 uA branches settle the consumer gates on VBP with a time constant
+* of about 13 ns, too slow for the start-up. For the first 40 to 55 ns after
+* power-up a copy of the core eight times stronger is therefore switched onto
+* both lines. It is cut off in order: BOOST opens the line switches while
+* BOOSTB turns on their dummies, about 2 ns later OFFB opens the MN2X drain
+* and lifts VBPX, and OFF grounds NGX and VBNX. The copy draws 120 to 190 uA
+* while it is on and nothing afterwards.
+* CT 6u x 6u: about 55 fF, lifts T with the VDD ramp and sets the boost time
+XCT    VDD   T     cap_cmim w=6u l=6u
+* MT 0.3u / 2u on VBN: 0.8 to 1.3 uA, drains CT only once the bias is up
+XMT    T     VBN   VSS   VSS  sg13_lv_nmos w=0.3u l=2u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MI1 to MI3 0.3u / 0.13u: minimum inverters squaring the slow ramp of T
+XMI1N  A1    T     VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI1P  A1    T     VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI2N  A2    A1    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI2P  A2    A1    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI3N  A3    A2    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI3P  A3    A2    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MI4N 0.15u / 2u: BOOST falls in about 0.5 ns, so the switch channels
+* empty into the low-impedance boost side rather than into the lines
+XMI4N  BOOST A3    VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
+* MI4P 0.3u / 0.13u: BOOST follows VDD up at power-up
+XMI4P  BOOST A3    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MI5 is driven from A2, one stage ahead of MI4. MI5P 0.3u / 1.3u slows the
+* BOOSTB rise to about 1.5 ns, set by simulation of the step on VBN at release
+XMI5N  BOOSTB A2   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI5P  BOOSTB A2   VDD   VDD  sg13_lv_pmos w=0.3u l=1.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MI6N 0.15u / 4u: delays OFFB by about 2 ns, so the copy is cut only after
+* the line switches have opened. MI6P 0.3u / 0.13u holds OFFB high at power-up
+XMI6N  OFFB  BOOSTB VSS  VSS  sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u
+XMI6P  OFFB  BOOSTB VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MI7 0.3u / 0.13u: minimum inverter for OFF
+XMI7N  OFF   OFFB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI7P  OFF   OFFB  VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* ----------------------------------------------------------------------------
+* Boost copy of the core
+* ----------------------------------------------------------------------------
+* The copy runs at the current density of the core, with single PMOS units
+* in place of the two-unit stacks (a single unit carries 2.01 to 2.02 times
+* the stack current at every corner), so VBPX sets the unit current on VBP
+* to about 1 %.
+* Its PMOS gates sit on VBPX, not on the line, because turning off a device
+* whose gate stays on the line dumps its channel charge there.
+* MPAX 8 units of 1u / 1u: feeds NGX at eight times the MPA current
+XMPAX  NGX   VBPX  VDD   VDD  sg13_lv_pmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* MN1X 16 copies of MN1: same density as MN1
+XMN1X  NGX   NGX   VSS   VSS  sg13_lv_nmos w=16u l=0.13u ng=16 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+* MN2X 16 copies of MN2: same density as MN2
+XMN2X  DX    NGX   NRX   VSS  sg13_lv_nmos w=32u l=1u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u
+* RREFX 26.5u / 2u rppd, about RREF / 16.4: centres the boosted lines on
+* their final values, within 1.3 % before release at every corner
+XRREFX NRX   VSS   VSS  rppd w=2u l=26.5u
+* MPBX 8 units of 1u / 1u: the boost diode, eight times the gm of MPB
+XMPBX  VBPX  VBPX  VDD   VDD  sg13_lv_pmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* MPCX 8 units of 1u / 1u: feeds VBNX at eight times the MPC current
+XMPCX  VBNX  VBPX  VDD   VDD  sg13_lv_pmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* MNDX 16 two-unit stacks: same density as the MND stack, so VBNX matches VBN
+XMNDX1 VBNX  VBNX  NDX   VSS  sg13_lv_nmos w=16u l=1u ng=16 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XMNDX2 NDX   VBNX  VSS   VSS  sg13_lv_nmos w=16u l=1u ng=16 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+
+* ----------------------------------------------------------------------------
+* Line switches and turn-off
+* ----------------------------------------------------------------------------
+* MSP 1u / 0.13u: small, to keep its released charge on VBP low
+XMSP   VBPX  BOOST VBP   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* MSPD 0.5u / 0.13u: half-size dummy for the charge of MSP
+XMSPD  VBP   BOOSTB VBP  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* MSN 1u / 0.13u: wider switches gave larger release steps on VBN
+XMSN   VBNX  BOOST VBN   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* MSND 0.75u / 0.13u: above half size, set by simulation of the step on
+* VBN at release
+XMSND  VBN   BOOSTB VBN  VSS  sg13_lv_nmos w=0.75u l=0.13u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+* MOD 4u / 0.13u: opens the MN2X drain, because MN2X (threshold 0.1 V at
+* fast) leaked 0.4 uA with NGX grounded. 4u keeps it out of the boost level
+XMOD   VBPX  OFFB  DX    VSS  sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* MOP, MOG, MON 0.3u / 0.13u: hold the copy off, minimum size as they carry
+* no current once the copy is cut
+XMOP   VBPX  OFFB  VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMOG   NGX   OFF   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMON   VBNX  OFF   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 .ends bias
