@@ -52,7 +52,7 @@ PATTERN_BITS = 32
 PATTERN_START = RESET_END + 2e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
-SWING_STEP = 0.040
+SWING_STEP = 0.020
 RESOLUTION = 0.005
 
 DECK = """* pyrecv trim session
@@ -222,17 +222,21 @@ def pattern_errors(session, folder, code, swing, vdd, bits):
 def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION):
     """Smallest swing that test() passes, to resolution, above floor.
 
-    floor is taken as failing. The search steps up from it until a swing
-    passes, then bisects the last step. Returns None if ceiling fails too.
+    floor is taken as failing. The first trial is one resolution above it,
+    which ends the search where the thresholds alone limit the swing.
+    Otherwise the search steps up until a swing passes, then bisects the
+    last step. Returns None if ceiling fails too.
     """
     low = floor
-    high = min(floor + step, ceiling)
+    high = min(floor + resolution, ceiling)
+    if test(high):
+        return high
     for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
-        if test(high):
-            break
         if high >= ceiling:
             return None
         low, high = high, min(high + step, ceiling)
+        if test(high):
+            break
     else:
         return None
     while high - low > resolution + 1e-9:
@@ -242,13 +246,6 @@ def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION)
         else:
             low = middle
     return high
-
-
-def print_table(table):
-    text = lambda value: "none" if value is None else f"{value * 1e3:.1f} mV"
-    for code in sorted(table):
-        s_rise, s_fall = table[code]
-        print(f"code {code:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
 
 
 def search(session, folder, vdd):

@@ -114,9 +114,12 @@ def test_search_steps_up_and_bisects_to_the_resolution(edge, floor):
     found = trim.smallest_swing(passes, floor, trim.FULL_SWING)
     assert edge <= found <= edge + trim.RESOLUTION + 1e-9
     assert all(swing > floor for swing in calls)
-    steps = np.ceil((edge - floor) / trim.SWING_STEP - 1e-9)
+    assert calls[0] == pytest.approx(floor + trim.RESOLUTION)
+    steps = np.ceil((edge - floor - trim.RESOLUTION) / trim.SWING_STEP - 1e-9)
     halvings = np.ceil(np.log2(trim.SWING_STEP / trim.RESOLUTION))
-    assert len(calls) <= steps + halvings
+    assert len(calls) <= 1 + steps + halvings
+    if edge <= floor + trim.RESOLUTION:
+        assert len(calls) == 1
 
 
 def test_search_fails_when_the_full_swing_fails():
