@@ -135,3 +135,83 @@ These came out of the block benches of the driver and the pulse generator
   quiet timeout falls inside a forced refresh sequence, and can give a
   one-cycle READY pulse when the timeout follows a forced refresh by five
   cycles. Both are legal and show up in the sequence scripts.
+
+13. Choice of the A-path limit
+==============================
+
+The two forms of the limit were compared on the next first stage
+(``cells/next/first_stage.sp``) alone, with an ideal 5 uA bias unit, by
+``signoff sim benches/blocks/core.toml stack_dc --corner C`` (schematic, DC
+operating points). The table gives the trip point with the limit bypassed
+(self-biased) and closed, the C trip point against the keeper, the stack
+current between edges in the low state (A one kick of 77 mV below V_M) and
+with IDLE high, and the supply that a replica stack needs to carry 30 uA,
+which a voltage limit would need to leave as headroom.
+
+=========  =========  =========  =========  =========  =========  ==========  ==========
+corner     V_M self   I self     V_M lim    I lim      V_C        I low       V for 30 uA
+=========  =========  =========  =========  =========  =========  ==========  ==========
+tt         442 mV     90.2 uA    354 mV     25.8 uA    578 mV     7.6 uA      0.948 V
+slow       437 mV     23.5 uA    412 mV     13.5 uA    350 mV     1.5 uA      1.116 V
+fast       455 mV     192.9 uA   277 mV     28.1 uA    802 mV     12.7 uA     0.778 V
+=========  =========  =========  =========  =========  =========  ==========  ==========
+
+A voltage limit needs 1.116 V at slow for 30 uA, more than the 1.08 V supply,
+so the series current limit was chosen. It holds I_A within a factor of 2.1
+over the corners, and the stack current with IDLE high is 0.05 nA at slow and
+45.7 nA at fast. A footer between B and MN1 acts as a cascode and cuts MN1's
+DIBL. The cost is the step of V_M between the self-biased and the limited
+trip point (88 mV at tt, 178 mV at fast), which is why every autozero must end
+with the limit closed.
+
+14. Next receiver core, attempts on the lane
+============================================
+
+The next core (``cells/next/``: charge pump, first stage with the series
+limit, a pulse generator whose delay line is starved from the bias, and the
+bias) was run in the lane bench by ``signoff sim benches/blocks/next.toml
+lane_next --corner C`` (schematic) on a branch that is not merged. None of
+its runs receives the pattern, so the lane keeps the first cut.
+
+- Attempt 1, the blocks tuned with stand-in pulses in their own bench: at
+  slow the C precharge from VSS was too slow for the switch phase, k was about
+  0.6 and k_C 0.54, and the delays were 2 to 10 times over their budgets.
+- Attempt 2, the blocks joined with the bias: 92 errors in 200 bits at tt,
+  energy 89 fJ/bit. After every rise C ends PHI1 at 0.23 to 0.25 V against
+  V_C of about 0.58 V, the C kick leaves it below V_C, MP2 beats the keeper
+  and OUT falls by itself about 1.8 ns after each rise. MN1 still conducts
+  during PHI1, because MN4 takes about 250 ps to ground A, and fights the C
+  precharge.
+- Attempt 3, the footer opened during PHI1, C_CH raised to 70 fF, larger
+  switch and limit drivers, and the keeper and limit resized over several
+  runs: k rose to 0.66 to 0.72 on A and 0.59 to 0.78 on C, but C still ends
+  PHI1 0.08 to 0.31 V short of V_C at tt and slow, and the runs keep 60 to 92
+  errors. The C autozero slews B and C together through the stack at about
+  0.7 V/ns, too slowly for one switch phase from a start at VSS.
+
+The analysis points at the C autozero's start: MNC holds C at VSS in the low
+state, so every PHI1 has to lift C by V_C (0.35 to 0.8 V) through the stack.
+A C precharge that starts near V_C, or a separate drive of C towards V_C at
+the start of PHI1, is the next step.
+
+15. Bias start-up
+=================
+
+A delta-VGS/R reference on rppd gave a unit current that spread 2.2 times over
+the corners. A threshold-difference pair (MN1 1u/0.13u against MN2 2u/1u over
+rppd) brought that to 1.19 (4.55 to 5.41 uA). With the first start-up, a kick
+that pulls VBP low until the core conducts, the lines took 32 to 43 ns to come
+within 5% after the VDD ramp, against 10 ns, because the 2.5 uA diode
+branches charge about 135 fF of line and mirror gates (a time constant of
+about 13.5 ns on VBP). Speeding the branches alone would need about 15 uA of
+standing current. The start-up now runs a copy of the core eight times
+stronger on its own nodes, switched onto the lines, and a timer capacitor that
+the VDD ramp charges cuts the copy off 40 to 55 ns after power-up. Runs of
+``signoff sim signoff/pyrecv.toml bias --corner C`` (schematic) give start_ns
+6.2 (tt), 8.6 (slow), 7.5 (slow_hot) and 5.2 (fast), the lines within
+0.0001% through 4 us of IDLE, and 7.1 to 7.9 uA of supply current. The copy
+draws 120 to 190 uA while it is on. Its release moves the mirror currents by
+up to 3.5% (fast). The timer depends on the VDD ramp, so on a supply that is
+already up the start-up falls back to the kick and its 33 to 43 ns. The lines
+ripple by 72 to 129 mV while the switches of the lane are not connected;
+decoupling on VBN cut that to 40 mV but slowed VBN at slow to 18 ns.

@@ -248,6 +248,13 @@ def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION)
     return high
 
 
+def print_table(table):
+    text = lambda value: "none" if value is None else f"{value * 1e3:.1f} mV"
+    for code in sorted(table):
+        s_rise, s_fall = table[code]
+        print(f"code {code:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
+
+
 def search(session, folder, vdd):
     table = ramp(session, folder, vdd)
     print_table(table)

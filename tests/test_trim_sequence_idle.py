@@ -303,3 +303,18 @@ def test_autozero_opening_is_where_the_gate_reaches_the_net():
     assert ends[0] == pytest.approx(4e-9 + 7e-9 / 13, abs=2e-12)
     residual = autozero_figures.residuals(time, net, gate, np.full_like(time, 0.44), 1, VDD)
     assert residual[0] == pytest.approx(0.4 + 0.1 * 7 / 13 - 0.44, abs=1e-4)
+
+
+def test_search_chains_the_ramp_and_the_pattern(monkeypatch):
+    table = {code: (0.100 + 0.005 * code, 0.120) for code in trim.CODES}
+    monkeypatch.setattr(trim, "ramp", lambda session, folder, vdd: table)
+    tried = []
+    def errors(session, folder, code, swing, vdd, bits):
+        tried.append((code, swing))
+        return 0 if swing >= 0.150 else 3
+    monkeypatch.setattr(trim, "pattern_errors", errors)
+    found, code, swing = trim.search(None, "unused", VDD)
+    assert found is table
+    assert code == trim.best_code(table)
+    assert all(entry[0] == code for entry in tried)
+    assert 0.150 <= swing <= 0.150 + trim.RESOLUTION + 1e-9
