@@ -6,7 +6,7 @@ SCENARIOS  := build/sequencer/scenario_sequence.vvp build/sequencer/scenario_lon
 STIMULUS   := benches/data_500m.inc benches/data_1g.inc
 SEQUENCER  := rtl/sequencer.sv benches/lane_scenario.sv
 
-.PHONY: all typ corners sequence long idle bias trim layout layout_image test signoff pytest results clean
+.PHONY: all typ corners crossings sequence long idle bias trim layout layout_image test signoff pytest results clean
 
 all: $(SCENARIOS)
 
@@ -39,6 +39,11 @@ corners: all
 
 sequence: all
 	signoff sim $(CONFIG) sequence --corner tt
+
+# the lane and sequence at the process corners crossed with -40 and 85 C and
+# both supply pairs, outside CI; writes doc/crossings.rst
+crossings: all layout
+	python3 doc/crossings.py doc/crossings.rst --jobs 4
 
 # over 40 minutes of CPU, so outside CI; results are kept in doc/design_review.rst
 long: all

@@ -215,3 +215,30 @@ up to 3.5% (fast). The timer depends on the VDD ramp, so on a supply that is
 already up the start-up falls back to the kick and its 33 to 43 ns. The lines
 ripple by 72 to 129 mV while the switches of the lane are not connected;
 decoupling on VBN cut that to 40 mV but slowed VBN at slow to 18 ns.
+
+16. Trim readings after RESET and the cost of the search
+========================================================
+
+The first ramp run read code 000 right after RESET and the other codes after
+a data fall. At slow the first code read an s_rise of about 105 mV and the
+later ones 150 to 185 mV, the history dependence of the A autozero (faults D4
+and R6), and 12 of 30 slow samples ended with no code that gave both
+thresholds, because a fall from the 0.30 V ramp top was not always decided.
+The ramp run now starts with a full-swing rise and fall after RESET, and each
+code's ramp ends with a step to the full swing before its fast fall. In
+``signoff sim signoff/pyrecv.toml trim --corner tt`` and ``--corner slow``
+(30 samples each, schematic with the trim array extracted) every sample gave
+its figures: hysteresis 61 to 122 mV at tt and 109 to 169 mV at slow, smallest
+swing 114 to 142 mV at tt (met) and 173 to 224 mV at slow (over 180 mV).
+
+A sample costs 25 to 57 s of CPU at tt and 51 to 71 s at slow, against 30 s
+in the plan's budget, so the trim of 60 samples takes about 2900 s. The ramp
+run (150 ns) takes about 18 s and each pattern run (32 bits after RESET,
+80 ns) 10 to 13 s. The search tries one resolution above the larger threshold
+first, which is enough at tt, and steps up by 20 mV and bisects at slow,
+where the decision rather than the thresholds limits the swing. A looser
+tolerance (reltol 1e-3 instead of 1e-4) made a pattern run 2.6 times faster
+but changed the received bits near the smallest swing (5 OUT edges against 12
+in the same 0.23 V run at slow), so it was not used. Bench buffers on the
+trim pins, IN and RESET were replaced by ideal sources, which removed 26
+transistors of 240. The first cut's pulse generator alone has 136.

@@ -150,6 +150,61 @@ The revised plan was read once more for what the revision changed.
      - idle bench at fast with IDLE high (``idle.current_na``)
      - Miss. 59.7 uA at fast with IDLE high (signoff run, schematic).
 
+   * - R5
+     - A series limit closed from PHI2 to the next PHI2 sits in series with
+       MP2 in the high state, so only I_A - I_K charges B at a fall, and OUT
+       never falls where I_A is at most I_K.
+     - fatal
+     - The limit acts in the low state only and is bypassed from the rise of
+       OUT to the next PHI2 (LIM from the pulse generator).
+     - lane bench at slow and slow_hot, falling-edge delay, on the next core
+     - Open. The lane still has the first cut, which has no limit. The next
+       core with the bypassed limit does not yet receive the pattern (design
+       note 14).
+   * - R6
+     - With a series limit the loop keeps only MN1's gm and V_M steps from the
+       self-biased point, so A ends high after a data PHI2 but settles after
+       RESET, and s_rise depends on history.
+     - fatal
+     - Series limit chosen by the study (design note 13). Every autozero ends
+       with the same closed phase. The trim reads every code after a data
+       fall.
+     - autozero bench at every corner (``autozero.residual_a_mv``,
+       ``autozero.spread_a_mv``), trim bench at tt and slow
+     - Miss on the first cut (see the rows of the results table). The trim
+       now primes its ramp run with a data fall, so that the code read first
+       no longer sees the RESET level.
+   * - R7
+     - C_KA, an IDLE step capacitor and three trim load units leave k about
+       0.56, so the 0.75 line could not be met.
+     - serious
+     - C_IA and C_IC go, IDLE cuts the stack, k budget 0.70.
+     - lane bench, ``lane.k_a`` and ``lane.k_c`` at every corner (rows
+       ``coupling_a`` and ``coupling_c``)
+     - Miss on the first cut: about 0.63 on A and on C at tt. The next core
+       reaches 0.66 to 0.72 on A in its lane runs (design note 14).
+   * - R8
+     - At tt the kick cuts a moderate-inversion current only to a quarter,
+       so the stack carries 8 to 22 uA between edges.
+     - serious
+     - Line of 10 uA, total 160 fJ/bit, pulse generator and switch drivers
+       35 fJ/bit.
+     - lane bench energy by block at tt (``lane.energy_<block>_fj``)
+     - Miss on the first cut: first stage 206, pulse generator 56, charge
+       pump 52, driver 41 of 355 fJ/bit (``signoff sim`` of the lane at tt,
+       trim array extracted).
+   * - R9
+     - A bias that restarts within 10 ns after IDLE needs standing current,
+       and a bias turned down wakes in 8 to 40 ns.
+     - serious
+     - The bias keeps running through IDLE. The sequencer waits W cycles
+       (1 to 8) after IDLE falls.
+     - bias bench at every corner (rows ``bias_start``, ``bias_idle``,
+       ``bias_spread``), sequencer with W = 1 and 3 in Icarus
+     - Met on the bias bench: start 5.2 to 8.6 ns, lines within 0.0001%
+       through 4 us of IDLE, unit current 4.55 to 5.41 uA (design note 15).
+       The bias is not yet connected in the lane, so W stays 1.
+
 4. Cases from the reading of the sequencer and wake path
 ========================================================
 
@@ -204,3 +259,90 @@ kept as a row or a run of the project's own.
      - idle bench at fast (``idle.a_drift_mv`` over all four windows,
        ``idle.out_flips``), ``make long`` with 9 us idles
      - Drift miss (113 mV at fast). OUT flips: 0 (signoff run, schematic).
+
+5. Faults found in the first cut
+================================
+
+The first cut was read as at a design review, from its netlists and from
+waveforms of the lane, sequence and autozero benches. The table lists each
+fault with its repair and the run that covers it. The repairs belong to the
+next core, which is not yet in the lane (design note 14), so the results are
+those of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 24 20 20
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Result
+   * - D1
+     - At slow a data PHI1 starts C near VSS and ends 60 to 140 mV short of
+       V_C, a refresh PHI1 starts near V_C and settles. C_KC was sized on the
+       short level, so the first fall after a refresh in the high state takes
+       2.1 to 2.4 ns.
+     - A C precharge that ends at V_C from every start, and C_KC sized after
+       it.
+     - sequence bench at every corner (``sequence.errors``), autozero bench
+       (``autozero.residual_c_mv``, ``autozero.spread_c_mv``)
+     - Open. Autozero bench at slow_hot: the fall after the refresh in the
+       high state starts PHI2 3.4 ns after the input edge, so the bench now
+       runs 10 ns past that fall to measure it.
+   * - D2
+     - At slow IN to HOLD1 fall takes 2.04 ns, longer than a bit.
+     - Switch gates from the pulse generator's own drivers, budgets of the
+       plan.
+     - lane bench at every corner (``lane.restore_ps``)
+     - Open (row ``restore`` pending).
+   * - D3
+     - TAIL1 and TAIL2B start 60 to 130 ps before the switches they follow
+       open, so C drops 82 mV and A is lifted 38 mV.
+     - Each tail from the chain of the switch it follows.
+     - lane bench at slow and fast, tail start against switch opening
+     - Open. The next pulse generator takes each tail from its switch chain;
+       no tail-against-switch figure is printed yet.
+   * - D4
+     - At slow A before a rise is 0.44 V after data, 0.49 V after RESET and
+       0.50 V after a refresh, and MNC leaves C at 0.06 to 0.25 V during ZA.
+     - MNC fast enough that C is at VSS before PHI2, the same start for every
+       autozero.
+     - precharge spread rows at every corner (``lane.a_spread_mv``,
+       ``sequence.a_spread_mv``), trim bench
+     - Open (rows ``precharge_spread_data`` and ``precharge_spread_wake``
+       pending). The trim now reads every code after a data fall, which
+       removed a 50 to 80 mV low reading of the first code.
+   * - D5
+     - At fast IDLE steps A by 94 mV and C by 88 mV, not 150, the stack idles
+       at 30 to 120 uA, and B rests at 0.48 V and drives the drift.
+     - The limit and a footer cut the stack in IDLE, B at its rail.
+     - idle bench at fast, both states, IDLE low and high
+     - Open (row ``a_drift`` pending, stretch row ``idle_current`` unmet).
+       The next first stage idles at 45.7 nA at fast (design note 13).
+   * - D6
+     - At slow the B sense inverter switches at B = 0.19 to 0.37 V with B
+       resting at 1.065 V, which takes 440 of the 967 ps.
+     - A sense stage whose threshold tracks B's resting rail at slow.
+     - lane delay at slow
+     - Open (row ``delay`` pending).
+   * - D7
+     - The autozero bench measured at 0.9 VDD of ZA and PHI1, 165 to 206 ps
+       before the switches open, and never saw a refresh.
+     - Measure where the switch gate reaches the net, add a refresh in each
+       state.
+     - autozero bench, ``tests/test_trim_sequence_idle.py`` (opening point
+       and pulse count)
+     - Done. The bench has RESET, 1-0-1-0, a refresh in each state and a
+       last fall, and reads each net where its switch gate comes within
+       0.1 V of it.
+   * - D8
+     - Trim moved s_rise by 12 mV over all codes, s_fall was 288 mV at every
+       code at slow, the hysteresis figure hid it, and the fallback had a
+       100 mV resolution.
+     - s_rise and s_fall printed as figures, bisection to 5 mV.
+     - trim bench at tt and slow, 30 samples each
+     - Done for the measurement: ``trim.s_rise_mv`` and ``trim.s_fall_mv``
+       are printed, every code is read from one ramp run after a data fall,
+       and the smallest swing is bisected to 5 mV. The trim range is
+       unchanged, about 4 mV of s_rise a code step.

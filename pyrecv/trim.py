@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from pyrecv.lane import bit_starts, count_errors, prbs7
+from pyrecv.lane import bit_starts, count_errors
 from pyrecv.stimulus import pwl_points
 from pyrecv.waves import MeasureError, crossings, emit, load_wrdata, value_at
 
@@ -46,9 +46,13 @@ RAMP_STOP = FALL_START + FAST_EDGE + FALL_HOLD + FALL_RAMP + 1e-9
 # the decision time adds little to the ramp reading.
 LEAVE = 0.1
 
-# pattern run: 32 bits of PRBS7 after RESET, bisected to RESOLUTION above the
-# larger ramp threshold, which is taken as the failing end
-PATTERN_BITS = 32
+# pattern run: a 16-bit word after RESET, bisected to RESOLUTION above the
+# larger ramp threshold, which is taken as the failing end. The word holds the
+# cases that limit a reduced swing: a lone 1 after six 0s, a lone 0 between
+# 1s, six 1s, then a lone 0 and a last 1, so every decision that follows a
+# one-bit restore is tried in both directions.
+PATTERN = (0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 0, 1)
+PATTERN_BITS = len(PATTERN)
 PATTERN_START = RESET_END + 2e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
@@ -259,17 +263,17 @@ def search(session, folder, vdd):
     table = ramp(session, folder, vdd)
     print_table(table)
     code = best_code(table)
-    bits = prbs7(PATTERN_BITS)
+    bits = list(PATTERN)
     test = lambda swing: pattern_errors(session, folder, code, swing, vdd, bits) == 0
     swing = smallest_swing(test, max(table[code]), FULL_SWING)
     if swing is None:
-        raise MeasureError(f"the 32-bit pattern fails at {FULL_SWING} V at code {code:03b}")
+        raise MeasureError(f"the pattern word fails at {FULL_SWING} V at code {code:03b}")
     return table, code, swing
 
 
 def pattern_pwl():
-    """IN: held high in a ramp run, the 32-bit pattern otherwise."""
-    points = pwl_points(prbs7(PATTERN_BITS), PATTERN_START, PATTERN_UI, low="{ramp*vdd}", high="{vdd}")
+    """IN: held high in a ramp run, the pattern word otherwise."""
+    points = pwl_points(list(PATTERN), PATTERN_START, PATTERN_UI, low="{ramp*vdd}", high="{vdd}")
     return " ".join(f"{time} {value}" for time, value in points)
 
 

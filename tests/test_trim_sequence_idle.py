@@ -318,3 +318,13 @@ def test_search_chains_the_ramp_and_the_pattern(monkeypatch):
     assert code == trim.best_code(table)
     assert all(entry[0] == code for entry in tried)
     assert 0.150 <= swing <= 0.150 + trim.RESOLUTION + 1e-9
+
+
+def test_pattern_word_holds_lone_bits_after_long_runs():
+    word = "".join(str(bit) for bit in trim.PATTERN)
+    assert "0000001" in word and "1111110" in word
+    assert "010" in word and "101" in word
+    assert trim.PATTERN[0] == 0
+    points = trim.pattern_pwl().split()
+    edges = len(points) // 2 - 1
+    assert edges == 2 * sum(1 for a, b in zip((0,) + trim.PATTERN, trim.PATTERN) if a != b)
