@@ -14,13 +14,12 @@ VBENCH vbench 0  {vdd}
 * Sequencer and sender in Icarus
 * ----------------------------------------------------------------------------
 * The 500 MHz bit clock is the only input. Outputs follow the module port
-* order, the phase marker most significant bit first. The clock is an
-* event-driven oscillator rather than a pulse source, so its edges set no
-* analog time points and the idles can take 1 ns steps.
-VCLK   clk_set 0 1
-ACLK   clk_set clk_d clock_in
-.model clock_in d_osc (cntl_array=[0 2] freq_array=[500e6 500e6] duty_cycle=0.5
-+                      init_phase=180 rise_delay=1p fall_delay=1p)
+* order, the phase marker most significant bit first. The clock is a pulse
+* source through an adc_bridge, so that Icarus only sees edges at time points
+* ngspice has accepted. Its 250 ps ramps cross VDD/2 on the 1 ns grid.
+VCLK   clk_a 0 pulse(0 {vdd} 0.875n 250p 250p 0.75n 2n)
+ACLK   [clk_a] [clk_d] clock_in
+.model clock_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 ASCEN  [clk_d]
 +      [lane_in_d lane_reset_d refresh_d idle_d ready_d enable_d tx_valid_d
 +       phase_4 phase_3 phase_2 phase_1 phase_0]
