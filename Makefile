@@ -57,7 +57,7 @@ trim: all
 # Receiver core layout
 # ----------------------------------------------------------------------------
 PYTHON_EXE   ?= python3
-LAYOUT_CELLS := trim_array
+LAYOUT_CELLS := trim_array bias
 
 layout:
 	$(PYTHON_EXE) layout/receiver_core.py $(LAYOUT_CELLS)

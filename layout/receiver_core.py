@@ -55,11 +55,18 @@ class Sketch:
         self.cell.shapes(self.layout.layer(number, PIN)).insert(db.DBox(x1, y1, x2, y2))
         self.cell.shapes(self.layout.layer(number, LABEL)).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
-    def place(self, pcell, x, y, **params):
+    def place(self, pcell, x, y, rotation=0, **params):
+        """Kit PCell at (x, y), turned by rotation quarter turns. Returns its transformed shapes by layer."""
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.devices:
             self.devices[key] = self.layout.create_cell(pcell, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(self.devices[key].cell_index(), db.DTrans(x, y)))
+        device = self.devices[key]
+        where = db.DTrans(rotation, False, x, y)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), where))
+        return lambda layer: sorted({
+            (box.left, box.bottom, box.right, box.top)
+            for box in (found.shape().dbbox().transformed(db.DCplxTrans(where) * found.dtrans())
+                        for found in device.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))})
 
     def stack(self, x, y, bottom, top, height=0.5):
         """Vias from metal bottom to metal top at (x, y), on pads 0.29 wide and height tall."""
@@ -259,9 +266,231 @@ def draw_switches(sketch, x, bit):
 
 
 # ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+# Rows, bottom up. Each device is (finger width, length, strip nets, gate net),
+# None marking the inner node of a series stack. A row's gates go to the
+# channel on the side named, its sources and drains to the other one, so that
+# facing rows share their output tracks.
+BIAS_ROWS = [
+    ("nmos", "up", [(2, 1, ["NRX", "DX"] * 8 + ["NRX"], "NGX")]),
+    ("nmos", "down", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
+    ("nmos", "up", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
+    ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),
+                      (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),
+                      (0.3, 0.13, ["NGX", "VSS"], "OFF"),
+                      (0.3, 0.13, ["VBNX", "VSS"], "OFF"),
+                      (1, 0.5, ["VBPX", "VSS"], "X"),
+                      (1, 0.13, ["VBPX", "VBP"], "BOOST"),
+                      (1, 0.13, ["VBNX", "VBN"], "BOOST")]),
+    ("nmos", "up", [(0.5, 0.13, ["VBP", "VBP"], "BOOSTB"),
+                    (1, 0.13, ["NG", "VSS"], "NG"),
+                    (2, 1, ["VBP", "NR"], "NG"),
+                    (1, 1, ["VBN", None, "VSS"], "VBN"),
+                    (0.75, 0.13, ["VBN", "VBN"], "BOOSTB"),
+                    (1, 0.5, ["VBP", "VSS"], "X"),
+                    (1, 1, ["X", "VSS"], "NG"),
+                    (0.3, 2, ["T", "VSS"], "VBN")]),
+    ("nmos", "down", [(0.3, 0.13, ["A1", "VSS"], "T"),
+                      (0.3, 0.13, ["A2", "VSS"], "A1"),
+                      (0.3, 0.13, ["A3", "VSS"], "A2"),
+                      (0.15, 2, ["BOOST", "VSS"], "A3"),
+                      (0.3, 0.13, ["BOOSTB", "VSS"], "A2"),
+                      (0.15, 4, ["OFFB", "VSS"], "BOOSTB"),
+                      (0.3, 0.13, ["OFF", "VSS"], "OFFB")]),
+    ("pmos", "up", [(0.3, 0.13, ["A1", "VDD"], "T"),
+                    (0.3, 0.13, ["A2", "VDD"], "A1"),
+                    (0.3, 0.13, ["A3", "VDD"], "A2"),
+                    (0.3, 0.13, ["BOOST", "VDD"], "A3"),
+                    (0.3, 1.3, ["BOOSTB", "VDD"], "A2"),
+                    (0.3, 0.13, ["OFFB", "VDD"], "BOOSTB"),
+                    (0.3, 0.13, ["OFF", "VDD"], "OFFB"),
+                    (0.3, 0.13, ["VBPX", "VDD"], "OFFB")]),
+    ("pmos", "down", [(1, 1, ["NG", None, "VDD", None, "VBP"], "VBP"),
+                      (1, 1, ["VDD", None, "VBN"], "VBP"),
+                      (1, 1, ["VDD", "VBNX"] * 4 + ["VDD"], "VBPX")]),
+    ("pmos", "up", [(1, 1, ["VDD", "NGX"] * 4 + ["VDD", "VBPX"] * 4 + ["VDD"], "VBPX")]),
+    ("pmos", "down", [(0.15, 20, ["X", "VDD"], "VSS")]),
+]
+
+# Reference resistors, straight segments in series from the left end
+RREF_SEGMENTS  = (0.5, 22.0, 5)     # width, length, count
+RREFX_SEGMENTS = (2.0, 26.5, 1)
+SEGMENT_PITCH  = 0.2                # poly to poly, salicide blocks merged
+RREF_INDENT    = 1.0                # clears the RREFX terminal below
+RESISTOR_GAP   = 0.65               # added between RREFX and RREF (Sal.d, pSD.b)
+
+# Channels and spine
+TRACK       = 0.47    # Metal3 track pitch
+COLUMN      = 0.5     # Metal4 column pitch
+DEVICE_GAP  = 0.4
+TAP_WIDTH   = 1.0
+TAP_GAP     = 0.6
+GATE_OFFSET = 0.65    # gate contacts beyond the diffusion
+GATE_SIDE   = 1.3     # diffusion to the nearest track on the gate side
+STRIP_SIDE  = 0.5     # diffusion to the nearest track on the other side
+SPINE = ["VSS", "NR", "NRX", "NGX", "DX", "NDX", "VBNX", "VBPX", "NG", "X", "VDD", "T",
+         "BOOST", "BOOSTB", "OFF", "OFFB", "A1", "A2", "A3", "VBN", "VBP"]
+PORTS = ["VBN", "VBP", "VDD", "VSS"]
+
+# Timer and kick capacitors over the spine, top plates on VDD
+CAPACITORS = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side
+CAP_GAP    = 1.6
+
+
+def draw_bias(layout):
+    sketch = Sketch(layout, "bias")
+    box = sketch.box
+
+    # Channel nets, channel k lying above row k
+    resistors = [(RREFX_SEGMENTS, 0.0, ("NRX", "VSS")), (RREF_SEGMENTS, RREF_INDENT, ("NR", "VSS"))]
+    channels = [{"NRX", "NR", "VSS"}] + [set() for _ in BIAS_ROWS]
+    for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
+        strips = {net for device in devices for net in device[2] if net} | {"VDD" if kind == "pmos" else "VSS"}
+        gates = {device[3] for device in devices}
+        channels[k - 1] |= gates if side == "down" else strips
+        channels[k] |= strips if side == "down" else gates
+    channels = [sorted(channel) for channel in channels]
+    terminals = [[] for _ in channels]     # (x, y, net, layer) landing in each channel
+    tracks = {}
+
+    # Resistors, straight segments in series
+    y = 0.0
+    for (width, length, count), indent, ends in resistors:
+        heads = []
+        for n in range(count):
+            shapes = sketch.place("rppd", indent + length + 0.61, y, rotation=1,
+                                  w=f"{width:g}u", l=f"{length:g}u", b=0)
+            heads.append(shapes("Metal1"))
+            y += width + SEGMENT_PITCH
+        y += RESISTOR_GAP
+        for n in range(count - 1):
+            side = 1 - n % 2
+            lower, upper = heads[n][side], heads[n + 1][side]
+            box("Metal1", lower[0], lower[1], upper[2], upper[3])
+        for head, net in ((heads[0][0], ends[0]), (heads[-1][1 - (count - 1) % 2], ends[1])):
+            x, middle = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+            sketch.stack(x, middle, "Metal1", "Metal2")
+            terminals[0].append((x, middle, net, "Metal2"))
+    top = y - SEGMENT_PITCH - RESISTOR_GAP + 0.2
+
+    # Device rows
+    right, wells = 0.0, []
+    for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
+        height = max(max(device[0], 0.3) for device in devices)
+        margin = {"down": (GATE_SIDE, STRIP_SIDE), "up": (STRIP_SIDE, GATE_SIDE)}[side]
+        count = len(channels[k - 1])
+        tracks.update({(k - 1, net): top + STRIP_SIDE + TRACK * n for n, net in enumerate(channels[k - 1])})
+        y = top + STRIP_SIDE + TRACK * (count - 1) + margin[0] if count else top + margin[0]
+        gate_y = y - GATE_OFFSET if side == "down" else y + height + GATE_OFFSET
+        strip_channel, gate_channel = (k, k - 1) if side == "down" else (k - 1, k)
+        strip_layer, gate_layer = ("Metal2", "Metal4") if side == "down" else ("Metal4", "Metal2")
+        supply = "VDD" if kind == "pmos" else "VSS"
+        x = draw_tap(sketch, 0.0, y, kind, terminals[strip_channel], supply, strip_layer) + TAP_GAP
+        first = x
+        for finger, length, nets, gate in devices:
+            count = len(nets) - 1
+            shapes = sketch.place(kind, x, y, w=f"{finger * count:g}u", l=f"{length:g}u", ng=count)
+            for strip, net in zip(shapes("Metal1"), nets):
+                if net:
+                    centre, middle = (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2
+                    sketch.stack(centre, middle, "Metal1", strip_layer)
+                    terminals[strip_channel].append((centre, middle, net, strip_layer))
+            fingers = shapes("GatPoly")
+            for poly in fingers:
+                if side == "down":
+                    box("GatPoly", poly[0], gate_y - 0.15, poly[2], poly[1])
+                else:
+                    box("GatPoly", poly[0], poly[3], poly[2], gate_y + 0.15)
+            box("GatPoly", fingers[0][0], gate_y - 0.15, fingers[-1][2], gate_y + 0.15)
+            middle = fingers[len(fingers) // 2]
+            contact = (middle[0] + middle[2]) / 2
+            sketch.gate_contact(contact, gate_y)
+            sketch.stack(contact, gate_y, "Metal1", gate_layer)
+            terminals[gate_channel].append((contact, gate_y, gate, gate_layer))
+            x = max(item[2] for item in shapes("Activ")) + DEVICE_GAP
+        if kind == "pmos":
+            box("pSD", first - 0.3, y - 0.3, x - DEVICE_GAP + 0.3, y + height + 0.3)
+            wells.append((y, y + height))
+        x = draw_tap(sketch, x - DEVICE_GAP + TAP_GAP, y, kind, terminals[strip_channel], supply, strip_layer)
+        right = max(right, x)
+        top = y + height + margin[1] - STRIP_SIDE
+    last = len(channels) - 1
+    tracks.update({(last, net): top + STRIP_SIDE + TRACK * n for n, net in enumerate(channels[last])})
+    height = top + STRIP_SIDE + TRACK * (len(channels[last]) - 1) + 0.4
+    box("NWell", -0.31, wells[0][0] - 0.31, right + 0.31, wells[-1][1] + 0.31)
+
+    # Spine columns for nets in more than one channel, the ports and the capacitors
+    spread = {net: [k for k, channel in enumerate(channels) if net in channel] for net in SPINE}
+    columns = [net for net in SPINE if len(spread[net]) > 1 or net in PORTS or net in dict(CAPACITORS)]
+    spine = max(right, max(t[0] for t in terminals[0])) + 0.6
+    column_x = {net: spine + COLUMN * n for n, net in enumerate(columns)}
+    reach = {net: [tracks[k, net] for k in spread[net]] for net in columns}
+
+    # Tracks, with their vias and drops
+    for (k, net), track in tracks.items():
+        landing = [t for t in terminals[k] if t[2] == net]
+        ends = [t[0] for t in landing] + ([column_x[net]] if net in column_x else [])
+        box("Metal3", min(ends) - 0.145, track - 0.13, max(ends) + 0.145, track + 0.13)
+        for x, y, _, layer in landing:
+            box(layer, x - 0.145, min(y, track - 0.145), x + 0.145, max(y, track + 0.145))
+            cut = "Via2" if layer == "Metal2" else "Via3"
+            box(cut, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+        if net in column_x:
+            x = column_x[net]
+            box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+
+    # Capacitors at the top of the spine, centred on the VDD column
+    centre = column_x["VDD"]
+    y = height - sum(side + 1.2 for _, side in CAPACITORS) - CAP_GAP * (len(CAPACITORS) - 1)
+    plates = []
+    for net, side in CAPACITORS:
+        sketch.place("cmim", centre - side / 2, y + 0.6, w=f"{side:g}u", l=f"{side:g}u")
+        plates.append((y + 0.6, y + 0.6 + side))
+        via, x = y + 0.6 + side / 2, column_x[net]
+        box("Via4", x - 0.095, via - 0.095, x + 0.095, via + 0.095)
+        reach[net].append(via)
+        y += side + 1.2 + CAP_GAP
+
+    # Top plates to VDD through a Metal5 island between the plates
+    island = plates[0][1] + 0.6 + CAP_GAP / 2
+    box("Metal5", centre - 0.5, island - 0.5, centre + 0.5, island + 0.5)
+    box("Via4", centre - 0.095, island - 0.095, centre + 0.095, island + 0.095)
+    box("TopVia1", centre - 0.21, island - 0.21, centre + 0.21, island + 0.21)
+    box("TopMetal1", centre - 0.82, plates[0][0] + 0.5, centre + 0.82, plates[1][1] - 0.5)
+    reach["VDD"].append(island)
+
+    # Columns and ports
+    for net in columns:
+        x, low, high = column_x[net], min(reach[net]) - 0.145, max(reach[net]) + 0.145
+        if net in PORTS:
+            high = max(high, low + 0.6)
+            sketch.pin("Metal4", net, x - 0.13, high - 0.6, x + 0.13, high)
+        box("Metal4", x - 0.13, low, x + 0.13, high)
+    idle = spine + COLUMN * len(columns)
+    box("Metal4", idle - 0.13, height - 0.6, idle + 0.13, height)
+    sketch.pin("Metal4", "IDLE", idle - 0.13, height - 0.6, idle + 0.13, height)
+    return sketch.cell
+
+
+def draw_tap(sketch, x, y, kind, terminals, net, layer):
+    """Substrate tie (nmos rows) or well tie (pmos rows) at x. Returns its right edge."""
+    box = sketch.box
+    box("Activ", x, y, x + TAP_WIDTH, y + 0.36)
+    if kind == "nmos":
+        box("pSD", x - 0.03, y - 0.03, x + TAP_WIDTH + 0.03, y + 0.39)
+    for offset in (0.2, TAP_WIDTH - 0.36):
+        box("Cont", x + offset, y + 0.1, x + offset + 0.16, y + 0.26)
+    box("Metal1", x + 0.1, y + 0.03, x + TAP_WIDTH - 0.1, y + 0.33)
+    sketch.stack(x + TAP_WIDTH / 2, y + 0.18, "Metal1", layer)
+    terminals.append((x + TAP_WIDTH / 2, y + 0.18, net, layer))
+    return x + TAP_WIDTH
+
+
+# ----------------------------------------------------------------------------
 # Cells and output
 # ----------------------------------------------------------------------------
-CELLS    = {"trim_array": draw_trim_array}
+CELLS    = {"trim_array": draw_trim_array, "bias": draw_bias}
 PICTURED = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "NWell"]
 
 
