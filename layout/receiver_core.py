@@ -320,43 +320,151 @@ SEGMENT_PITCH  = 0.2                # poly to poly, salicide blocks merged
 RREF_INDENT    = 1.0                # clears the RREFX terminal below
 RESISTOR_GAP   = 0.65               # added between RREFX and RREF (Sal.d, pSD.b)
 
-# Channels and spine
+# Rows and channels
 TRACK       = 0.47    # Metal3 track pitch
-COLUMN      = 0.5     # Metal4 column pitch
 DEVICE_GAP  = 0.4
 TAP_WIDTH   = 1.0
 TAP_GAP     = 0.6
 GATE_OFFSET = 0.65    # gate contacts beyond the diffusion
 GATE_SIDE   = 1.3     # diffusion to the nearest track on the gate side
 STRIP_SIDE  = 0.5     # diffusion to the nearest track on the other side
-SPINE = ["VSS", "NR", "NRX", "NGX", "DX", "NDX", "VBNX", "VBPX", "NG", "X", "VDD", "T",
-         "BOOST", "BOOSTB", "OFF", "OFFB", "A1", "A2", "A3", "VBN", "VBP"]
-PORTS = ["VBN", "VBP", "VDD", "VSS"]
 
-# Timer and kick capacitors over the spine, top plates on VDD
+# Spines of Metal4 columns on both sides, for nets in more than one channel
+COLUMN = 0.5
+SPINE  = ["VSS", "NR", "NRX", "NGX", "DX", "NDX", "VBNX", "VBPX", "NG", "BOOST", "BOOSTB",
+          "OFF", "OFFB", "A1", "A2", "A3", "VBN", "VBP", "T", "VDD", "X"]
+RIGHT  = ["T", "VDD", "X"]      # last on the right, under the capacitors
+PORTS  = ["VBN", "VBP", "VDD", "VSS"]
+
+# Timer and kick capacitors over the right spine, top plates on VDD
 CAPACITORS = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side
 CAP_GAP    = 1.6
+CAP_EDGE   = 0.165    # plate edge beyond the centre of the last column
 
 
 def draw_bias(layout):
     sketch = Sketch(layout, "bias")
     box = sketch.box
 
-    # Channel nets, channel k lying above row k
-    resistors = [(RREFX_SEGMENTS, 0.0, ("NRX", "VSS")), (RREF_SEGMENTS, RREF_INDENT, ("NR", "VSS"))]
-    channels = [{"NRX", "NR", "VSS"}] + [set() for _ in BIAS_ROWS]
+    # Resistors, then each row in a cell of its own
+    channels = [[] for _ in range(len(BIAS_ROWS) + 1)]     # landings (x, y, net, layer, row)
+    resistors = Sketch(layout, "bias_resistors")
+    top = draw_resistors(resistors, channels[0])
+    rows = []
     for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
-        strips = {net for device in devices for net in device[2] if net} | {"VDD" if kind == "pmos" else "VSS"}
-        gates = {device[3] for device in devices}
-        channels[k - 1] |= gates if side == "down" else strips
-        channels[k] |= strips if side == "down" else gates
-    channels = [sorted(channel) for channel in channels]
-    terminals = [[] for _ in channels]     # (x, y, net, layer) landing in each channel
-    tracks = {}
+        row = draw_row(Sketch(layout, f"bias_row{k}"), kind, side, devices)
+        strips, gates = (k, k - 1) if side == "down" else (k - 1, k)
+        channels[strips] += [landing + (k,) for landing in row["strips"]]
+        channels[gates] += [landing + (k,) for landing in row["gates"]]
+        rows.append(row)
+    right = max(row["right"] for row in rows) + 0.6
 
-    # Resistors, straight segments in series
+    # Columns, on the side nearer the net's landings
+    spread = {net: {k for k, channel in enumerate(channels) for landing in channel if landing[2] == net}
+              for net in SPINE}
+    column_x, sides = {}, {"left": [], "right": []}
+    for net in SPINE:
+        if len(spread[net]) > 1 or net in PORTS or net in RIGHT:
+            xs = [landing[0] for channel in channels for landing in channel if landing[2] == net]
+            sides["right" if net in RIGHT or sum(xs) / len(xs) > right / 2 else "left"].append(net)
+    for n, net in enumerate(reversed(sides["left"])):
+        column_x[net] = -0.6 - COLUMN * n
+    for n, net in enumerate(sides["right"]):
+        column_x[net] = right + COLUMN * n
+
+    # Resistors under the left spine
+    shift = min(column_x.values()) - 0.13
+    sketch.cell.insert(db.DCellInstArray(resistors.cell.cell_index(), db.DTrans(shift, 0)))
+    channels[0] = [(landing[0] + shift * (len(landing) == 4),) + landing[1:] for landing in channels[0]]
+
+    # Tracks, packed left to right so that nets which do not overlap share one
+    tracks = []
+    for channel in channels:
+        spans = []
+        for net in sorted({landing[2] for landing in channel}):
+            xs = [landing[0] for landing in channel if landing[2] == net] + [column_x.get(net, channel[0][0])]
+            xs = xs if net in column_x else xs[:-1]
+            spans.append((min(xs), max(xs), net))
+        ends, track_of = [], {}
+        for left, end, net in sorted(spans):
+            free = [n for n, last in enumerate(ends) if last + 0.29 + 0.21 <= left]
+            number = free[0] if free else len(ends)
+            ends[number:number + 1] = [end]
+            track_of[net] = (number, left, end)
+        tracks.append((len(ends), track_of))
+
+    # Heights, bottom up
+    base = top + STRIP_SIDE
+    for k, row in enumerate(rows, start=1):
+        count = tracks[k - 1][0]
+        below, above = (GATE_SIDE, STRIP_SIDE) if row["side"] == "down" else (STRIP_SIDE, GATE_SIDE)
+        row["y"] = base + TRACK * (count - 1) + below if count else base - STRIP_SIDE + below
+        row["base"] = base
+        base = row["y"] + row["height"] + above
+        sketch.cell.insert(db.DCellInstArray(row["cell"].cell_index(), db.DTrans(0, row["y"])))
+    bases = [top + STRIP_SIDE] + [row["base"] for row in rows[1:]] + [base]
+    height = base + TRACK * (tracks[-1][0] - 1) + 0.4
+    wells = [row for row in rows if row["kind"] == "pmos"]
+    box("NWell", -0.31, wells[0]["y"] - 0.31, max(row["right"] for row in rows) + 0.31,
+        wells[-1]["y"] + wells[-1]["height"] + 0.31)
+
+    # Tracks, landings and vias
+    reach = {net: [] for net in column_x}
+    for k, channel in enumerate(channels):
+        for net, (number, left, end) in tracks[k][1].items():
+            track = bases[k] + TRACK * number
+            box("Metal3", left - 0.145, track - 0.13, end + 0.145, track + 0.13)
+            for x, y, _, layer, *row in channel:
+                if _ != net:
+                    continue
+                y += rows[row[0] - 1]["y"] if row else 0.0
+                box(layer, x - 0.145, min(y, track - 0.145), x + 0.145, max(y, track + 0.145))
+                cut = "Via2" if layer == "Metal2" else "Via3"
+                box(cut, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            if net in column_x:
+                x = column_x[net]
+                box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+                reach[net].append(track)
+
+    # Capacitors at the top of the right spine, flush with its edge
+    edge = max(column_x.values()) + CAP_EDGE
+    y = height - sum(side + 1.2 for _, side in CAPACITORS) - CAP_GAP * (len(CAPACITORS) - 1)
+    plates = []
+    for net, side in CAPACITORS:
+        sketch.place("cmim", edge - 0.6 - side, y + 0.6, w=f"{side:g}u", l=f"{side:g}u")
+        plates.append((y + 0.6, y + 0.6 + side))
+        via, x = y + 0.6 + side / 2, column_x[net]
+        box("Via4", x - 0.095, via - 0.095, x + 0.095, via + 0.095)
+        reach[net].append(via)
+        y += side + 1.2 + CAP_GAP
+
+    # Top plates to VDD through a Metal5 bar between the plates
+    centre, vdd = edge - 0.6 - CAPACITORS[0][1] / 2, column_x["VDD"]
+    island = plates[0][1] + 0.6 + CAP_GAP / 2
+    box("Metal5", centre - 0.5, island - 0.5, vdd + 0.3, island + 0.5)
+    box("Via4", vdd - 0.095, island - 0.095, vdd + 0.095, island + 0.095)
+    box("TopVia1", centre - 0.21, island - 0.21, centre + 0.21, island + 0.21)
+    box("TopMetal1", centre - 0.82, plates[0][0] + 0.5, centre + 0.82, plates[1][1] - 0.5)
+    reach["VDD"].append(island)
+
+    # Columns and ports
+    for net, x in column_x.items():
+        low, high = min(reach[net]) - 0.145, max(reach[net]) + 0.145
+        if net in PORTS:
+            high = max(high, low + 0.6)
+            sketch.pin("Metal4", net, x - 0.13, high - 0.6, x + 0.13, high)
+        box("Metal4", x - 0.13, low, x + 0.13, high)
+    idle = min(column_x.values()) - COLUMN
+    box("Metal4", idle - 0.13, height - 0.6, idle + 0.13, height)
+    sketch.pin("Metal4", "IDLE", idle - 0.13, height - 0.6, idle + 0.13, height)
+    return sketch.cell
+
+
+def draw_resistors(sketch, landings):
+    """RREFX and RREF at the bottom, terminals up. Returns the top of the last segment."""
     y = 0.0
-    for (width, length, count), indent, ends in resistors:
+    for (width, length, count), indent, ends in ((RREFX_SEGMENTS, 0.0, ("NRX", "VSS")),
+                                                  (RREF_SEGMENTS, RREF_INDENT, ("NR", "VSS"))):
         heads = []
         for n in range(count):
             shapes = sketch.place("rppd", indent + length + 0.61, y, rotation=1,
@@ -367,123 +475,64 @@ def draw_bias(layout):
         for n in range(count - 1):
             side = 1 - n % 2
             lower, upper = heads[n][side], heads[n + 1][side]
-            box("Metal1", lower[0], lower[1], upper[2], upper[3])
+            sketch.box("Metal1", lower[0], lower[1], upper[2], upper[3])
         for head, net in ((heads[0][0], ends[0]), (heads[-1][1 - (count - 1) % 2], ends[1])):
             x, middle = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
             sketch.stack(x, middle, "Metal1", "Metal2")
-            terminals[0].append((x, middle, net, "Metal2"))
-    top = y - SEGMENT_PITCH - RESISTOR_GAP + 0.2
-
-    # Device rows
-    right, wells = 0.0, []
-    for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
-        height = max(max(device[0], 0.3) for device in devices)
-        margin = {"down": (GATE_SIDE, STRIP_SIDE), "up": (STRIP_SIDE, GATE_SIDE)}[side]
-        count = len(channels[k - 1])
-        tracks.update({(k - 1, net): top + STRIP_SIDE + TRACK * n for n, net in enumerate(channels[k - 1])})
-        y = top + STRIP_SIDE + TRACK * (count - 1) + margin[0] if count else top + margin[0]
-        gate_y = y - GATE_OFFSET if side == "down" else y + height + GATE_OFFSET
-        strip_channel, gate_channel = (k, k - 1) if side == "down" else (k - 1, k)
-        strip_layer, gate_layer = ("Metal2", "Metal4") if side == "down" else ("Metal4", "Metal2")
-        supply = "VDD" if kind == "pmos" else "VSS"
-        x = draw_tap(sketch, 0.0, y, kind, terminals[strip_channel], supply, strip_layer) + TAP_GAP
-        first = x
-        for finger, length, nets, gate in devices:
-            count = len(nets) - 1
-            shapes = sketch.place(kind, x, y, w=f"{finger * count:g}u", l=f"{length:g}u", ng=count)
-            for strip, net in zip(shapes("Metal1"), nets):
-                if net:
-                    centre, middle = (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2
-                    sketch.stack(centre, middle, "Metal1", strip_layer)
-                    terminals[strip_channel].append((centre, middle, net, strip_layer))
-            fingers = shapes("GatPoly")
-            for poly in fingers:
-                if side == "down":
-                    box("GatPoly", poly[0], gate_y - 0.15, poly[2], poly[1])
-                else:
-                    box("GatPoly", poly[0], poly[3], poly[2], gate_y + 0.15)
-            box("GatPoly", fingers[0][0], gate_y - 0.15, fingers[-1][2], gate_y + 0.15)
-            middle = fingers[len(fingers) // 2]
-            contact = (middle[0] + middle[2]) / 2
-            sketch.gate_contact(contact, gate_y)
-            sketch.stack(contact, gate_y, "Metal1", gate_layer)
-            terminals[gate_channel].append((contact, gate_y, gate, gate_layer))
-            x = max(item[2] for item in shapes("Activ")) + DEVICE_GAP
-        if kind == "pmos":
-            box("pSD", first - 0.3, y - 0.3, x - DEVICE_GAP + 0.3, y + height + 0.3)
-            wells.append((y, y + height))
-        x = draw_tap(sketch, x - DEVICE_GAP + TAP_GAP, y, kind, terminals[strip_channel], supply, strip_layer)
-        right = max(right, x)
-        top = y + height + margin[1] - STRIP_SIDE
-    last = len(channels) - 1
-    tracks.update({(last, net): top + STRIP_SIDE + TRACK * n for n, net in enumerate(channels[last])})
-    height = top + STRIP_SIDE + TRACK * (len(channels[last]) - 1) + 0.4
-    box("NWell", -0.31, wells[0][0] - 0.31, right + 0.31, wells[-1][1] + 0.31)
-
-    # Spine columns for nets in more than one channel, the ports and the capacitors
-    spread = {net: [k for k, channel in enumerate(channels) if net in channel] for net in SPINE}
-    columns = [net for net in SPINE if len(spread[net]) > 1 or net in PORTS or net in dict(CAPACITORS)]
-    spine = max(right, max(t[0] for t in terminals[0])) + 0.6
-    column_x = {net: spine + COLUMN * n for n, net in enumerate(columns)}
-    reach = {net: [tracks[k, net] for k in spread[net]] for net in columns}
-
-    # Tracks, with their vias and drops
-    for (k, net), track in tracks.items():
-        landing = [t for t in terminals[k] if t[2] == net]
-        ends = [t[0] for t in landing] + ([column_x[net]] if net in column_x else [])
-        box("Metal3", min(ends) - 0.145, track - 0.13, max(ends) + 0.145, track + 0.13)
-        for x, y, _, layer in landing:
-            box(layer, x - 0.145, min(y, track - 0.145), x + 0.145, max(y, track + 0.145))
-            cut = "Via2" if layer == "Metal2" else "Via3"
-            box(cut, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-        if net in column_x:
-            x = column_x[net]
-            box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-
-    # Capacitors at the top of the spine, centred on the VDD column
-    centre = column_x["VDD"]
-    y = height - sum(side + 1.2 for _, side in CAPACITORS) - CAP_GAP * (len(CAPACITORS) - 1)
-    plates = []
-    for net, side in CAPACITORS:
-        sketch.place("cmim", centre - side / 2, y + 0.6, w=f"{side:g}u", l=f"{side:g}u")
-        plates.append((y + 0.6, y + 0.6 + side))
-        via, x = y + 0.6 + side / 2, column_x[net]
-        box("Via4", x - 0.095, via - 0.095, x + 0.095, via + 0.095)
-        reach[net].append(via)
-        y += side + 1.2 + CAP_GAP
-
-    # Top plates to VDD through a Metal5 island between the plates
-    island = plates[0][1] + 0.6 + CAP_GAP / 2
-    box("Metal5", centre - 0.5, island - 0.5, centre + 0.5, island + 0.5)
-    box("Via4", centre - 0.095, island - 0.095, centre + 0.095, island + 0.095)
-    box("TopVia1", centre - 0.21, island - 0.21, centre + 0.21, island + 0.21)
-    box("TopMetal1", centre - 0.82, plates[0][0] + 0.5, centre + 0.82, plates[1][1] - 0.5)
-    reach["VDD"].append(island)
-
-    # Columns and ports
-    for net in columns:
-        x, low, high = column_x[net], min(reach[net]) - 0.145, max(reach[net]) + 0.145
-        if net in PORTS:
-            high = max(high, low + 0.6)
-            sketch.pin("Metal4", net, x - 0.13, high - 0.6, x + 0.13, high)
-        box("Metal4", x - 0.13, low, x + 0.13, high)
-    idle = spine + COLUMN * len(columns)
-    box("Metal4", idle - 0.13, height - 0.6, idle + 0.13, height)
-    sketch.pin("Metal4", "IDLE", idle - 0.13, height - 0.6, idle + 0.13, height)
-    return sketch.cell
+            landings.append((x, middle, net, "Metal2"))
+    return y - SEGMENT_PITCH - RESISTOR_GAP + 0.2
 
 
-def draw_tap(sketch, x, y, kind, terminals, net, layer):
+def draw_row(sketch, kind, side, devices):
+    """One row at y = 0 with a tie at each end. Returns its cell, size and landings."""
+    box = sketch.box
+    height = max(max(device[0], 0.3) for device in devices)
+    gate_y = -GATE_OFFSET if side == "down" else height + GATE_OFFSET
+    strip_layer, gate_layer = ("Metal2", "Metal4") if side == "down" else ("Metal4", "Metal2")
+    supply = "VDD" if kind == "pmos" else "VSS"
+    strips, gates = [], []
+
+    x = draw_tap(sketch, 0.0, kind, strips, supply, strip_layer) + TAP_GAP
+    first = x
+    for finger, length, nets, gate in devices:
+        count = len(nets) - 1
+        shapes = sketch.place(kind, x, 0.0, w=f"{finger * count:g}u", l=f"{length:g}u", ng=count)
+        for strip, net in zip(shapes("Metal1"), nets):
+            if net:
+                centre, middle = (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2
+                sketch.stack(centre, middle, "Metal1", strip_layer)
+                strips.append((centre, middle, net, strip_layer))
+        fingers = shapes("GatPoly")
+        for poly in fingers:
+            if side == "down":
+                box("GatPoly", poly[0], gate_y - 0.15, poly[2], poly[1])
+            else:
+                box("GatPoly", poly[0], poly[3], poly[2], gate_y + 0.15)
+        box("GatPoly", fingers[0][0], gate_y - 0.15, fingers[-1][2], gate_y + 0.15)
+        middle = fingers[len(fingers) // 2]
+        contact = (middle[0] + middle[2]) / 2
+        sketch.gate_contact(contact, gate_y)
+        sketch.stack(contact, gate_y, "Metal1", gate_layer)
+        gates.append((contact, gate_y, gate, gate_layer))
+        x = max(item[2] for item in shapes("Activ")) + DEVICE_GAP
+    if kind == "pmos":
+        box("pSD", first - 0.3, -0.3, x - DEVICE_GAP + 0.3, height + 0.3)
+    right = draw_tap(sketch, x - DEVICE_GAP + TAP_GAP, kind, strips, supply, strip_layer)
+    return {"cell": sketch.cell, "kind": kind, "side": side, "height": height, "right": right,
+            "strips": strips, "gates": gates}
+
+
+def draw_tap(sketch, x, kind, landings, net, layer):
     """Substrate tie (nmos rows) or well tie (pmos rows) at x. Returns its right edge."""
     box = sketch.box
-    box("Activ", x, y, x + TAP_WIDTH, y + 0.36)
+    box("Activ", x, 0.0, x + TAP_WIDTH, 0.36)
     if kind == "nmos":
-        box("pSD", x - 0.03, y - 0.03, x + TAP_WIDTH + 0.03, y + 0.39)
+        box("pSD", x - 0.03, -0.03, x + TAP_WIDTH + 0.03, 0.39)
     for offset in (0.2, TAP_WIDTH - 0.36):
-        box("Cont", x + offset, y + 0.1, x + offset + 0.16, y + 0.26)
-    box("Metal1", x + 0.1, y + 0.03, x + TAP_WIDTH - 0.1, y + 0.33)
-    sketch.stack(x + TAP_WIDTH / 2, y + 0.18, "Metal1", layer)
-    terminals.append((x + TAP_WIDTH / 2, y + 0.18, net, layer))
+        box("Cont", x + offset, 0.1, x + offset + 0.16, 0.26)
+    box("Metal1", x + 0.1, 0.03, x + TAP_WIDTH - 0.1, 0.33)
+    sketch.stack(x + TAP_WIDTH / 2, 0.18, "Metal1", layer)
+    landings.append((x + TAP_WIDTH / 2, 0.18, net, layer))
     return x + TAP_WIDTH
 
 
