@@ -329,17 +329,14 @@ GATE_OFFSET = 0.65    # gate contacts beyond the diffusion
 GATE_SIDE   = 1.3     # diffusion to the nearest track on the gate side
 STRIP_SIDE  = 0.5     # diffusion to the nearest track on the other side
 
-# Spines of Metal4 columns on both sides, for nets in more than one channel
-COLUMN = 0.5
-SPINE  = ["VSS", "NR", "NRX", "NGX", "DX", "NDX", "VBNX", "VBPX", "NG", "BOOST", "BOOSTB",
-          "OFF", "OFFB", "A1", "A2", "A3", "VBN", "VBP", "T", "VDD", "X"]
-RIGHT  = ["T", "VDD", "X"]      # last on the right, under the capacitors
+# Metal5 columns over the rows, for nets in more than one channel
+COLUMN_STEP = 0.25    # grid of column positions
+COLUMN_SPACE = 0.5    # centre to centre, columns and Metal4 landings
 PORTS  = ["VBN", "VBP", "VDD", "VSS"]
 
-# Timer and kick capacitors over the right spine, top plates on VDD
-CAPACITORS = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side
-CAP_GAP    = 1.6
-CAP_EDGE   = 0.165    # plate edge beyond the centre of the last column
+# Timer and kick capacitors side by side over the resistors, top plates on VDD
+CAPACITORS  = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side, left to right
+CAP_GAP     = 1.6
 
 
 def draw_bias(layout):
@@ -348,8 +345,7 @@ def draw_bias(layout):
 
     # Resistors, then each row in a cell of its own
     channels = [[] for _ in range(len(BIAS_ROWS) + 1)]     # landings (x, y, net, layer, row)
-    resistors = Sketch(layout, "bias_resistors")
-    top = draw_resistors(resistors, channels[0])
+    top = max(draw_resistors(sketch, channels[0]), max(side for _, side in CAPACITORS) + 1.3)
     rows = []
     for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
         row = draw_row(Sketch(layout, f"bias_row{k}"), kind, side, devices)
@@ -357,37 +353,54 @@ def draw_bias(layout):
         channels[strips] += [landing + (k,) for landing in row["strips"]]
         channels[gates] += [landing + (k,) for landing in row["gates"]]
         rows.append(row)
-    right = max(row["right"] for row in rows) + 0.6
+    right = max([row["right"] for row in rows] + [landing[0] + 0.5 for landing in channels[0]])
+    last = len(channels) - 1
 
-    # Columns, on the side nearer the net's landings
-    spread = {net: {k for k, channel in enumerate(channels) for landing in channel if landing[2] == net}
-              for net in SPINE}
-    column_x, sides = {}, {"left": [], "right": []}
-    for net in SPINE:
-        if len(spread[net]) > 1 or net in PORTS or net in RIGHT:
-            xs = [landing[0] for channel in channels for landing in channel if landing[2] == net]
-            sides["right" if net in RIGHT or sum(xs) / len(xs) > right / 2 else "left"].append(net)
-    for n, net in enumerate(reversed(sides["left"])):
-        column_x[net] = -0.6 - COLUMN * n
-    for n, net in enumerate(sides["right"]):
-        column_x[net] = right + COLUMN * n
-
-    # Resistors under the left spine
-    shift = min(column_x.values()) - 0.13
-    sketch.cell.insert(db.DCellInstArray(resistors.cell.cell_index(), db.DTrans(shift, 0)))
-    channels[0] = [(landing[0] + shift * (len(landing) == 4),) + landing[1:] for landing in channels[0]]
+    # Column positions near the middle of each net's landings, clear of the Metal4
+    # landings of other nets. A plate is centred on its net's column, and VDD keeps
+    # clear of the plates.
+    spread = {}
+    for k, channel in enumerate(channels):
+        for landing in channel:
+            spread.setdefault(landing[2], set()).add(k)
+    sides = dict(CAPACITORS)
+    nets = [net for net in spread if len(spread[net]) > 1 or net in PORTS or net in sides]
+    for net in list(sides) + ["VDD"]:
+        spread[net] |= {0}
+    nets.sort(key=lambda net: (-sides.get(net, 0), net != "VDD", -len(spread[net])))
+    column_x, spans, plates = {}, {}, {}
+    for net in nets:
+        low, high = min(spread[net]), max(spread[net])
+        landings = sorted(landing[0] for k in spread[net] for landing in channels[k] if landing[2] == net)
+        blocked = [landing[:3:2] for k in spread[net] for landing in channels[k] if landing[3] == "Metal4"]
+        blocked += [(x, other) for other, x in column_x.items() if spans[other][0] <= high and low <= spans[other][1]]
+        slots = [n * COLUMN_STEP for n in range(1, int(right / COLUMN_STEP))]
+        half = sides.get(net, 0) / 2 + 0.6
+        if net in sides:
+            slots = [x for x in slots if half <= x <= right - half and
+                     all(x + half + 0.5 <= left or x - half - 0.5 >= end for left, end in plates.values())]
+        elif net == "VDD":
+            slots = [x for x in slots if all(x < left - 0.52 or x > end + 0.52 for left, end in plates.values())]
+        free = [x for x in slots if all(abs(x - other) >= COLUMN_SPACE or abs(x - other) < 1e-6 and owner == net
+                                        for other, owner in blocked)]
+        assert free, (net, sorted(blocked))
+        column_x[net] = min(free, key=lambda x: abs(x - landings[len(landings) // 2]))
+        spans[net] = (low, high)
+        if net in sides:
+            plates[net] = (column_x[net] - half, column_x[net] + half)
 
     # Tracks, packed left to right so that nets which do not overlap share one
     tracks = []
     for channel in channels:
         spans = []
         for net in sorted({landing[2] for landing in channel}):
-            xs = [landing[0] for landing in channel if landing[2] == net] + [column_x.get(net, channel[0][0])]
-            xs = xs if net in column_x else xs[:-1]
-            spans.append((min(xs), max(xs), net))
+            xs = [landing[0] for landing in channel if landing[2] == net]
+            xs += [column_x[net]] if net in column_x else []
+            middle = (min(xs) + max(xs)) / 2
+            spans.append((min(min(xs), middle - 0.15), max(max(xs), middle + 0.15), net))
         ends, track_of = [], {}
         for left, end, net in sorted(spans):
-            free = [n for n, last in enumerate(ends) if last + 0.29 + 0.21 <= left]
+            free = [n for n, previous in enumerate(ends) if previous + 0.29 + 0.21 <= left]
             number = free[0] if free else len(ends)
             ends[number:number + 1] = [end]
             track_of[net] = (number, left, end)
@@ -408,7 +421,7 @@ def draw_bias(layout):
     box("NWell", -0.31, wells[0]["y"] - 0.31, max(row["right"] for row in rows) + 0.31,
         wells[-1]["y"] + wells[-1]["height"] + 0.31)
 
-    # Tracks, landings and vias
+    # Tracks, landings and vias, with a Metal4 pad where a column meets its track
     reach = {net: [] for net in column_x}
     for k, channel in enumerate(channels):
         for net, (number, left, end) in tracks[k][1].items():
@@ -423,40 +436,34 @@ def draw_bias(layout):
                 box(cut, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
             if net in column_x:
                 x = column_x[net]
+                box("Metal4", x - 0.145, track - 0.25, x + 0.145, track + 0.25)
                 box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+                box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
                 reach[net].append(track)
 
-    # Capacitors at the top of the right spine, flush with its edge
-    edge = max(column_x.values()) + CAP_EDGE
-    y = height - sum(side + 1.2 for _, side in CAPACITORS) - CAP_GAP * (len(CAPACITORS) - 1)
-    plates = []
+    # Capacitors at the bottom
     for net, side in CAPACITORS:
-        sketch.place("cmim", edge - 0.6 - side, y + 0.6, w=f"{side:g}u", l=f"{side:g}u")
-        plates.append((y + 0.6, y + 0.6 + side))
-        via, x = y + 0.6 + side / 2, column_x[net]
-        box("Via4", x - 0.095, via - 0.095, x + 0.095, via + 0.095)
-        reach[net].append(via)
-        y += side + 1.2 + CAP_GAP
+        sketch.place("cmim", plates[net][0] + 0.6, 0.6, w=f"{side:g}u", l=f"{side:g}u")
+        reach[net].append(0.6 + side / 2)
 
-    # Top plates to VDD through a Metal5 bar between the plates
-    centre, vdd = edge - 0.6 - CAPACITORS[0][1] / 2, column_x["VDD"]
-    island = plates[0][1] + 0.6 + CAP_GAP / 2
-    box("Metal5", centre - 0.5, island - 0.5, vdd + 0.3, island + 0.5)
-    box("Via4", vdd - 0.095, island - 0.095, vdd + 0.095, island + 0.095)
-    box("TopVia1", centre - 0.21, island - 0.21, centre + 0.21, island + 0.21)
-    box("TopMetal1", centre - 0.82, plates[0][0] + 0.5, centre + 0.82, plates[1][1] - 0.5)
-    reach["VDD"].append(island)
+    # Top plates to the VDD column
+    via = 0.6 + min(side for _, side in CAPACITORS) / 2
+    vdd = column_x["VDD"]
+    box("Metal5", vdd - 0.31, via - 0.31, vdd + 0.31, via + 0.31)
+    box("TopVia1", vdd - 0.21, via - 0.21, vdd + 0.21, via + 0.21)
+    ends = [sum(plates[net]) / 2 for net, _ in CAPACITORS] + [vdd - 0.63, vdd + 0.63]
+    box("TopMetal1", min(ends), via - 0.82, max(ends), via + 0.82)
+    reach["VDD"].append(via)
 
     # Columns and ports
     for net, x in column_x.items():
         low, high = min(reach[net]) - 0.145, max(reach[net]) + 0.145
         if net in PORTS:
             high = max(high, low + 0.6)
-            sketch.pin("Metal4", net, x - 0.13, high - 0.6, x + 0.13, high)
-        box("Metal4", x - 0.13, low, x + 0.13, high)
-    idle = min(column_x.values()) - COLUMN
-    box("Metal4", idle - 0.13, height - 0.6, idle + 0.13, height)
-    sketch.pin("Metal4", "IDLE", idle - 0.13, height - 0.6, idle + 0.13, height)
+            sketch.pin("Metal5", net, x - 0.145, high - 0.6, x + 0.145, high)
+        box("Metal5", x - 0.145, low, x + 0.145, high)
+    box("Metal3", 0.0, 0.0, 0.26, 0.6)
+    sketch.pin("Metal3", "IDLE", 0.0, 0.0, 0.26, 0.6)
     return sketch.cell
 
 
