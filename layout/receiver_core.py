@@ -314,11 +314,11 @@ BIAS_ROWS = [
 ]
 
 # Reference resistors, straight segments in series from the left end
-RREF_SEGMENTS  = (0.5, 22.0, 5)     # width, length, count
-RREFX_SEGMENTS = (2.0, 26.5, 1)
-SEGMENT_PITCH  = 0.2                # poly to poly, salicide blocks merged
-RREF_INDENT    = 1.0                # clears the RREFX terminal below
-RESISTOR_GAP   = 0.65               # added between RREFX and RREF (Sal.d, pSD.b)
+#                 width  length  count  indent  ends
+RESISTORS = [    (2.0,   13.25,  2,     0.6,    ("NRX", "VSS")),
+                 (0.5,   22.0,   5,     1.6,    ("NR", "VSS"))]
+SEGMENT_PITCH = 0.2     # poly to poly, salicide blocks merged
+RESISTOR_GAP  = 0.65    # added between RREFX and RREF (Sal.d, pSD.b)
 
 # Rows and channels
 TRACK       = 0.47    # Metal3 track pitch
@@ -374,7 +374,7 @@ def draw_bias(layout):
         landings = sorted(landing[0] for k in spread[net] for landing in channels[k] if landing[2] == net)
         blocked = [landing[:3:2] for k in spread[net] for landing in channels[k] if landing[3] == "Metal4"]
         blocked += [(x, other) for other, x in column_x.items() if spans[other][0] <= high and low <= spans[other][1]]
-        slots = [n * COLUMN_STEP for n in range(1, int(right / COLUMN_STEP))]
+        slots = [n * COLUMN_STEP for n in range(-8, int(right / COLUMN_STEP) + 8)]
         half = sides.get(net, 0) / 2 + 0.6
         if net in sides:
             slots = [x for x in slots if half <= x <= right - half and
@@ -470,8 +470,7 @@ def draw_bias(layout):
 def draw_resistors(sketch, landings):
     """RREFX and RREF at the bottom, terminals up. Returns the top of the last segment."""
     y = 0.0
-    for (width, length, count), indent, ends in ((RREFX_SEGMENTS, 0.0, ("NRX", "VSS")),
-                                                  (RREF_SEGMENTS, RREF_INDENT, ("NR", "VSS"))):
+    for width, length, count, indent, ends in RESISTORS:
         heads = []
         for n in range(count):
             shapes = sketch.place("rppd", indent + length + 0.61, y, rotation=1,
@@ -483,8 +482,12 @@ def draw_resistors(sketch, landings):
             side = 1 - n % 2
             lower, upper = heads[n][side], heads[n + 1][side]
             sketch.box("Metal1", lower[0], lower[1], upper[2], upper[3])
+        # With an even count both ends are on the left, so the first is taken out further left.
         for head, net in ((heads[0][0], ends[0]), (heads[-1][1 - (count - 1) % 2], ends[1])):
             x, middle = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+            if count % 2 == 0 and net == ends[0]:
+                sketch.box("Metal1", x - 0.6 - 0.145, head[1], head[2], head[3])
+                x -= 0.6
             sketch.stack(x, middle, "Metal1", "Metal2")
             landings.append((x, middle, net, "Metal2"))
     return y - SEGMENT_PITCH - RESISTOR_GAP + 0.2
