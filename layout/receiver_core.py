@@ -346,9 +346,15 @@ def draw_bias(layout):
     # Resistors, then each row in a cell of its own
     channels = [[] for _ in range(len(BIAS_ROWS) + 1)]     # landings (x, y, net, layer, row)
     top = max(draw_resistors(sketch, channels[0]), max(side for _, side in CAPACITORS) + 1.3)
+    # The short rows are spread to the length of the longest, which leaves room for columns.
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    natural = [draw_row(Sketch(scratch, f"row{k}"), kind, side, devices, DEVICE_GAP)["right"]
+               for k, (kind, side, devices) in enumerate(BIAS_ROWS)]
     rows = []
     for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
-        row = draw_row(Sketch(layout, f"bias_row{k}"), kind, side, devices)
+        gap = DEVICE_GAP + int((max(natural) - natural[k - 1]) / max(len(devices) - 1, 1) * 100) / 100
+        row = draw_row(Sketch(layout, f"bias_row{k}"), kind, side, devices, gap)
         strips, gates = (k, k - 1) if side == "down" else (k - 1, k)
         channels[strips] += [landing + (k,) for landing in row["strips"]]
         channels[gates] += [landing + (k,) for landing in row["gates"]]
@@ -356,46 +362,46 @@ def draw_bias(layout):
     right = max([row["right"] for row in rows] + [landing[0] + 0.5 for landing in channels[0]])
     last = len(channels) - 1
 
-    # Column positions near the middle of each net's landings, clear of the Metal4
-    # landings of other nets. A plate is centred on its net's column, and VDD keeps
-    # clear of the plates.
+    # Columns, one between each pair of channels a net uses, near the middle of its
+    # landings there and clear of the Metal4 landings of other nets. A plate is
+    # centred on the column of its net, and VDD keeps clear of the plates.
     spread = {}
     for k, channel in enumerate(channels):
         for landing in channel:
             spread.setdefault(landing[2], set()).add(k)
     sides = dict(CAPACITORS)
-    nets = [net for net in spread if len(spread[net]) > 1 or net in PORTS or net in sides]
     for net in list(sides) + ["VDD"]:
         spread[net] |= {0}
-    nets.sort(key=lambda net: (-sides.get(net, 0), net != "VDD", -len(spread[net])))
-    column_x, spans, plates = {}, {}, {}
-    for net in nets:
-        low, high = min(spread[net]), max(spread[net])
-        landings = sorted(landing[0] for k in spread[net] for landing in channels[k] if landing[2] == net)
-        blocked = [landing[:3:2] for k in spread[net] for landing in channels[k] if landing[3] == "Metal4"]
-        blocked += [(x, other) for other, x in column_x.items() if spans[other][0] <= high and low <= spans[other][1]]
+    segments = [(net, low, high) for net, used in spread.items()
+                for low, high in zip(sorted(used), sorted(used)[1:])]
+    segments.sort(key=lambda segment: (-sides.get(segment[0], 0) if segment[1] == 0 else 0,
+                                       segment[0] != "VDD" or segment[1] != 0, segment[1] - segment[2]))
+    columns, plates = [], {}
+    for net, low, high in segments:
+        landings = sorted(landing[0] for k in (low, high) for landing in channels[k] if landing[2] == net)
+        blocked = [landing[:3:2] for k in (low, high) for landing in channels[k] if landing[3] == "Metal4"]
+        blocked += [(x, other) for other, x, first, last in columns if first <= high and low <= last]
         slots = [n * COLUMN_STEP for n in range(-8, int(right / COLUMN_STEP) + 8)]
         half = sides.get(net, 0) / 2 + 0.6
-        if net in sides:
+        if net in sides and low == 0:
             slots = [x for x in slots if half <= x <= right - half and
                      all(x + half + 0.5 <= left or x - half - 0.5 >= end for left, end in plates.values())]
-        elif net == "VDD":
+        elif net == "VDD" and low == 0:
             slots = [x for x in slots if all(x < left - 0.52 or x > end + 0.52 for left, end in plates.values())]
         free = [x for x in slots if all(abs(x - other) >= COLUMN_SPACE or abs(x - other) < 1e-6 and owner == net
                                         for other, owner in blocked)]
-        assert free, (net, sorted(blocked))
-        column_x[net] = min(free, key=lambda x: abs(x - landings[len(landings) // 2]))
-        spans[net] = (low, high)
-        if net in sides:
-            plates[net] = (column_x[net] - half, column_x[net] + half)
+        x = min(free, key=lambda x: abs(x - landings[len(landings) // 2]))
+        columns.append((net, x, low, high))
+        if net in sides and low == 0:
+            plates[net] = (x - half, x + half)
 
     # Tracks, packed left to right so that nets which do not overlap share one
     tracks = []
-    for channel in channels:
+    for k, channel in enumerate(channels):
         spans = []
         for net in sorted({landing[2] for landing in channel}):
             xs = [landing[0] for landing in channel if landing[2] == net]
-            xs += [column_x[net]] if net in column_x else []
+            xs += [x for other, x, low, high in columns if other == net and k in (low, high)]
             middle = (min(xs) + max(xs)) / 2
             spans.append((min(min(xs), middle - 0.15), max(max(xs), middle + 0.15), net))
         ends, track_of = [], {}
@@ -422,7 +428,7 @@ def draw_bias(layout):
         wells[-1]["y"] + wells[-1]["height"] + 0.31)
 
     # Tracks, landings and vias, with a Metal4 pad where a column meets its track
-    reach = {net: [] for net in column_x}
+    reach = {}
     for k, channel in enumerate(channels):
         for net, (number, left, end) in tracks[k][1].items():
             track = bases[k] + TRACK * number
@@ -434,34 +440,32 @@ def draw_bias(layout):
                 box(layer, x - 0.145, min(y, track - 0.145), x + 0.145, max(y, track + 0.145))
                 cut = "Via2" if layer == "Metal2" else "Via3"
                 box(cut, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-            if net in column_x:
-                x = column_x[net]
+            for x in {x for other, x, low, high in columns if other == net and k in (low, high)}:
                 box("Metal4", x - 0.145, track - 0.25, x + 0.145, track + 0.25)
                 box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
                 box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-                reach[net].append(track)
+            reach[net, k] = track
 
     # Capacitors at the bottom
     for net, side in CAPACITORS:
         sketch.place("cmim", plates[net][0] + 0.6, 0.6, w=f"{side:g}u", l=f"{side:g}u")
-        reach[net].append(0.6 + side / 2)
+        reach[net, 0] = 0.6 + side / 2
 
     # Top plates to the VDD column
     via = 0.6 + min(side for _, side in CAPACITORS) / 2
-    vdd = column_x["VDD"]
+    vdd = [x for net, x, low, high in columns if net == "VDD" and low == 0][0]
     box("Metal5", vdd - 0.31, via - 0.31, vdd + 0.31, via + 0.31)
     box("TopVia1", vdd - 0.21, via - 0.21, vdd + 0.21, via + 0.21)
     ends = [sum(plates[net]) / 2 for net, _ in CAPACITORS] + [vdd - 0.63, vdd + 0.63]
     box("TopMetal1", min(ends), via - 0.82, max(ends), via + 0.82)
-    reach["VDD"].append(via)
+    reach["VDD", 0] = via
 
-    # Columns and ports
-    for net, x in column_x.items():
-        low, high = min(reach[net]) - 0.145, max(reach[net]) + 0.145
-        if net in PORTS:
-            high = max(high, low + 0.6)
-            sketch.pin("Metal5", net, x - 0.145, high - 0.6, x + 0.145, high)
-        box("Metal5", x - 0.145, low, x + 0.145, high)
+    # Columns, and ports at the top of the highest
+    for net, x, low, high in columns:
+        bottom, top = reach[net, low] - 0.145, reach[net, high] + 0.145
+        box("Metal5", x - 0.145, bottom, x + 0.145, top)
+        if net in PORTS and high == max(spread[net]):
+            sketch.pin("Metal5", net, x - 0.145, top - 0.6, x + 0.145, top)
     box("Metal3", 0.0, 0.0, 0.26, 0.6)
     sketch.pin("Metal3", "IDLE", 0.0, 0.0, 0.26, 0.6)
     return sketch.cell
@@ -493,7 +497,7 @@ def draw_resistors(sketch, landings):
     return y - SEGMENT_PITCH - RESISTOR_GAP + 0.2
 
 
-def draw_row(sketch, kind, side, devices):
+def draw_row(sketch, kind, side, devices, gap):
     """One row at y = 0 with a tie at each end. Returns its cell, size and landings."""
     box = sketch.box
     height = max(max(device[0], 0.3) for device in devices)
@@ -524,10 +528,10 @@ def draw_row(sketch, kind, side, devices):
         sketch.gate_contact(contact, gate_y)
         sketch.stack(contact, gate_y, "Metal1", gate_layer)
         gates.append((contact, gate_y, gate, gate_layer))
-        x = max(item[2] for item in shapes("Activ")) + DEVICE_GAP
+        x = max(item[2] for item in shapes("Activ")) + gap
     if kind == "pmos":
-        box("pSD", first - 0.3, -0.3, x - DEVICE_GAP + 0.3, height + 0.3)
-    right = draw_tap(sketch, x - DEVICE_GAP + TAP_GAP, kind, strips, supply, strip_layer)
+        box("pSD", first - 0.3, -0.3, x - gap + 0.3, height + 0.3)
+    right = draw_tap(sketch, x - gap + TAP_GAP, kind, strips, supply, strip_layer)
     return {"cell": sketch.cell, "kind": kind, "side": side, "height": height, "right": right,
             "strips": strips, "gates": gates}
 
