@@ -321,6 +321,7 @@ SEGMENT_PITCH = 0.2     # poly to poly, salicide blocks merged
 RESISTOR_GAP  = 0.65    # added between RREFX and RREF (Sal.d, pSD.b)
 
 # Rows and channels
+MATCHED_ROWS = {5, 8}  # MN1 and MN2, the PMOS mirror stacks
 TRACK       = 0.47    # Metal3 track pitch
 DEVICE_GAP  = 0.4
 TAP_WIDTH   = 1.0
@@ -347,6 +348,7 @@ def draw_bias(layout):
     channels = [[] for _ in range(len(BIAS_ROWS) + 1)]     # landings (x, y, net, layer, row)
     top = max(draw_resistors(sketch, channels[0]), max(side for _, side in CAPACITORS) + 1.3)
     # The short rows are spread to the length of the longest, which leaves room for columns.
+    # The rows of the reference pair and the mirrors keep their devices close.
     scratch = db.Layout()
     scratch.dbu = layout.dbu
     natural = [draw_row(Sketch(scratch, f"row{k}"), kind, side, devices, DEVICE_GAP)["right"]
@@ -354,6 +356,7 @@ def draw_bias(layout):
     rows = []
     for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
         gap = DEVICE_GAP + int((max(natural) - natural[k - 1]) / max(len(devices) - 1, 1) * 100) / 100
+        gap = DEVICE_GAP if k in MATCHED_ROWS else gap
         row = draw_row(Sketch(layout, f"bias_row{k}"), kind, side, devices, gap)
         strips, gates = (k, k - 1) if side == "down" else (k - 1, k)
         channels[strips] += [landing + (k,) for landing in row["strips"]]
