@@ -30,6 +30,7 @@ LAYERS = {
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
     "MIM":       (36, 0),
+    "PolyRes":   (128, 0),
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
 }
@@ -273,43 +274,52 @@ def draw_switches(sketch, x, bit):
 # channel on the side named, its sources and drains to the other one, so that
 # facing rows share their output tracks.
 BIAS_ROWS = [
+    # MN2X
     ("nmos", "up", [(2, 1, ["NRX", "DX"] * 8 + ["NRX"], "NGX")]),
+    # MNDX1 and MNDX2, half of each per row
     ("nmos", "down", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
     ("nmos", "up", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
-    ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),
-                      (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),
-                      (0.3, 0.13, ["NGX", "VSS"], "OFF"),
-                      (0.3, 0.13, ["VBNX", "VSS"], "OFF"),
-                      (1, 0.5, ["VBPX", "VSS"], "X"),
-                      (1, 0.13, ["VBPX", "VBP"], "BOOST"),
-                      (1, 0.13, ["VBNX", "VBN"], "BOOST")]),
-    ("nmos", "up", [(0.5, 0.13, ["VBP", "VBP"], "BOOSTB"),
-                    (1, 0.13, ["NG", "VSS"], "NG"),
-                    (2, 1, ["VBP", "NR"], "NG"),
-                    (1, 1, ["VBN", None, "VSS"], "VBN"),
-                    (0.75, 0.13, ["VBN", "VBN"], "BOOSTB"),
-                    (1, 0.5, ["VBP", "VSS"], "X"),
-                    (1, 1, ["X", "VSS"], "NG"),
-                    (0.3, 2, ["T", "VSS"], "VBN")]),
-    ("nmos", "down", [(0.3, 0.13, ["A1", "VSS"], "T"),
-                      (0.3, 0.13, ["A2", "VSS"], "A1"),
-                      (0.3, 0.13, ["A3", "VSS"], "A2"),
-                      (0.15, 2, ["BOOST", "VSS"], "A3"),
-                      (0.3, 0.13, ["BOOSTB", "VSS"], "A2"),
-                      (0.15, 4, ["OFFB", "VSS"], "BOOSTB"),
-                      (0.3, 0.13, ["OFF", "VSS"], "OFFB")]),
-    ("pmos", "up", [(0.3, 0.13, ["A1", "VDD"], "T"),
-                    (0.3, 0.13, ["A2", "VDD"], "A1"),
-                    (0.3, 0.13, ["A3", "VDD"], "A2"),
-                    (0.3, 0.13, ["BOOST", "VDD"], "A3"),
-                    (0.3, 1.3, ["BOOSTB", "VDD"], "A2"),
-                    (0.3, 0.13, ["OFFB", "VDD"], "BOOSTB"),
-                    (0.3, 0.13, ["OFF", "VDD"], "OFFB"),
-                    (0.3, 0.13, ["VBPX", "VDD"], "OFFB")]),
-    ("pmos", "down", [(1, 1, ["NG", None, "VDD", None, "VBP"], "VBP"),
-                      (1, 1, ["VDD", None, "VBN"], "VBP"),
-                      (1, 1, ["VDD", "VBNX"] * 4 + ["VDD"], "VBPX")]),
+    # Boost copy switches
+    # MOD is drawn as four fingers of 1 um, which LVS merges into its one 4 um device.
+    ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),      # MN1X
+                      (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),      # MOD
+                      (0.3, 0.13, ["NGX", "VSS"], "OFF"),                  # MOG
+                      (0.3, 0.13, ["VBNX", "VSS"], "OFF"),                 # MON
+                      (1, 0.5, ["VBPX", "VSS"], "X"),                      # MS1X
+                      (1, 0.13, ["VBPX", "VBP"], "BOOST"),                 # MSP
+                      (1, 0.13, ["VBNX", "VBN"], "BOOST")]),               # MSN
+    # Reference pair, VBN stack and kick
+    ("nmos", "up", [(0.5, 0.13, ["VBP", "VBP"], "BOOSTB"),                 # MSPD
+                    (1, 0.13, ["NG", "VSS"], "NG"),                        # MN1
+                    (2, 1, ["VBP", "NR"], "NG"),                           # MN2
+                    (1, 1, ["VBN", None, "VSS"], "VBN"),                   # MND1, MND2
+                    (0.75, 0.13, ["VBN", "VBN"], "BOOSTB"),                # MSND
+                    (1, 0.5, ["VBP", "VSS"], "X"),                         # MS1
+                    (1, 1, ["X", "VSS"], "NG"),                            # MS2
+                    (0.3, 2, ["T", "VSS"], "VBN")]),                       # MT
+    # Timer inverters
+    ("nmos", "down", [(0.3, 0.13, ["A1", "VSS"], "T"),                     # MI1N
+                      (0.3, 0.13, ["A2", "VSS"], "A1"),                    # MI2N
+                      (0.3, 0.13, ["A3", "VSS"], "A2"),                    # MI3N
+                      (0.15, 2, ["BOOST", "VSS"], "A3"),                   # MI4N
+                      (0.3, 0.13, ["BOOSTB", "VSS"], "A2"),                # MI5N
+                      (0.15, 4, ["OFFB", "VSS"], "BOOSTB"),                # MI6N
+                      (0.3, 0.13, ["OFF", "VSS"], "OFFB")]),               # MI7N
+    ("pmos", "up", [(0.3, 0.13, ["A1", "VDD"], "T"),                       # MI1P
+                    (0.3, 0.13, ["A2", "VDD"], "A1"),                      # MI2P
+                    (0.3, 0.13, ["A3", "VDD"], "A2"),                      # MI3P
+                    (0.3, 0.13, ["BOOST", "VDD"], "A3"),                   # MI4P
+                    (0.3, 1.3, ["BOOSTB", "VDD"], "A2"),                   # MI5P
+                    (0.3, 0.13, ["OFFB", "VDD"], "BOOSTB"),                # MI6P
+                    (0.3, 0.13, ["OFF", "VDD"], "OFFB"),                   # MI7P
+                    (0.3, 0.13, ["VBPX", "VDD"], "OFFB")]),                # MOP
+    # PMOS mirror stacks and MPCX
+    ("pmos", "down", [(1, 1, ["NG", None, "VDD", None, "VBP"], "VBP"),     # MPA1, MPA2, MPB2, MPB1
+                      (1, 1, ["VDD", None, "VBN"], "VBP"),                 # MPC2, MPC1
+                      (1, 1, ["VDD", "VBNX"] * 4 + ["VDD"], "VBPX")]),     # MPCX
+    # MPAX and MPBX
     ("pmos", "up", [(1, 1, ["VDD", "NGX"] * 4 + ["VDD", "VBPX"] * 4 + ["VDD"], "VBPX")]),
+    # MS3
     ("pmos", "down", [(0.15, 20, ["X", "VDD"], "VSS")]),
 ]
 
@@ -321,32 +331,33 @@ SEGMENT_PITCH = 0.2     # poly to poly, salicide blocks merged
 RESISTOR_GAP  = 0.65    # added between RREFX and RREF (Sal.d, pSD.b)
 
 # Rows and channels
-MATCHED_ROWS = {5, 8}  # MN1 and MN2, the PMOS mirror stacks
-TRACK       = 0.47    # Metal3 track pitch
-DEVICE_GAP  = 0.4
-TAP_WIDTH   = 1.0
-TAP_GAP     = 0.6
-GATE_OFFSET = 0.65    # gate contacts beyond the diffusion
-GATE_SIDE   = 1.3     # diffusion to the nearest track on the gate side
-STRIP_SIDE  = 0.5     # diffusion to the nearest track on the other side
+MATCHED_ROWS = {5, 8}   # MN1 and MN2, the PMOS mirror stacks
+TRACK        = 0.47     # Metal3 track pitch
+DEVICE_GAP   = 0.4
+TAP_WIDTH    = 1.0
+TAP_GAP      = 0.6
+GATE_OFFSET  = 0.65     # gate contacts beyond the diffusion
+GATE_SIDE    = 1.3      # diffusion to the nearest track on the gate side
+STRIP_SIDE   = 0.5      # diffusion to the nearest track on the other side
 
 # Metal5 columns over the rows, for nets in more than one channel
-COLUMN_STEP = 0.25    # grid of column positions
-COLUMN_SPACE = 0.5    # centre to centre, columns and Metal4 landings
-PORTS  = ["VBN", "VBP", "VDD", "VSS"]
+COLUMN_STEP  = 0.25     # grid of column positions
+COLUMN_SPACE = 0.5      # centre to centre, columns and Metal4 landings
+PORTS        = ["VBN", "VBP", "VDD", "VSS"]
 
 # Timer and kick capacitors side by side over the resistors, top plates on VDD
-CAPACITORS  = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side, left to right
-CAP_GAP     = 1.6
+CAPACITORS   = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side
 
 
 def draw_bias(layout):
     sketch = Sketch(layout, "bias")
     box = sketch.box
 
-    # Resistors, then each row in a cell of its own
+    # Resistors, tall enough for the plates above them
     channels = [[] for _ in range(len(BIAS_ROWS) + 1)]     # landings (x, y, net, layer, row)
     top = max(draw_resistors(sketch, channels[0]), max(side for _, side in CAPACITORS) + 1.3)
+
+    # Rows, each in a cell of its own
     # The short rows are spread to the length of the longest, which leaves room for columns.
     # The rows of the reference pair and the mirrors keep their devices close.
     scratch = db.Layout()
@@ -363,7 +374,6 @@ def draw_bias(layout):
         channels[gates] += [landing + (k,) for landing in row["gates"]]
         rows.append(row)
     right = max([row["right"] for row in rows] + [landing[0] + 0.5 for landing in channels[0]])
-    last = len(channels) - 1
 
     # Columns, one between each pair of channels a net uses, near the middle of its
     # landings there and clear of the Metal4 landings of other nets. A plate is
@@ -383,7 +393,7 @@ def draw_bias(layout):
     for net, low, high in segments:
         landings = sorted(landing[0] for k in (low, high) for landing in channels[k] if landing[2] == net)
         blocked = [landing[:3:2] for k in (low, high) for landing in channels[k] if landing[3] == "Metal4"]
-        blocked += [(x, other) for other, x, first, last in columns if first <= high and low <= last]
+        blocked += [(x, other) for other, x, start, stop in columns if start <= high and low <= stop]
         slots = [n * COLUMN_STEP for n in range(-8, int(right / COLUMN_STEP) + 8)]
         half = sides.get(net, 0) / 2 + 0.6
         if net in sides and low == 0:
@@ -425,7 +435,6 @@ def draw_bias(layout):
         base = row["y"] + row["height"] + above
         sketch.cell.insert(db.DCellInstArray(row["cell"].cell_index(), db.DTrans(0, row["y"])))
     bases = [top + STRIP_SIDE] + [row["base"] for row in rows[1:]] + [base]
-    height = base + TRACK * (tracks[-1][0] - 1) + 0.4
     wells = [row for row in rows if row["kind"] == "pmos"]
     box("NWell", -0.31, wells[0]["y"] - 0.31, max(row["right"] for row in rows) + 0.31,
         wells[-1]["y"] + wells[-1]["height"] + 0.31)
@@ -436,8 +445,8 @@ def draw_bias(layout):
         for net, (number, left, end) in tracks[k][1].items():
             track = bases[k] + TRACK * number
             box("Metal3", left - 0.145, track - 0.13, end + 0.145, track + 0.13)
-            for x, y, _, layer, *row in channel:
-                if _ != net:
+            for x, y, owner, layer, *row in channel:
+                if owner != net:
                     continue
                 y += rows[row[0] - 1]["y"] if row else 0.0
                 box(layer, x - 0.145, min(y, track - 0.145), x + 0.145, max(y, track + 0.145))
@@ -469,6 +478,8 @@ def draw_bias(layout):
         box("Metal5", x - 0.145, bottom, x + 0.145, top)
         if net in PORTS and high == max(spread[net]):
             sketch.pin("Metal5", net, x - 0.145, top - 0.6, x + 0.145, top)
+
+    # IDLE has no connection inside the bias, so its pin is a stub in a free corner.
     box("Metal3", 0.0, 0.0, 0.26, 0.6)
     sketch.pin("Metal3", "IDLE", 0.0, 0.0, 0.26, 0.6)
     return sketch.cell
@@ -557,11 +568,12 @@ def draw_tap(sketch, x, kind, landings, net, layer):
 # Cells and output
 # ----------------------------------------------------------------------------
 CELLS    = {"trim_array": draw_trim_array, "bias": draw_bias}
-PICTURED = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "NWell"]
+PICTURED = ["Activ", "GatPoly", "PolyRes", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1",
+            "NWell"]
 
 
-def picture(gds, png, width=1200):
-    """The drawing layers of the cell in the kit's colours, at a height that keeps its shape."""
+def picture(gds, png, width=1200, height=640):
+    """The drawing layers of the cell in the kit's colours, at most width by height pixels, in shape."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -579,7 +591,8 @@ def picture(gds, png, width=1200):
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
     view.zoom_box(box)
-    view.save_image(png, width, round(width * box.height() / box.width()))
+    scale = min(width / box.width(), height / box.height())
+    view.save_image(png, round(scale * box.width()), round(scale * box.height()))
 
 
 def main():

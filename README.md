@@ -50,6 +50,16 @@ the switches and bit inverters below. It is drawn by `make layout_image`.
 
 ![Trim array layout](doc/trim_array_layout.png)
 
+Figure 3 shows the drawn bias (26.2 um by 52.0 um, 1361.6 um2 from
+`signoff run signoff/bias.toml`). Its devices are placed in ten rows with
+Metal3 tracks between them and Metal5 columns joining the tracks. RREF and
+RREFX lie in straight rppd segments at the bottom, under CT and CSX. The
+reference pair MN1 and MN2 sit side by side in one row, and the PMOS mirror
+stacks share one diffusion beside MPCX. The configuration's own bench
+(`benches/bias_cell.sp`) simulates the extracted bias for its unit current.
+
+![Bias layout](doc/bias_layout.png)
+
 ## 3. Use
 
 The project needs the `signoff` command, the IHP SG13G2 PDK under `PDK_ROOT`,
@@ -67,9 +77,9 @@ trim code use numpy alone, so scipy is not installed.
 `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`,
 which CI prints. `make corners`, `make sequence`, `make idle`, `make bias` and
 `make trim` run single benches while designing. `make layout` draws the
-receiver core's finished cells (the trim array so far) with
+receiver core's finished cells (the trim array and the bias) with
 `layout/receiver_core.py` into `build/layout/`, and runs signoff's DRC, LVS and
-extraction on them through `signoff/trim_array.toml`. `make test` runs it
+extraction on them through `signoff/trim_array.toml` and `signoff/bias.toml`. `make test` runs it
 before the lane's sign-off, whose benches simulate the extraction. `make long` runs the long
 sequence (9 us idles, 15 us of constant data, requests around the idle
 timeout) at fast, outside CI. `make results` rewrites the results table from
