@@ -30,6 +30,7 @@ LAYERS = {
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
     "MIM":       (36, 0),
+    "PolyRes":   (128, 0),
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
 }
@@ -55,11 +56,18 @@ class Sketch:
         self.cell.shapes(self.layout.layer(number, PIN)).insert(db.DBox(x1, y1, x2, y2))
         self.cell.shapes(self.layout.layer(number, LABEL)).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
-    def place(self, pcell, x, y, **params):
+    def place(self, pcell, x, y, rotation=0, **params):
+        """Kit PCell at (x, y), turned by rotation quarter turns. Returns its transformed shapes by layer."""
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.devices:
             self.devices[key] = self.layout.create_cell(pcell, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(self.devices[key].cell_index(), db.DTrans(x, y)))
+        device = self.devices[key]
+        where = db.DTrans(rotation, False, x, y)
+        self.cell.insert(db.DCellInstArray(device.cell_index(), where))
+        return lambda layer: sorted({
+            (box.left, box.bottom, box.right, box.top)
+            for box in (found.shape().dbbox().transformed(db.DCplxTrans(where) * found.dtrans())
+                        for found in device.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))})
 
     def stack(self, x, y, bottom, top, height=0.5):
         """Vias from metal bottom to metal top at (x, y), on pads 0.29 wide and height tall."""
@@ -259,14 +267,313 @@ def draw_switches(sketch, x, bit):
 
 
 # ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+# Rows, bottom up. Each device is (finger width, length, strip nets, gate net),
+# None marking the inner node of a series stack. A row's gates go to the
+# channel on the side named, its sources and drains to the other one, so that
+# facing rows share their output tracks.
+BIAS_ROWS = [
+    # MN2X
+    ("nmos", "up", [(2, 1, ["NRX", "DX"] * 8 + ["NRX"], "NGX")]),
+    # MNDX1 and MNDX2, half of each per row
+    ("nmos", "down", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
+    ("nmos", "up", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
+    # Boost copy switches
+    # MOD is drawn as four fingers of 1 um, which LVS merges into its one 4 um device.
+    ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),      # MN1X
+                      (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),      # MOD
+                      (0.3, 0.13, ["NGX", "VSS"], "OFF"),                  # MOG
+                      (0.3, 0.13, ["VBNX", "VSS"], "OFF"),                 # MON
+                      (1, 0.5, ["VBPX", "VSS"], "X"),                      # MS1X
+                      (1, 0.13, ["VBPX", "VBP"], "BOOST"),                 # MSP
+                      (1, 0.13, ["VBNX", "VBN"], "BOOST")]),               # MSN
+    # Reference pair, VBN stack and kick
+    ("nmos", "up", [(0.5, 0.13, ["VBP", "VBP"], "BOOSTB"),                 # MSPD
+                    (1, 0.13, ["NG", "VSS"], "NG"),                        # MN1
+                    (2, 1, ["VBP", "NR"], "NG"),                           # MN2
+                    (1, 1, ["VBN", None, "VSS"], "VBN"),                   # MND1, MND2
+                    (0.75, 0.13, ["VBN", "VBN"], "BOOSTB"),                # MSND
+                    (1, 0.5, ["VBP", "VSS"], "X"),                         # MS1
+                    (1, 1, ["X", "VSS"], "NG"),                            # MS2
+                    (0.3, 2, ["T", "VSS"], "VBN")]),                       # MT
+    # Timer inverters
+    ("nmos", "down", [(0.3, 0.13, ["A1", "VSS"], "T"),                     # MI1N
+                      (0.3, 0.13, ["A2", "VSS"], "A1"),                    # MI2N
+                      (0.3, 0.13, ["A3", "VSS"], "A2"),                    # MI3N
+                      (0.15, 2, ["BOOST", "VSS"], "A3"),                   # MI4N
+                      (0.3, 0.13, ["BOOSTB", "VSS"], "A2"),                # MI5N
+                      (0.15, 4, ["OFFB", "VSS"], "BOOSTB"),                # MI6N
+                      (0.3, 0.13, ["OFF", "VSS"], "OFFB")]),               # MI7N
+    ("pmos", "up", [(0.3, 0.13, ["A1", "VDD"], "T"),                       # MI1P
+                    (0.3, 0.13, ["A2", "VDD"], "A1"),                      # MI2P
+                    (0.3, 0.13, ["A3", "VDD"], "A2"),                      # MI3P
+                    (0.3, 0.13, ["BOOST", "VDD"], "A3"),                   # MI4P
+                    (0.3, 1.3, ["BOOSTB", "VDD"], "A2"),                   # MI5P
+                    (0.3, 0.13, ["OFFB", "VDD"], "BOOSTB"),                # MI6P
+                    (0.3, 0.13, ["OFF", "VDD"], "OFFB"),                   # MI7P
+                    (0.3, 0.13, ["VBPX", "VDD"], "OFFB")]),                # MOP
+    # PMOS mirror stacks and MPCX
+    ("pmos", "down", [(1, 1, ["NG", None, "VDD", None, "VBP"], "VBP"),     # MPA1, MPA2, MPB2, MPB1
+                      (1, 1, ["VDD", None, "VBN"], "VBP"),                 # MPC2, MPC1
+                      (1, 1, ["VDD", "VBNX"] * 4 + ["VDD"], "VBPX")]),     # MPCX
+    # MPAX and MPBX
+    ("pmos", "up", [(1, 1, ["VDD", "NGX"] * 4 + ["VDD", "VBPX"] * 4 + ["VDD"], "VBPX")]),
+    # MS3
+    ("pmos", "down", [(0.15, 20, ["X", "VDD"], "VSS")]),
+]
+
+# Reference resistors, straight segments in series from the left end
+#                 width  length  count  indent  ends
+RESISTORS = [    (2.0,   13.25,  2,     0.6,    ("NRX", "VSS")),
+                 (0.5,   22.0,   5,     1.6,    ("NR", "VSS"))]
+SEGMENT_PITCH = 0.2     # poly to poly, salicide blocks merged
+RESISTOR_GAP  = 0.65    # added between RREFX and RREF (Sal.d, pSD.b)
+
+# Rows and channels
+MATCHED_ROWS = {5, 8}   # MN1 and MN2, the PMOS mirror stacks
+TRACK        = 0.47     # Metal3 track pitch
+DEVICE_GAP   = 0.4
+TAP_WIDTH    = 1.0
+TAP_GAP      = 0.6
+GATE_OFFSET  = 0.65     # gate contacts beyond the diffusion
+GATE_SIDE    = 1.3      # diffusion to the nearest track on the gate side
+STRIP_SIDE   = 0.5      # diffusion to the nearest track on the other side
+
+# Metal5 columns over the rows, for nets in more than one channel
+COLUMN_STEP  = 0.25     # grid of column positions
+COLUMN_SPACE = 0.5      # centre to centre, columns and Metal4 landings
+PORTS        = ["VBN", "VBP", "VDD", "VSS"]
+
+# Timer and kick capacitors side by side over the resistors, top plates on VDD
+CAPACITORS   = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side
+
+
+def draw_bias(layout):
+    sketch = Sketch(layout, "bias")
+    box = sketch.box
+
+    # Resistors, tall enough for the plates above them
+    channels = [[] for _ in range(len(BIAS_ROWS) + 1)]     # landings (x, y, net, layer, row)
+    top = max(draw_resistors(sketch, channels[0]), max(side for _, side in CAPACITORS) + 1.3)
+
+    # Rows, each in a cell of its own
+    # The short rows are spread to the length of the longest, which leaves room for columns.
+    # The rows of the reference pair and the mirrors keep their devices close.
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    natural = [draw_row(Sketch(scratch, f"row{k}"), kind, side, devices, DEVICE_GAP)["right"]
+               for k, (kind, side, devices) in enumerate(BIAS_ROWS)]
+    rows = []
+    for k, (kind, side, devices) in enumerate(BIAS_ROWS, start=1):
+        gap = DEVICE_GAP + int((max(natural) - natural[k - 1]) / max(len(devices) - 1, 1) * 100) / 100
+        gap = DEVICE_GAP if k in MATCHED_ROWS else gap
+        row = draw_row(Sketch(layout, f"bias_row{k}"), kind, side, devices, gap)
+        strips, gates = (k, k - 1) if side == "down" else (k - 1, k)
+        channels[strips] += [landing + (k,) for landing in row["strips"]]
+        channels[gates] += [landing + (k,) for landing in row["gates"]]
+        rows.append(row)
+    right = max([row["right"] for row in rows] + [landing[0] + 0.5 for landing in channels[0]])
+
+    # Columns, one between each pair of channels a net uses, near the middle of its
+    # landings there and clear of the Metal4 landings of other nets. A plate is
+    # centred on the column of its net, and VDD keeps clear of the plates.
+    spread = {}
+    for k, channel in enumerate(channels):
+        for landing in channel:
+            spread.setdefault(landing[2], set()).add(k)
+    sides = dict(CAPACITORS)
+    for net in list(sides) + ["VDD"]:
+        spread[net] |= {0}
+    segments = [(net, low, high) for net, used in spread.items()
+                for low, high in zip(sorted(used), sorted(used)[1:])]
+    segments.sort(key=lambda segment: (-sides.get(segment[0], 0) if segment[1] == 0 else 0,
+                                       segment[0] != "VDD" or segment[1] != 0, segment[1] - segment[2]))
+    columns, plates = [], {}
+    for net, low, high in segments:
+        landings = sorted(landing[0] for k in (low, high) for landing in channels[k] if landing[2] == net)
+        blocked = [landing[:3:2] for k in (low, high) for landing in channels[k] if landing[3] == "Metal4"]
+        blocked += [(x, other) for other, x, start, stop in columns if start <= high and low <= stop]
+        slots = [n * COLUMN_STEP for n in range(-8, int(right / COLUMN_STEP) + 8)]
+        half = sides.get(net, 0) / 2 + 0.6
+        if net in sides and low == 0:
+            slots = [x for x in slots if half <= x <= right - half and
+                     all(x + half + 0.5 <= left or x - half - 0.5 >= end for left, end in plates.values())]
+        elif net == "VDD" and low == 0:
+            slots = [x for x in slots if all(x < left - 0.52 or x > end + 0.52 for left, end in plates.values())]
+        free = [x for x in slots if all(abs(x - other) >= COLUMN_SPACE or abs(x - other) < 1e-6 and owner == net
+                                        for other, owner in blocked)]
+        x = min(free, key=lambda x: abs(x - landings[len(landings) // 2]))
+        columns.append((net, x, low, high))
+        if net in sides and low == 0:
+            plates[net] = (x - half, x + half)
+
+    # Tracks, packed left to right so that nets which do not overlap share one
+    tracks = []
+    for k, channel in enumerate(channels):
+        spans = []
+        for net in sorted({landing[2] for landing in channel}):
+            xs = [landing[0] for landing in channel if landing[2] == net]
+            xs += [x for other, x, low, high in columns if other == net and k in (low, high)]
+            middle = (min(xs) + max(xs)) / 2
+            spans.append((min(min(xs), middle - 0.15), max(max(xs), middle + 0.15), net))
+        ends, track_of = [], {}
+        for left, end, net in sorted(spans):
+            free = [n for n, previous in enumerate(ends) if previous + 0.29 + 0.21 <= left]
+            number = free[0] if free else len(ends)
+            ends[number:number + 1] = [end]
+            track_of[net] = (number, left, end)
+        tracks.append((len(ends), track_of))
+
+    # Heights, bottom up
+    base = top + STRIP_SIDE
+    for k, row in enumerate(rows, start=1):
+        count = tracks[k - 1][0]
+        below, above = (GATE_SIDE, STRIP_SIDE) if row["side"] == "down" else (STRIP_SIDE, GATE_SIDE)
+        row["y"] = base + TRACK * (count - 1) + below if count else base - STRIP_SIDE + below
+        row["base"] = base
+        base = row["y"] + row["height"] + above
+        sketch.cell.insert(db.DCellInstArray(row["cell"].cell_index(), db.DTrans(0, row["y"])))
+    bases = [top + STRIP_SIDE] + [row["base"] for row in rows[1:]] + [base]
+    wells = [row for row in rows if row["kind"] == "pmos"]
+    box("NWell", -0.31, wells[0]["y"] - 0.31, max(row["right"] for row in rows) + 0.31,
+        wells[-1]["y"] + wells[-1]["height"] + 0.31)
+
+    # Tracks, landings and vias, with a Metal4 pad where a column meets its track
+    reach = {}
+    for k, channel in enumerate(channels):
+        for net, (number, left, end) in tracks[k][1].items():
+            track = bases[k] + TRACK * number
+            box("Metal3", left - 0.145, track - 0.13, end + 0.145, track + 0.13)
+            for x, y, owner, layer, *row in channel:
+                if owner != net:
+                    continue
+                y += rows[row[0] - 1]["y"] if row else 0.0
+                box(layer, x - 0.145, min(y, track - 0.145), x + 0.145, max(y, track + 0.145))
+                cut = "Via2" if layer == "Metal2" else "Via3"
+                box(cut, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            for x in {x for other, x, low, high in columns if other == net and k in (low, high)}:
+                box("Metal4", x - 0.145, track - 0.25, x + 0.145, track + 0.25)
+                box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+                box("Via4", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+            reach[net, k] = track
+
+    # Capacitors at the bottom
+    for net, side in CAPACITORS:
+        sketch.place("cmim", plates[net][0] + 0.6, 0.6, w=f"{side:g}u", l=f"{side:g}u")
+        reach[net, 0] = 0.6 + side / 2
+
+    # Top plates to the VDD column
+    via = 0.6 + min(side for _, side in CAPACITORS) / 2
+    vdd = [x for net, x, low, high in columns if net == "VDD" and low == 0][0]
+    box("Metal5", vdd - 0.31, via - 0.31, vdd + 0.31, via + 0.31)
+    box("TopVia1", vdd - 0.21, via - 0.21, vdd + 0.21, via + 0.21)
+    ends = [sum(plates[net]) / 2 for net, _ in CAPACITORS] + [vdd - 0.63, vdd + 0.63]
+    box("TopMetal1", min(ends), via - 0.82, max(ends), via + 0.82)
+    reach["VDD", 0] = via
+
+    # Columns, and ports at the top of the highest
+    for net, x, low, high in columns:
+        bottom, top = reach[net, low] - 0.145, reach[net, high] + 0.145
+        box("Metal5", x - 0.145, bottom, x + 0.145, top)
+        if net in PORTS and high == max(spread[net]):
+            sketch.pin("Metal5", net, x - 0.145, top - 0.6, x + 0.145, top)
+
+    # IDLE has no connection inside the bias, so its pin is a stub in a free corner.
+    box("Metal3", 0.0, 0.0, 0.26, 0.6)
+    sketch.pin("Metal3", "IDLE", 0.0, 0.0, 0.26, 0.6)
+    return sketch.cell
+
+
+def draw_resistors(sketch, landings):
+    """RREFX and RREF at the bottom, terminals up. Returns the top of the last segment."""
+    y = 0.0
+    for width, length, count, indent, ends in RESISTORS:
+        heads = []
+        for n in range(count):
+            shapes = sketch.place("rppd", indent + length + 0.61, y, rotation=1,
+                                  w=f"{width:g}u", l=f"{length:g}u", b=0)
+            heads.append(shapes("Metal1"))
+            y += width + SEGMENT_PITCH
+        y += RESISTOR_GAP
+        for n in range(count - 1):
+            side = 1 - n % 2
+            lower, upper = heads[n][side], heads[n + 1][side]
+            sketch.box("Metal1", lower[0], lower[1], upper[2], upper[3])
+        # With an even count both ends are on the left, so the first is taken out further left.
+        for head, net in ((heads[0][0], ends[0]), (heads[-1][1 - (count - 1) % 2], ends[1])):
+            x, middle = (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+            if count % 2 == 0 and net == ends[0]:
+                sketch.box("Metal1", x - 0.6 - 0.145, head[1], head[2], head[3])
+                x -= 0.6
+            sketch.stack(x, middle, "Metal1", "Metal2")
+            landings.append((x, middle, net, "Metal2"))
+    return y - SEGMENT_PITCH - RESISTOR_GAP + 0.2
+
+
+def draw_row(sketch, kind, side, devices, gap):
+    """One row at y = 0 with a tie at each end. Returns its cell, size and landings."""
+    box = sketch.box
+    height = max(max(device[0], 0.3) for device in devices)
+    gate_y = -GATE_OFFSET if side == "down" else height + GATE_OFFSET
+    strip_layer, gate_layer = ("Metal2", "Metal4") if side == "down" else ("Metal4", "Metal2")
+    supply = "VDD" if kind == "pmos" else "VSS"
+    strips, gates = [], []
+
+    x = draw_tap(sketch, 0.0, kind, strips, supply, strip_layer) + TAP_GAP
+    first = x
+    for finger, length, nets, gate in devices:
+        count = len(nets) - 1
+        shapes = sketch.place(kind, x, 0.0, w=f"{finger * count:g}u", l=f"{length:g}u", ng=count)
+        for strip, net in zip(shapes("Metal1"), nets):
+            if net:
+                centre, middle = (strip[0] + strip[2]) / 2, (strip[1] + strip[3]) / 2
+                sketch.stack(centre, middle, "Metal1", strip_layer)
+                strips.append((centre, middle, net, strip_layer))
+        fingers = shapes("GatPoly")
+        for poly in fingers:
+            if side == "down":
+                box("GatPoly", poly[0], gate_y - 0.15, poly[2], poly[1])
+            else:
+                box("GatPoly", poly[0], poly[3], poly[2], gate_y + 0.15)
+        box("GatPoly", fingers[0][0], gate_y - 0.15, fingers[-1][2], gate_y + 0.15)
+        middle = fingers[len(fingers) // 2]
+        contact = (middle[0] + middle[2]) / 2
+        sketch.gate_contact(contact, gate_y)
+        sketch.stack(contact, gate_y, "Metal1", gate_layer)
+        gates.append((contact, gate_y, gate, gate_layer))
+        x = max(item[2] for item in shapes("Activ")) + gap
+    if kind == "pmos":
+        box("pSD", first - 0.3, -0.3, x - gap + 0.3, height + 0.3)
+    right = draw_tap(sketch, x - gap + TAP_GAP, kind, strips, supply, strip_layer)
+    return {"cell": sketch.cell, "kind": kind, "side": side, "height": height, "right": right,
+            "strips": strips, "gates": gates}
+
+
+def draw_tap(sketch, x, kind, landings, net, layer):
+    """Substrate tie (nmos rows) or well tie (pmos rows) at x. Returns its right edge."""
+    box = sketch.box
+    box("Activ", x, 0.0, x + TAP_WIDTH, 0.36)
+    if kind == "nmos":
+        box("pSD", x - 0.03, -0.03, x + TAP_WIDTH + 0.03, 0.39)
+    for offset in (0.2, TAP_WIDTH - 0.36):
+        box("Cont", x + offset, 0.1, x + offset + 0.16, 0.26)
+    box("Metal1", x + 0.1, 0.03, x + TAP_WIDTH - 0.1, 0.33)
+    sketch.stack(x + TAP_WIDTH / 2, 0.18, "Metal1", layer)
+    landings.append((x + TAP_WIDTH / 2, 0.18, net, layer))
+    return x + TAP_WIDTH
+
+
+# ----------------------------------------------------------------------------
 # Cells and output
 # ----------------------------------------------------------------------------
-CELLS    = {"trim_array": draw_trim_array}
-PICTURED = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "NWell"]
+CELLS    = {"trim_array": draw_trim_array, "bias": draw_bias}
+PICTURED = ["Activ", "GatPoly", "PolyRes", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1",
+            "NWell"]
 
 
-def picture(gds, png, width=1200):
-    """The drawing layers of the cell in the kit's colours, at a height that keeps its shape."""
+def picture(gds, png, width=1200, height=640):
+    """The drawing layers of the cell in the kit's colours, at most width by height pixels, in shape."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -284,7 +591,8 @@ def picture(gds, png, width=1200):
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
     view.zoom_box(box)
-    view.save_image(png, width, round(width * box.height() / box.width()))
+    scale = min(width / box.width(), height / box.height())
+    view.save_image(png, round(scale * box.width()), round(scale * box.height()))
 
 
 def main():
