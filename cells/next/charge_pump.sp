@@ -10,16 +10,16 @@
 * top plate on the gate net
 * C_CL 90 fF: k of 0.70 on A with the trim units and the stack gates
 XCCL  A     RX     cap_cmim w=7.7u  l=7.7u
-* C_CH 40 fF: small, because C and B slew from VSS and settle with MP2 at I_K
-XCCH  C     RX     cap_cmim w=5.1u  l=5.1u
+* C_CH 45 fF: a smaller C loop settles within PHI1
+XCCH  C     RX     cap_cmim w=5.5u  l=5.5u
 
 * ----------------------------------------------------------------------------
 * A precharge
 * ----------------------------------------------------------------------------
 * MN4, stacked minimum pair for low leakage in the low state
-* 4u each: A falls below VTN within 100 ps, so MN1 stops fighting the C precharge
-XMN4A A     P4S    N4   VSS  sg13_lv_nmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
-XMN4B N4    P4S    VSS  VSS  sg13_lv_nmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+* 6u each: A falls below VTN within 100 ps of P4S
+XMN4A A     P4S    N4   VSS  sg13_lv_nmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+XMN4B N4    P4S    VSS  VSS  sg13_lv_nmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
 
 * MNZ, A to B autozero; L = 0.4u conducts at V_M at slow
 * 3u: its resistance stays well below the stack's 1/gm
@@ -32,26 +32,28 @@ XMNZ  B     P2S    A    VSS  sg13_lv_nmos w=3u    l=0.4u  as=0.9p  ad=0.9p  ps=6
 * V_C is below abs VTP, and the PMOS passes it at fast, where V_C is too high
 * for the NMOS. Between pulses the middle node is held at VDD, so both NMOS see
 * a negative VGS, and the PMOS gate sits above both terminals.
-* NMOS 4u / 0.3u: lower threshold than minimum length for the slow corner
-XMCA  C     P1S    MID  VSS  sg13_lv_nmos w=4u    l=0.3u  as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
-XMCB  B     P1S    MID  VSS  sg13_lv_nmos w=4u    l=0.3u  as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+* NMOS 6u / 0.3u: lower threshold than minimum length for the slow corner
+XMCA  C     P1S    MID  VSS  sg13_lv_nmos w=6u    l=0.3u  as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+XMCB  B     P1S    MID  VSS  sg13_lv_nmos w=6u    l=0.3u  as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
 XMCM  MID   P1S    VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMPC  C     P1SB   B    VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
-* local inverter for the PMOS gate, minimum to keep the P1S load low
-XIPN  P1SB  P1S    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XIPP  P1SB  P1S    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+* MPC 6u: at tt V_C (0.65 V) sits where both NMOS are near cut-off
+XMPC  C     P1SB   B    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+* local inverter for the PMOS gate, 10 fF of MPC gate within 40 ps
+XIPN  P1SB  P1S    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XIPP  P1SB  P1S    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 
-* MNC holds C at VSS while OUT is low, stacked for low leakage
-* 1.5u each: C reaches VSS within the OUT-to-PHI2 delay
-XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XMNCB NC    OUTB   VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* MNC holds C low through a long-channel diode while OUT is low, so C
+* rests a little above VSS (0.02 to 0.18 V measured at tt) and MP2 still
+* passes I_A in the low state.
+XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ C to the diode within 300 ps
+XMNCB NC    NC     VSS  VSS  sg13_lv_nmos w=6u    l=1u    as=1.8p  ad=1.8p  ps=12.6u pd=12.6u  $ long channel, low threshold
 
 * ----------------------------------------------------------------------------
 * Kicks
 * ----------------------------------------------------------------------------
 * C_KA and C_KC set s_rise and s_fall with the switch charge of MNZ and MCA
 XCKA  A     KAB    cap_cmim w=2u    l=2u
-XCKC  C     KC     cap_cmim w=3u    l=3u
+XCKC  C     KC     cap_cmim w=3.5u  l=3.5u  $ 18 fF: also covers C ending PHI1 about 0.2 V short of V_C at tt
 
 * ----------------------------------------------------------------------------
 * Estimated wiring

@@ -2,15 +2,19 @@
 * first_stage.sp  --  limited PMOS-over-NMOS stack, keeper and output gate
 * ----------------------------------------------------------------------------
 * Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
-.subckt first_stage A B C OUT OUTB HOLD1 HOLD2 RESET TAIL1 TAIL2B LIM IDLE VBN VBP VDD VSS
+.subckt first_stage A B C OUT OUTB HOLD1 HOLD2 RESET TAIL1 TAIL2B LIM IDLE P4S VBN VBP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Idle control
 * ----------------------------------------------------------------------------
 * HG = IDLE and OUT opens the header. In the low state the header stays closed,
 * so the footer alone stops the stack and B is held at VDD through the limit.
-XIDN  IDLEB IDLE   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XIDP  IDLEB IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* The footer also opens while P4S grounds A, so that MN1 does not fight the C
+* precharge while A discharges. FOOT = not(IDLE or P4S).
+XIDN1 FOOT  IDLE   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ minimum
+XIDN2 FOOT  P4S    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u  $ drives the footer and MP1S gates, 10 fF, within 30 ps
+XIDP1 FOOT  IDLE   IDQ  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u  $ series pair, twice the NMOS
+XIDP2 IDQ   P4S    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u  $ series pair, twice the NMOS
 XHGN1 HGB   IDLE   HGN  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XHGN2 HGN   OUT    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XHGP1 HGB   IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -21,30 +25,33 @@ XHIP  HG    HGB    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p ad=0.18p ps=1
 * ----------------------------------------------------------------------------
 * A-path limit
 * ----------------------------------------------------------------------------
-* header 4u: 20 mV at the autozero slew current at slow
-XMH   S     HG     VDD  VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
-* limit, 9 units of VBP: I_A of 45 uA at tt
-XML   T     VBP    S    VDD  sg13_lv_pmos w=6u    l=1u    ng=6 as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-* bypass while LIM is low; 4u keeps the falling decision off the header path
-XMY   T     LIM    S    VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+* header 12u: carries the C precharge slew, 250 uA measured at tt
+XMH   S     HG     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u
+* limit, 12 units of VBP: I_A of about 50 uA (stack_dc, tt), for tau_A
+XML   T     VBP    S    VDD  sg13_lv_pmos w=12u   l=1u    ng=12 as=3.6p  ad=3.6p  ps=24.6u pd=24.6u
+* bypass while LIM is low, 12u as the header
+XMY   T     LIM    S    VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u
 
 * ----------------------------------------------------------------------------
 * Decision stack
 * ----------------------------------------------------------------------------
 * MP2 short: V_C stays low enough for the NMOS C switch at slow
-XMP2  M     C      T    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
+XMP2  M     C      T    VDD  sg13_lv_pmos w=8u    l=0.13u as=2.4p  ad=2.4p  ps=16.6u pd=16.6u  $ 8u: gm for the C autozero against 4 fF more on C
 * MP1 6u: carries the C precharge slew with A at VSS
 XMP1  B     A      M    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-* MN1 4u / 0.3u: moderate inversion at I_A, threshold clear of the slow dead band
+* MP1 is shorted while P4S grounds A, so the C precharge does not wait for A
+* to discharge and sees MP2 against the keeper alone
+XMP1S B     FOOT   M    VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u  $ keeps M low, so MP2 stays saturated in the slew
+* MN1 8u / 0.3u: moderate inversion at I_A, threshold clear of the slow dead band
 XMN1  F     A      VSS  VSS  sg13_lv_nmos w=8u    l=0.3u  as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
 * footer 3u, open while IDLE is high
-XMF   B     IDLEB  F    VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+XMF   B     FOOT   F    VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
 
 * ----------------------------------------------------------------------------
 * Keeper
 * ----------------------------------------------------------------------------
-* 10 units of VBN: I_K of 50 uA at tt, enabled while OUT is high
-XMXS  B     OUT    KX   VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+* 10 units of VBN: I_K of 50 uA, enabled while OUT is high
+XMXS  B     OUT    KX   VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u  $ 20 mV at I_K
 XMX   KX    VBN    VSS  VSS  sg13_lv_nmos w=10u   l=1u    ng=10 as=3p   ad=3p   ps=20.6u pd=20.6u
 
 * ----------------------------------------------------------------------------
@@ -53,6 +60,7 @@ XMX   KX    VBN    VSS  VSS  sg13_lv_nmos w=10u   l=1u    ng=10 as=3p   ad=3p   
 * B to its rail within the 100 ps tail at slow
 XMNB  B     TAIL1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XMPB  B     TAIL2B VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+
 
 * ----------------------------------------------------------------------------
 * B sense

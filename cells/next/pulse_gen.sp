@@ -53,23 +53,23 @@ XLBP4    LBQ1    F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=
 * follows the bias. The sum of the three stages sets the switch phase. Stage 1
 * (XL1SN, XL1SP and XCL1) ends at the LIM tap and at the end of a refresh
 * pre-phase on P4S.
-XL1SP    L1VP    VBP     VDD     VDD  sg13_lv_pmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
+XL1SP    L1VP    VBP     VDD     VDD  sg13_lv_pmos w=1.8u  l=1u    as=0.54p  ad=0.54p  ps=4.2u  pd=4.2u  $ 0.6 of the original width: PHI1 552 ps at tt, 926 at slow
 XL1P     N1      LB      L1VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL1N     N1      LB      L1VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
+XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=1.8u  l=1u    as=0.54p  ad=0.54p  ps=4.2u  pd=4.2u  $ 0.6 of the original width
 XCL1     N1      VSS     cap_cmim w=1.14u l=1.14u
 XM1N     M1      N1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XM1P     M1      N1      VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u  pd=1.5u
-XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
+XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=1.2u  l=1u    as=0.36p  ad=0.36p  ps=3u    pd=3u  $ 0.6 of the original width
 XL2P     N2      M1      L2VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL2N     N2      M1      L2VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XL2SN    L2VN    VBN     VSS     VSS  sg13_lv_nmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
+XL2SN    L2VN    VBN     VSS     VSS  sg13_lv_nmos w=1.2u  l=1u    as=0.36p  ad=0.36p  ps=3u    pd=3u  $ 0.6 of the original width
 XM2N     M2      N2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XM2P     M2      N2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XL3SP    L3VP    VBP     VDD     VDD  sg13_lv_pmos w=5u    l=1u    as=1.5p   ad=1.5p   ps=10.6u pd=10.6u
+XL3SP    L3VP    VBP     VDD     VDD  sg13_lv_pmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ 0.6 of the original width
 XL3P     N3      M2      L3VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL3N     N3      M2      L3VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=5u    l=1u    as=1.5p   ad=1.5p   ps=10.6u pd=10.6u
+XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ 0.6 of the original width
 XM3N     M3      N3      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XM3P     M3      N3      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u
 * DL also waits for P4S to fall, so the refresh pre-phase never overlaps P2S
@@ -90,9 +90,11 @@ XP1SN    P1S     X1      VSS     VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p   ad=
 XP1SP    P1S     X1      VDD     VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u
 
 * ----------------------------------------------------------------------- P4S --
+* The OUT-rise path and the output stage are wide, so P4S rises with P1S and
+* the footer opens early in PHI1.
 * with P1S, and in a refresh with OUT low from REFRESH until stage 1 ends
-XX4N1    X4      OUT     X4M1    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
-XX4N2    X4M1    M3      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
+XX4N1    X4      OUT     X4M1    VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
+XX4N2    X4M1    M3      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
 XX4N3    X4      OB      X4M2    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XX4N4    X4M2    F       X4M3    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XX4N5    X4M3    M1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
@@ -101,8 +103,8 @@ XX4P2    X4      M3      X4Q1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=
 XX4P3    X4Q1    OB      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XX4P4    X4Q1    F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XX4P5    X4Q1    M1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XP4SN    P4S     X4      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XP4SP    P4S     X4      VDD     VDD  sg13_lv_pmos w=0.9u  l=0.13u as=0.27p  ad=0.27p  ps=2.4u  pd=2.4u
+XP4SN    P4S     X4      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ P4S load 25 fF (MN4, footer NOR)
+XP4SP    P4S     X4      VDD     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ P4S rises with P1S
 
 * ----------------------------------------------------------------------- P2S --
 * OBF serves this path alone, driver for 15 fF
@@ -114,14 +116,15 @@ XP2SN    P2S     X2      VSS     VSS  sg13_lv_nmos w=1.4u  l=0.13u as=0.42p  ad=
 XP2SP    P2S     X2      VDD     VDD  sg13_lv_pmos w=2.8u  l=0.13u as=0.84p  ad=0.84p  ps=6.2u  pd=6.2u
 
 * ----------------------------------------------------------------------- LIM --
-XLMBN1   LIMB    OB      LMBM1   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XLMBN2   LMBM1   M1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XLMBN3   LIMB    RESET   VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XLMBP1   LIMB    OB      LMBQ1   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XLMBP2   LIMB    M1      LMBQ1   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XLMBP3   LMBQ1   RESET   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XLIMN    LIM     LIMB    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XLIMP    LIM     LIMB    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
+* LIM drives 20 fF of bypass gate and must fall within 60 ps of OUT
+XLMBN1   LIMB    OB      LMBM1   VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ twice the PMOS path's load
+XLMBN2   LMBM1   M1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ twice the PMOS path's load
+XLMBN3   LIMB    RESET   VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ twice the PMOS path's load
+XLMBP1   LIMB    OB      LMBQ1   VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ LIMB rises within 40 ps of OB
+XLMBP2   LIMB    M1      LMBQ1   VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ LIMB rises within 40 ps of OB
+XLMBP3   LMBQ1   RESET   VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ LIMB rises within 40 ps of OB
+XLIMN    LIM     LIMB    VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ 20 fF of bypass gate
+XLIMP    LIM     LIMB    VDD     VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u  $ 20 fF of bypass gate
 
 * ------------------------------------------------------------------ PHI1 end --
 * Q1 marks that P1S has been high. E1B falls once P1S is back low, which starts
