@@ -34,9 +34,9 @@ XTHI   high   vbench 0         sg13g2_tiehi
 XDRV   in  reset tx vdd_drv vddi 0                                          driver
 XWIRE  tx  rx  0                                                            wire
 XBI    low vbn vbp vdd_bi 0                                                 bias
-XCP    rx a b c outb p1s p4s kc p2s kab vdd_cp 0                            charge_pump
+XCP    rx a b c outb p1s p4s kc p2s kab vcl vdd_cp 0                            charge_pump
 XTR    a rx high low low vdd_tr 0                                           trim_array
-XFS    a b c out outb hold1 hold2 reset tail1 tail2b lim low p4s vbn vbp vdd_fs 0 first_stage
+XFS    a b c out outb hold1 hold2 reset tail1 tail2b lim low p4s vcl vbn vbp vdd_fs 0 first_stage
 XPG    out reset low vbn vbp p1s p4s kc p2s kab lim hold1 tail1 hold2 tail2b vdd_pg 0 pulse_gen
 XLOAD  outl out vbench 0                                                    sg13g2_buf_1
 
@@ -45,14 +45,14 @@ XLOAD  outl out vbench 0                                                    sg13
 * ----------------------------------------------------------------------------
 * V_M: A tied to B, C at VSS, limit closed, OUT held low
 * V_C: C tied to B, A at VSS, limit bypassed, OUT held high
-XVM    vm  vm  low  om  obm  low  high low low high high low low vbn vbp vbench 0  first_stage
-XVC    low vc  vc   oc  obc  high low  low low high low  low low vbn vbp vbench 0  first_stage
+XVM    vm  vm  low  om  obm  low  high low low high high low low vclm vbn vbp vbench 0  first_stage
+XVC    low vc  vc   oc  obc  high low  low low high low  low low vclc vbn vbp vbench 0  first_stage
 
 * A 1 TOhm shunt on every node lets the slow operating point converge.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(vm) v(vc) v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi)
+save v(vm) v(vc) v(vcl) v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi)
 +    vdd#branch vddi#branch vmdrv#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch vmbi#branch
 +    v(p4s) v(kc) v(kab) v(lim) v(hold2) v(tail1) v(tail2b) v(vbn) v(vbp) v(outb) v(xfs.t) v(xfs.m) v(xfs.foot) v(xfs.f) v(xfs.s) v(xcp.mid) v(xfs.kx) v(xfs.bn)
 tran 100p 460n
@@ -62,6 +62,7 @@ meas tran q_bias integ vmbi#branch from=55n to=455n
 let energy_bias_fj = q_bias * v(vdd)[0] * 1e15 / 200
 meas tran v_m find v(vm) at=60n
 meas tran v_c find v(vc) at=60n
+meas tran v_cl find v(vcl) at=60n
 print energy_bias_fj
 wrdata lane.txt v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi) ivdd ivddi
 +      vmdrv#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch

@@ -2,7 +2,7 @@
 * charge_pump.sp  --  coupling capacitors, precharge switches and kicks
 * ----------------------------------------------------------------------------
 * Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
-.subckt charge_pump RX A B C OUTB P1S P4S KC P2S KAB VDD VSS
+.subckt charge_pump RX A B C OUTB P1S P4S KC P2S KAB VCL VDD VSS
 
 * ----------------------------------------------------------------------------
 * Coupling
@@ -42,18 +42,17 @@ XMPC  C     P1SB   B    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=1
 XIPN  P1SB  P1S    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XIPP  P1SB  P1S    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 
-* MNC holds C low through a long-channel diode while OUT is low, so C
-* rests a little above VSS (0.02 to 0.18 V measured at tt) and MP2 still
-* passes I_A in the low state.
-XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ C to the diode within 300 ps
-XMNCB NC    NC     VSS  VSS  sg13_lv_nmos w=6u    l=1u    as=1.8p  ad=1.8p  ps=12.6u pd=12.6u  $ long channel, low threshold
+* MNC holds C at VCL, a replica of V_C, while OUT is low, so the C
+* precharge starts near V_C
+XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ stacked pair, C to VCL within 300 ps
+XMNCB NC    OUTB   VCL  VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ stacked pair, C to VCL within 300 ps
 
 * ----------------------------------------------------------------------------
 * Kicks
 * ----------------------------------------------------------------------------
 * C_KA and C_KC set s_rise and s_fall with the switch charge of MNZ and MCA
 XCKA  A     KAB    cap_cmim w=2u    l=2u
-XCKC  C     KC     cap_cmim w=3.5u  l=3.5u  $ 18 fF: also covers C ending PHI1 about 0.2 V short of V_C at tt
+XCKC  C     KC     cap_cmim w=3u    l=3u    $ 13.5 fF: 0.13 V at tt, over the switch injection of about 70 mV
 
 * ----------------------------------------------------------------------------
 * Estimated wiring

@@ -2,19 +2,22 @@
 * first_stage.sp  --  limited PMOS-over-NMOS stack, keeper and output gate
 * ----------------------------------------------------------------------------
 * Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
-.subckt first_stage A B C OUT OUTB HOLD1 HOLD2 RESET TAIL1 TAIL2B LIM IDLE P4S VBN VBP VDD VSS
+.subckt first_stage A B C OUT OUTB HOLD1 HOLD2 RESET TAIL1 TAIL2B LIM IDLE P4S VCL VBN VBP VDD VSS
 
 * ----------------------------------------------------------------------------
 * Idle control
 * ----------------------------------------------------------------------------
 * HG = IDLE and OUT opens the header. In the low state the header stays closed,
 * so the footer alone stops the stack and B is held at VDD through the limit.
-* The footer also opens while P4S grounds A, so that MN1 does not fight the C
-* precharge while A discharges. FOOT = not(IDLE or P4S).
+* The footer also opens once OUT rises and while P4S grounds A, so B stops
+* near mid-rail after a rise and MN1 does not fight the C precharge.
+* FOOT = not(IDLE or P4S or OUT).
 XIDN1 FOOT  IDLE   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ minimum
 XIDN2 FOOT  P4S    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u  $ drives the footer and MP1S gates, 10 fF, within 30 ps
-XIDP1 FOOT  IDLE   IDQ  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u  $ series pair, twice the NMOS
-XIDP2 IDQ   P4S    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u  $ series pair, twice the NMOS
+XIDN3 FOOT  OUT    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u  $ as XIDN2
+XIDP1 FOOT  IDLE   IDQ  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u  $ series of three, three times the NMOS
+XIDP2 IDQ   P4S    IDR  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u  $ series of three, three times the NMOS
+XIDP3 IDR   OUT    VDD  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u  $ series of three, three times the NMOS
 XHGN1 HGB   IDLE   HGN  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XHGN2 HGN   OUT    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XHGP1 HGB   IDLE   VDD  VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -53,6 +56,15 @@ XMF   B     FOOT   F    VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6
 * 10 units of VBN: I_K of 50 uA, enabled while OUT is high
 XMXS  B     OUT    KX   VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u  $ 20 mV at I_K
 XMX   KX    VBN    VSS  VSS  sg13_lv_nmos w=10u   l=1u    ng=10 as=3p   ad=3p   ps=20.6u pd=20.6u
+
+* ----------------------------------------------------------------------------
+* C low-state level
+* ----------------------------------------------------------------------------
+* A diode-connected copy of MP2 near its current density at I_K, so VCL sits
+* close to V_C.
+XMRP  VCL   VCL    VDD  VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u  $ 6 uA/um, as MP2 at I_K
+XMRN  VCL   VBN    VSS  VSS  sg13_lv_nmos w=1u    l=1u    as=0.3p  ad=0.3p  ps=2.6u pd=2.6u  $ one unit of VBN, 5 uA
+XMRC  VSS   VCL    VSS  VSS  sg13_lv_nmos w=10u   l=2u    as=3p    ad=3p    ps=20.6u pd=20.6u  $ about 170 fF, holds VCL against the charge of C
 
 * ----------------------------------------------------------------------------
 * Hold tails
