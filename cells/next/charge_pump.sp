@@ -52,7 +52,7 @@ XMNCB NC    OUTB   VCL  VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3
 * ----------------------------------------------------------------------------
 * C_KA and C_KC set s_rise and s_fall with the switch charge of MNZ and MCA
 XCKA  A     KAB    cap_cmim w=2u    l=2u
-XCKC  C     KC     cap_cmim w=3u    l=3u    $ 13.5 fF: 0.13 V at tt, over the switch injection of about 70 mV
+XCKC  C     KC     cap_cmim w=2.7u  l=2.7u  $ 11 fF: C about 45 mV above V_C before a fall at tt, after 120 mV of switch injection
 
 * ----------------------------------------------------------------------------
 * Estimated wiring
