@@ -53,23 +53,23 @@ XLBP4    LBQ1    F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=
 * follows the bias. The sum of the three stages sets the switch phase. Stage 1
 * (XL1SN, XL1SP and XCL1) ends at the LIM tap and at the end of a refresh
 * pre-phase on P4S.
-XL1SP    L1VP    VBP     VDD     VDD  sg13_lv_pmos w=1.8u  l=1u    as=0.54p  ad=0.54p  ps=4.2u  pd=4.2u  $ 0.6 of the original width: PHI1 552 ps at tt, 926 at slow
+XL1SP    L1VP    VBP     VDD     VDD  sg13_lv_pmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
 XL1P     N1      LB      L1VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL1N     N1      LB      L1VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=1.8u  l=1u    as=0.54p  ad=0.54p  ps=4.2u  pd=4.2u  $ 0.6 of the original width
+XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
 XCL1     N1      VSS     cap_cmim w=1.14u l=1.14u
 XM1N     M1      N1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XM1P     M1      N1      VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u  pd=1.5u
-XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=1.2u  l=1u    as=0.36p  ad=0.36p  ps=3u    pd=3u  $ 0.6 of the original width
+XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
 XL2P     N2      M1      L2VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL2N     N2      M1      L2VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XL2SN    L2VN    VBN     VSS     VSS  sg13_lv_nmos w=1.2u  l=1u    as=0.36p  ad=0.36p  ps=3u    pd=3u  $ 0.6 of the original width
+XL2SN    L2VN    VBN     VSS     VSS  sg13_lv_nmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
 XM2N     M2      N2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XM2P     M2      N2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XL3SP    L3VP    VBP     VDD     VDD  sg13_lv_pmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ 0.6 of the original width
+XL3SP    L3VP    VBP     VDD     VDD  sg13_lv_pmos w=5u    l=1u    as=1.5p   ad=1.5p   ps=10.6u pd=10.6u
 XL3P     N3      M2      L3VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL3N     N3      M2      L3VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ 0.6 of the original width
+XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=5u    l=1u    as=1.5p   ad=1.5p   ps=10.6u pd=10.6u
 XM3N     M3      N3      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XM3P     M3      N3      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u
 * DL also waits for P4S to fall, so the refresh pre-phase never overlaps P2S
