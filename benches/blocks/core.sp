@@ -90,9 +90,9 @@ XGLIM  lim    out     wlb    vbench 0  sg13g2_nor2_1
 * ----------------------------------------------------------------------------
 XDRV   in  rst  tx vdd vddi 0                                       driver
 XWIRE  tx  rx   0                                                   wire
-XCP    rx  a  b  c  outb p1s p4s kc p2s kab vdd 0                   charge_pump
+XCP  rx  a  b  c  outb  p1s  p4s  kc  p2s  kab  vcl  vdd  0  charge_pump
 XTR    a   rx high low low vdd 0                                    trim_array
-XFS    a  b  c  out outb hold1 hold2 rst tail1 tail2b lim low p4s vbn vbp vddf 0  first_stage
+XFS  a  b  c  out  outb  hold1  hold2  rst  tail1  tail2b  lim  low  p4s  vcl  vbn  vbp  vddf  0  first_stage
 XLOAD  outl out vbench 0                                            sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -100,26 +100,26 @@ XLOAD  outl out vbench 0                                            sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * V_M: A tied to B, C at VSS, limit closed, OUT held low
 * V_C: C tied to B, A at VSS, limit bypassed, OUT held high
-XVM    vm  vm  low  om  obm  low  high low low high high low low vbn vbp vdd 0  first_stage
-XVC    low vc  vc   oc  obc  high low  low low high low  low low vbn vbp vdd 0  first_stage
+XVM  vm  vm  low  om  obm  low  high  low  low  high  high  low  low  vcl_vm  vbn  vbp  vdd  0  first_stage
+XVC  low  vc  vc  oc  obc  high  low  low  low  high  low  low  low  vcl_vc  vbn  vbp  vdd  0  first_stage
 
 * ----------------------------------------------------------------------------
 * Coupling ratios
 * ----------------------------------------------------------------------------
 * Copies of the core held in each state, with a small RX step and no pulses.
 VKR    rxk   0   pwl(0 0 2n 0 2.05n {step})
-XCPL   rxk al  bl  cl  obl low low low low high vdd 0                 charge_pump
+XCPL  rxk  al  bl  cl  obl  low  low  low  low  high  vcl_cpl  vdd  0  charge_pump
 XTRL   al  rxk high low low vdd 0                                   trim_array
-XFSL   al  bl  cl  ol  obl low low low low low  high low low vbn vbp vdd 0 first_stage
+XFSL  al  bl  cl  ol  obl  low  low  low  low  low  high  low  low  vcl_fsl  vbn  vbp  vdd  0  first_stage
 VAL    avl   0   pwl(0 {vdd} 1n {vdd} 1.1n 0)
 XSWL   al  avl vml 0  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XVML   vml vml low  o2  ob2  low  high low low high high low low vbn vbp vdd 0  first_stage
+XVML  vml  vml  low  o2  ob2  low  high  low  low  high  high  low  low  vcl_vml  vbn  vbp  vdd  0  first_stage
 VCLH   chs   0   pwl(0 {vdd} 1n {vdd} 1.1n 0)
-XCPH   rxk ah  bh  ch  obh low low low low high vdd 0                 charge_pump
+XCPH  rxk  ah  bh  ch  obh  low  low  low  low  high  vcl_cph  vdd  0  charge_pump
 XTRH   ah  rxk high low low vdd 0                                   trim_array
-XFSH   ah  bh  ch  oh  obh low low low high high low low low vbn vbp vdd 0 first_stage
+XFSH  ah  bh  ch  oh  obh  low  low  low  high  high  low  low  low  vcl_fsh  vbn  vbp  vdd  0  first_stage
 XSWH   ch  chs vch 0  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XVCH   low vch vch  o3  ob3  high low  low low high low  low low vbn vbp vdd 0  first_stage
+XVCH  low  vch  vch  o3  ob3  high  low  low  low  high  low  low  low  vcl_vch  vbn  vbp  vdd  0  first_stage
 VAH    ah    0   0
 
 .options method=gear reltol=1e-4

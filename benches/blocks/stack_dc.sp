@@ -27,10 +27,10 @@ VHI    hi    0     {vdd}
 * Trip points
 * ----------------------------------------------------------------------------
 * A tied to B with the limit bypassed (self-biased) and closed, OUT held low
-XS     nms nms lo  os  obs  lo hi lo lo hi lo lo lo vbn vbp vsv 0  first_stage
-XL     nml nml lo  ol  obl  lo hi lo lo hi hi lo lo vbn vbp vsl 0  first_stage
+XS  nms  nms  lo  os  obs  lo  hi  lo  lo  hi  lo  lo  lo  vcl_s  vbn  vbp  vsv  0  first_stage
+XL  nml  nml  lo  ol  obl  lo  hi  lo  lo  hi  hi  lo  lo  vcl_l  vbn  vbp  vsl  0  first_stage
 * C tied to B, A at VSS, OUT held high so the keeper is on
-XC     lo  nc  nc  oc  obc  hi lo lo lo hi lo lo lo vbn vbp vsc 0  first_stage
+XC  lo  nc  nc  oc  obc  hi  lo  lo  lo  hi  lo  lo  lo  vcl_c  vbn  vbp  vsc  0  first_stage
 
 * ----------------------------------------------------------------------------
 * Between edges and idle
@@ -39,10 +39,10 @@ EAK    ak    0   nml 0  1
 VAK    ak2   ak  {-delta}
 ECH    ch    0   nc  0  1
 VCH    ch2   ch  {delta}
-XK     ak2 bk  lo  ok  obk  lo lo lo lo hi hi lo lo vbn vbp vsk 0  first_stage
-XH     lo  bh  ch2 oh  obh  lo lo lo lo hi lo lo lo vbn vbp vsh 0  first_stage
-XIL    ak2 bil lo  oil obil lo lo lo lo hi hi hi lo vbn vbp vsil 0 first_stage
-XIH    lo  bih ch2 oih obih lo lo lo lo hi lo hi lo vbn vbp vsih 0 first_stage
+XK  ak2  bk  lo  ok  obk  lo  lo  lo  lo  hi  hi  lo  lo  vcl_k  vbn  vbp  vsk  0  first_stage
+XH  lo  bh  ch2  oh  obh  lo  lo  lo  lo  hi  lo  lo  lo  vcl_h  vbn  vbp  vsh  0  first_stage
+XIL  ak2  bil  lo  oil  obil  lo  lo  lo  lo  hi  hi  hi  lo  vcl_il  vbn  vbp  vsil  0  first_stage
+XIH  lo  bih  ch2  oih  obih  lo  lo  lo  lo  hi  lo  hi  lo  vcl_ih  vbn  vbp  vsih  0  first_stage
 .nodeset v(bk)=0.9 v(bil)=0.9 v(ok)=0 v(oil)=0 v(bh)=0 v(bih)=0 v(oh)=1 v(oih)=1
 
 .options reltol=1e-4
