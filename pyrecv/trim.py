@@ -82,7 +82,9 @@ XWIRE  tx  rx  0                                             wire
 XRX    rx  out reset low low trim2 trim1 trim0 vdd 0         receiver
 XLOAD  outl out vbench 0                                     sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+* rshunt: 1 TOhm on every node, which lets the ramp run of some samples step
+* through the fast VDDI fall instead of stopping with a timestep too small
+.options method=gear reltol=1e-4 rshunt=1e12
 .end
 """
 
