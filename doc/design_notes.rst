@@ -170,8 +170,8 @@ with the limit closed.
 The next core (``cells/next/``: charge pump, first stage with the series
 limit, a pulse generator whose delay line is starved from the bias, and the
 bias) was run in the lane bench by ``signoff sim benches/blocks/next.toml
-lane_next --corner C`` (schematic) on a branch that is not merged. None of
-its runs receives the pattern, so the lane keeps the first cut.
+lane_next --corner C`` (schematic). Only its last state receives the
+pattern, and only at tt, so the lane keeps the first cut.
 
 - Attempt 1, the blocks tuned with stand-in pulses in their own bench: at
   slow the C precharge from VSS was too slow for the switch phase, k was about
@@ -189,10 +189,21 @@ its runs receives the pattern, so the lane keeps the first cut.
   errors. The C autozero slews B and C together through the stack at about
   0.7 V/ns, too slowly for one switch phase from a start at VSS.
 
-The analysis points at the C autozero's start: MNC holds C at VSS in the low
-state, so every PHI1 has to lift C by V_C (0.35 to 0.8 V) through the stack.
-A C precharge that starts near V_C, or a separate drive of C towards V_C at
-the start of PHI1, is the next step.
+- Attempt 4, C held in the low state at VCL, the output of a 5 uA replica of
+  MP2 that sits near V_C, instead of at VSS, with C_CH 45 fF and C_KC 11 fF:
+  0 errors at tt, but delay 895 ps, restore 1487 ps and 362 fJ/bit (pulse
+  generator 111, first stage 182), k 0.67 on A and 0.62 on C. At slow 93,
+  at slow_hot 92 and at fast 99 errors. At slow the rise decision takes
+  about 930 ps and PHI1 about 830 ps, so the C kick lands after the wire has
+  fallen. At fast C ends PHI1 at 0.62 to 0.68 V against V_C of 0.86 V and A
+  rests at -0.07 V before the next rise, for a reason not yet found.
+
+The analysis points at the C autozero. MP2's gm at I_K (about 50 uA) has to
+charge about 110 fF on C and 60 fF on B through a C switch that is weakest
+at V_C, and the charge that the switch injects as it opens (about 0.1 V on C)
+does not track the corners, so no single C_KC fits them all. The next steps
+are a faster rise decision at slow or a shorter PHI1, so that both fit in one
+bit, and a C switch whose opening injection is cancelled.
 
 15. Bias start-up
 =================
@@ -225,20 +236,65 @@ later ones 150 to 185 mV, the history dependence of the A autozero (faults D4
 and R6), and 12 of 30 slow samples ended with no code that gave both
 thresholds, because a fall from the 0.30 V ramp top was not always decided.
 The ramp run now starts with a full-swing rise and fall after RESET, and each
-code's ramp ends with a step to the full swing before its fast fall. In
-``signoff sim signoff/pyrecv.toml trim --corner tt`` and ``--corner slow``
-(30 samples each, schematic with the trim array extracted) every sample gave
-its figures: hysteresis 61 to 122 mV at tt and 109 to 169 mV at slow, smallest
-swing 114 to 142 mV at tt (met) and 173 to 224 mV at slow (over 180 mV).
+code's ramp ends with a step to the full swing before its fast fall. One tt
+sample then stopped with a timestep too small in the fast VDDI fall of the
+ramp run, which 1 TOhm shunts on every node (rshunt) removed.
 
-A sample costs 25 to 57 s of CPU at tt and 51 to 71 s at slow, against 30 s
-in the plan's budget, so the trim of 60 samples takes about 2900 s. The ramp
-run (150 ns) takes about 18 s and each pattern run (32 bits after RESET,
-80 ns) 10 to 13 s. The search tries one resolution above the larger threshold
-first, which is enough at tt, and steps up by 20 mV and bisects at slow,
-where the decision rather than the thresholds limits the swing. A looser
-tolerance (reltol 1e-3 instead of 1e-4) made a pattern run 2.6 times faster
-but changed the received bits near the smallest swing (5 OUT edges against 12
-in the same 0.23 V run at slow), so it was not used. Bench buffers on the
-trim pins, IN and RESET were replaced by ideal sources, which removed 26
-transistors of 240. The first cut's pulse generator alone has 136.
+The search first cost 50 to 71 s of CPU a sample at slow and 25 to 57 s at
+tt, against 30 s in the plan's budget: the ramp run (150 ns) takes about 18 s
+and each pattern run, then 32 bits of PRBS7 after RESET (80 ns), 10 to 13 s.
+A looser tolerance (reltol 1e-3 instead of 1e-4) made a pattern run 2.6 times
+faster but changed the received bits near the smallest swing (5 OUT edges
+against 12 in the same 0.23 V run at slow), so it was not used. The pattern
+is now a 16-bit word that holds the lone-bit cases (a 1 after six 0s, a 0
+between 1s, six 1s, a lone 0), and the search tries one resolution above the
+larger threshold first, which is enough at tt, then steps up by 20 mV and
+bisects. Bench buffers on the trim pins, IN and RESET were replaced by ideal
+sources, which removed 26 transistors of 240 (the first cut's pulse generator
+alone has 136). In ``signoff sim signoff/pyrecv.toml trim --corner tt`` and
+``--corner slow`` (30 samples each, schematic with the trim array extracted)
+a sample costs 20 to 40 s at tt and 22 to 53 s at slow, so the slow corner
+still misses the 30 s budget. Every sample gave its figures: hysteresis 61 to
+121 mV at tt and 108 to 170 mV at slow, smallest swing 114 to 141 mV at tt
+(met) and 157 to 201 mV at slow, where 13 of 30 samples are over 180 mV.
+
+17. Sequence bench clock
+========================
+
+The sequence bench costs about 750 s of CPU a corner (``signoff sim
+signoff/pyrecv.toml sequence``), four times over in CI. Runs at tt compared
+the bit clock's forms (schematic, 19.66 us each): a pulse source with 10 ps
+edges through an adc_bridge took 1041 s with 200 ps steps and 980 s with
+1 ns steps, 250 ps edges with 1 ns steps 785 s, and a sawtooth with one fast
+edge a period 811 s, all with the same figures. An XSPICE d_osc oscillator,
+which sets no analog time points, took 166 s, but Icarus reported a time
+reversal 34 times, where ngspice rejected a step after the oscillator's edge
+had been passed to Icarus (design note 10). With the Verilog time precision
+set to 1 ns, the same run gave no error and the same figures at tt, but 11
+errors at slow against 2 with the pulse clock, and a first bit 0.28 ns later,
+so the digital side lost events on the rejected steps. The benches keep the
+pulse clock through an adc_bridge, with 250 ps ramps and 1 ns steps.
+
+18. Drawn bias
+==============
+
+The bias is drawn in ``layout/receiver_core.py`` (26.2 um by 52.0 um,
+1361.6 um2) and passes DRC and LVS in ``signoff run signoff/bias.toml``,
+with 272.6 fF of extracted wiring. Its unit current on the extraction is
+4.56 to 4.94 uA over tt, slow and fast, as on the schematic. On the extracted
+cell the start-up takes 52.5 ns at tt, 68.7 ns at slow, 69.3 ns at slow_hot
+and 45.7 ns at fast (``signoff sim signoff/pyrecv.toml bias --corner C``),
+against 5.2 to 8.6 ns on the schematic, so the row ``bias_start`` is pending.
+The cause is not yet found. The area leaves about 1040 um2 of the 2500 um2
+core budget for the charge pump, first stage and pulse generator.
+
+19. CPU time of CI
+==================
+
+CI runs the lane at four corners (about 90 to 150 s each), the sequence at
+four corners (about 750 s each), 60 trim samples (about 20 to 55 s each with
+the 16-bit pattern word), the idle bench at fast (54 s), the autozero and bias
+benches at four corners, the lane at 1 Gb/s at tt, the planted faults and the
+drawn cells. The C kick fault is caught by the idle bench at fast (2 OUT
+flips, ``signoff sim`` with the patch applied), which costs one run of 54 s
+instead of the lane at every corner.
