@@ -39,7 +39,8 @@ best figure and reason.
 Figure 1 shows a window of the 200-bit pattern at tt: IN and OUT, the nets A,
 B and C, and the switch gates P1S (after a rise) and P2S (after a fall). It is
 drawn by `doc/plot_lane.py` (which needs matplotlib) from the lane bench of
-`signoff sim signoff/pyrecv.toml lane --corner tt`, schematic.
+`signoff sim signoff/pyrecv.toml lane --corner tt` (first-cut core as schematics,
+the trim array from its extraction).
 
 ![Lane at tt](doc/lane_tt.png)
 
