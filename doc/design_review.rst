@@ -37,7 +37,8 @@ The table lists the findings on the first plan with the run that covers each.
      - lane bench, ``lane.a_spread_mv`` (V(A) at every rising IN edge of the
        PRBS, spread 20 mV or less) at slow and fast. The 2 us of 1010 is not
        run.
-     - Miss. 21 mV at tt, 51 mV at slow, 15 mV at fast (signoff run, schematic).
+     - Miss. 22 mV at tt, 52 mV at slow, 47 mV at slow_hot, 16 mV at fast
+       (CI run of 23 December 2026, first-cut core).
    * - L1, B1, O4
      - At slow a stack of two replica gate-source voltages left A too low for
        a 0.25 V wire step, so s_rise was about 390 mV.
@@ -45,7 +46,9 @@ The table lists the findings on the first plan with the run that covers each.
      - The rise trip point is the first stage's own.
      - lane bench at slow (``lane.errors``), trim bench at slow
        (``trim.hysteresis_mv``, ``trim.min_swing_mv``)
-     - Met for errors: 0 at slow. Trim at slow: hysteresis met, smallest swing about 250 mV (miss), see ``signoff/pending``.
+     - Met for errors: 0 at every corner. Trim at slow over 30 samples:
+       hysteresis 108 mV or more (met), smallest swing 158 to 201 mV, 12
+       samples over 180 mV (miss) (CI run of 23 December 2026).
    * - O2, L3
      - A follower raised C during runs of ones and idle, and refresh did not
        touch C, so the first 0 after idle was lost.
@@ -54,7 +57,9 @@ The table lists the findings on the first plan with the run that covers each.
        high, and held at VSS by MNC while OUT is low.
      - sequence bench (idles of 0.5, 4 and 5 us in the high state,
        ``sequence.errors``) at every corner
-     - Met at tt and fast: 0 errors (signoff run, schematic). Miss at slow: 2 errors, each the first fall after a refresh in the high state.
+     - Met at tt and fast: 0 errors. Miss at slow (2 errors) and slow_hot
+       (3 errors), the first fall after a refresh in the high state (fault
+       D1) (CI run of 23 December 2026, first-cut core).
    * - O3
      - A follower precharge ended at a different level after RESET than after
        a data pulse.
@@ -63,7 +68,8 @@ The table lists the findings on the first plan with the run that covers each.
        release kicks A once.
      - sequence bench, ``sequence.a_spread_mv`` (V(A) at every rising IN
        edge, after RESET, refresh and data falls), 20 mV or less
-     - Miss. 26 mV at tt, 63 mV at slow, 24 mV at fast (signoff run, schematic).
+     - Miss. 28 mV at tt, 65 mV at slow, 61 mV at slow_hot, 25 mV at fast
+       (CI run of 23 December 2026, first-cut core).
    * - L4
      - RESET could not pull A down from a high power-up state, and a reset
        with the wire high left OUT wrong.
@@ -71,7 +77,9 @@ The table lists the findings on the first plan with the run that covers each.
      - RESET forces TX low, and the autozero pulls A to V_M from either side.
      - sequence bench from A at VDD with B and OUT adverse, and with ENABLE
        dropped after a 1 (``sequence.errors``, ``sequence.first_bit_ns``)
-     - Met: first correct bit 10.7, 10.4 and 10.8 ns at tt, slow and fast. Errors: 0 at tt and fast, 2 at slow (see O2) (signoff run, schematic).
+     - Met: first correct bit 10.7, 10.4, 10.5 and 10.8 ns at tt, slow,
+       slow_hot and fast. Errors: 0 at tt and fast, 2 at slow and 3 at
+       slow_hot (see O2) (CI run of 23 December 2026).
    * - L2, B3
      - A follower from VDD leaked onto A in the high state, so no size met
        both the drift and the restore limit.
@@ -79,7 +87,8 @@ The table lists the findings on the first plan with the run that covers each.
      - In the high state A lies between MN4 and MNZ with both far ends at
        VSS. In the low state MNZ's gate is below both terminals.
      - idle bench at fast, both states (``idle.a_drift_mv``)
-     - Miss. 113 mV at fast, in the high state with IDLE low: B rests above VSS and MNZ leaks into A.
+     - Miss. 113 mV at fast, in the high state with IDLE low: B rests above
+       VSS and MNZ leaks into A (CI run of 23 December 2026).
    * - B4
      - The trim bench bisected every code and took about 95 s per sample.
      - serious
@@ -87,13 +96,16 @@ The table lists the findings on the first plan with the run that covers each.
        at the chosen code.
      - ``signoff sim`` of the trim bench for one slow sample, CPU time
        recorded (``trim.cpu_s``)
-     - Miss. 130 to 210 s of CPU per sample at tt and slow (signoff run). CI took 1574 s on 8 cores.
+     - Miss of the 30 s budget at slow: 20 to 40 s a sample at tt and 22 to
+       53 s at slow (``signoff sim`` of the trim bench, 30 samples each,
+       design note 16). CI took 5046 s of CPU in all and 750 s on 8 cores
+       (CI run of 23 December 2026).
    * - B5
      - MN1 idled in moderate inversion, about 0.6 uA at fast.
      - minor
      - Idle current is cut by the data kick plus the IDLE step.
      - idle bench at fast (``idle.current_na``)
-     - Miss (stretch row). 59.7 uA at fast (signoff run, schematic).
+     - Miss (stretch row). 61.4 uA at fast (CI run of 23 December 2026, first-cut core).
    * - L6
      - Sampling 1.5 ns after the IN edge lands in the next bit at 1 Gb/s.
      - minor
@@ -125,7 +137,8 @@ The revised plan was read once more for what the revision changed.
        of a PMOS switch (design note 3).
      - autozero bench at slow (``autozero.residual_a_mv``,
        ``autozero.residual_c_mv``), 10 mV or less
-     - Miss. A 66 mV, C 138 mV at slow (signoff run, schematic).
+     - Miss. A 49 to 72 mV, C 152 to 189 mV over the four corners (CI run of 23 December 2026,
+       first-cut core).
    * - R2
      - RESET released the OUT force and MNZ together with B at mid-rail, so
        OUT could pulse high with the wire low.
@@ -133,7 +146,9 @@ The revised plan was read once more for what the revision changed.
      - The falling edge of RESET fires the HOLD2 tail and the C_KA kick.
      - sequence bench at slow and fast, ``sequence.reset_out_mv`` (largest
        OUT in the 20 ns after each RESET fall while IN is low)
-     - Met: OUT at most 0.8 mV in the 20 ns after each RESET fall at tt, slow and fast (signoff run, schematic).
+     - Met: OUT at most 0.8 mV in the 20 ns after each RESET fall at tt,
+       slow, slow_hot and fast (``signoff sim`` of the sequence bench at
+       each corner, the deck of the CI run).
    * - R3
      - After PHI1 only the weak keeper pulled B to VSS, so the hold could not
        be sized for both slow and fast.
@@ -141,14 +156,16 @@ The revised plan was read once more for what the revision changed.
      - MNB and MPB take B to its rail in a short hold tail.
      - lane bench at slow and fast, ``lane.b_release_mv`` (B when HOLD1
        falls), and lane_1g at tt
-     - Miss. B is 270 to 370 mV when HOLD1 falls at every corner (signoff run, schematic), though no bit is lost.
+     - Miss. B is 205 to 369 mV when HOLD1 falls at every corner, though no
+       bit is lost (``signoff sim`` of the lane bench at each corner, the
+       deck of the CI run).
    * - R4
      - The autozero needs microamperes at slow, and a 100 mV kick leaves the
        fast corner idling at about 1 uA.
      - serious
      - The IDLE step moves the deciding net about 150 mV further.
      - idle bench at fast with IDLE high (``idle.current_na``)
-     - Miss. 59.7 uA at fast with IDLE high (signoff run, schematic).
+     - Miss. 61.4 uA at fast with IDLE high (CI run of 23 December 2026, first-cut core).
 
    * - R5
      - A series limit closed from PHI2 to the next PHI2 sits in series with
@@ -201,9 +218,11 @@ The revised plan was read once more for what the revision changed.
        (1 to 8) after IDLE falls.
      - bias bench at every corner (rows ``bias_start``, ``bias_idle``,
        ``bias_spread``), sequencer with W = 1 and 3 in Icarus
-     - Met on the bias bench: start 5.2 to 8.6 ns, lines within 0.0001%
-       through 4 us of IDLE, unit current 4.55 to 5.41 uA (design note 15).
-       The bias is not yet connected in the lane, so W stays 1.
+     - Met on the schematic bias: start 5.2 to 8.6 ns (design note 15). On
+       the drawn and extracted bias the start misses (45.7 to 69.3 ns), the
+       lines stay within 0.009% through 4 us of IDLE and the unit current is
+       4.52 to 5.37 uA (CI run of 23 December 2026, design note 18). The bias is not yet
+       connected in the lane, so W stays 1.
 
 4. Cases from the reading of the sequencer and wake path
 ========================================================
@@ -231,7 +250,8 @@ kept as a row or a run of the project's own.
      - ``make long`` (sequence_long bench, outside CI), 15 us of constant
        zeros and of ones with TX_VALID high, row ``function_long`` at fast
      - Met at fast: 0 errors, 17 refreshes in the run (``make long``,
-       schematic, run once outside CI).
+       schematic, run once outside CI before this revision; not rerun with
+       the present bit clock).
    * - S2
      - REFRESH could rise at the edge where a registered sender had just
        launched a bit on READY.
@@ -240,7 +260,8 @@ kept as a row or a run of the project's own.
      - ``make long``, TX_VALID rising one cycle before, at and after the
        timeout, with a registered sender
      - Met at fast: 0 errors in the three trials (``make long``, schematic,
-       run once outside CI).
+       run once outside CI before this revision; not rerun with the present
+       bit clock).
    * - S3
      - Waking with IN high, a RESET that falls at the driver before the
        receiver lets the wire rise while A is still held, so OUT stays low.
@@ -249,7 +270,10 @@ kept as a row or a run of the project's own.
        it (a pin rule). The sender drives IN low while ENABLE is low.
      - sequence bench with RESET to the receiver 500 ps late, ``make long``
        with RESET to the driver 500 ps late
-     - Met on the receiver-late side: 0 errors at tt and fast (signoff run, schematic); the driver-late side met at fast, first correct bit 11.5 ns (``make long``, run once outside CI).
+     - Met on the receiver-late side at tt and fast, 0 errors (CI run of 23 December 2026); slow
+       and slow_hot have the errors of O2. The driver-late side met at fast,
+       first correct bit 11.5 ns (``make long``, run once outside CI, before
+       this revision).
    * - S4
      - Drift was measured with IDLE low, but the lane idles with IDLE high,
        where the IDLE step on A in the high state turns MNZ on.
@@ -258,7 +282,7 @@ kept as a row or a run of the project's own.
        too, in both states.
      - idle bench at fast (``idle.a_drift_mv`` over all four windows,
        ``idle.out_flips``), ``make long`` with 9 us idles
-     - Drift miss (113 mV at fast). OUT flips: 0 (signoff run, schematic).
+     - Drift miss (113 mV at fast). OUT flips: 0 (CI run of 23 December 2026).
 
 5. Faults found in the first cut
 ================================
