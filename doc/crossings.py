@@ -55,6 +55,16 @@ def simulate(run):
     return run, " ".join(words), parse(text, bench), text.strip().splitlines()[:1]
 
 
+def reread(run):
+    """A run's result from the log that simulate() left, without simulating."""
+    bench, process, corner, temp, vdd, vddi = run
+    out = os.path.join(FOLDER, f"{bench}_{process}_{temp}_{vdd}")
+    with open(out + ".log") as stream:
+        words = stream.readline().strip()
+        text = stream.read()
+    return run, words, parse(text, bench), text.strip().splitlines()[:1]
+
+
 def cell(figures, name):
     if figures is None or name not in figures:
         return "no value"
@@ -67,8 +77,9 @@ def table(results):
              "The lane and sequence benches were run outside CI at the slow and fast",
              "process corners, each at -40 and 85 C and at the low supply pair",
              "(VDD 1.08 V, VDDI 0.25 V) and the high pair (1.32 V, 0.35 V), with the",
-             "wire scales of the corner. Every figure comes from the schematic (the",
-             "trim array from its extraction), in the run named in the last column.", ""]
+             "wire scales of the corner. Every figure comes from the first-cut core as",
+             "schematics with the trim array from its extraction, in the run named in",
+             "the last column.", ""]
     for bench, names in FIGURES.items():
         lines += [f"{bench.capitalize()} bench", "-" * (len(bench) + 6), "",
                   f"The table gives the figures of the {bench} bench.", "",
@@ -91,10 +102,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="lane and sequence at the corner crossings")
     parser.add_argument("output", help="reStructuredText table to write")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from the last logs")
     args = parser.parse_args(argv)
     os.makedirs(FOLDER, exist_ok=True)
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(simulate, list(runs())))
+    if args.table_only:
+        results = [reread(run) for run in runs()]
+    else:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(simulate, list(runs())))
     with open(args.output, "w") as stream:
         stream.write(table(results) + "\n")
     missing = [words for _, words, figures, _ in results if figures is None]

@@ -298,3 +298,20 @@ benches at four corners, the lane at 1 Gb/s at tt, the planted faults and the
 drawn cells. The C kick fault is caught by the idle bench at fast (2 OUT
 flips, ``signoff sim`` with the patch applied), which costs one run of 54 s
 instead of the lane at every corner.
+
+20. Misses at the corner crossings
+==================================
+
+``make crossings`` ran the lane and sequence benches at ss and ff, each at -40
+and 85 C and at both supply pairs (first-cut core, schematic with the trim
+array extracted; the table and the command of each run are in the corner
+crossings document). Beyond the misses at the locked corners, the fast
+process at the low supply gives a delay of 420 ps at -40 C and 470 ps at
+85 C and a restore of 1097 and 1272 ps, so the hot case misses both limits.
+The slow process at the high supply gives 420 and 516 ps and 1058 and
+1319 ps, which misses both at 85 C. The low supply is the worse one at either
+process, so the rise decision of the self-biased stack, not the process
+corner, sets the delay. The sequence bench loses bits only at the slow
+process with the low supply (2 at -40 C, 3 at 85 C), the first falls after a
+refresh in the high state (fault D1). The spread of A at the rising edges is
+21 to 65 mV, over 20 mV at every crossing.

@@ -77,7 +77,6 @@ Open items that are not rows:
 |---|---|
 | receiver_core_layout | partly built: the trim array (97 um2) and the bias (1362 um2) are drawn and pass DRC and LVS. The charge pump, first stage and pulse generator are not drawn, because the next core does not yet receive at slow. |
 | bias_in_lane | not built: the bias feeds only its own bench, because the first-cut core in the lane is self-biased and the next core does not yet receive at slow. |
-| crossings | not run: make crossings (lane and sequence at ss and ff, -40 and 85 C, both supply pairs) is outside CI and has no table in doc/ yet. |
 | fault_logic | not built: the planted logic fault comes with the sequencer bench. |
 | fault_model_circuit | not built: the circuit fault that moves a figure of the model comes with the model. |
 
