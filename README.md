@@ -128,8 +128,8 @@ receiver core's finished cells (the trim array and the bias) with
 `layout/receiver_core.py` into `build/layout/`, and runs signoff's DRC, LVS and
 extraction on them through `signoff/trim_array.toml` and `signoff/bias.toml`. `make test` runs it
 before the lane's sign-off, whose benches simulate the extraction. `make crossings` runs the lane and sequence benches at ss and ff, each at
--40 and 85 C and at both supply pairs, outside CI, and writes
-`doc/crossings.rst`. `make long` runs the long
+-40 and 85 C and at both supply pairs, outside CI, and writes their table
+in `doc/`. `make long` runs the long
 sequence (9 us idles, 15 us of constant data, requests around the idle
 timeout) at fast, outside CI. `make results` rewrites the results table from
 the last run.
