@@ -285,7 +285,13 @@ with 272.6 fF of extracted wiring. Its unit current on the extraction is
 cell the start-up takes 52.5 ns at tt, 68.7 ns at slow, 69.3 ns at slow_hot
 and 45.7 ns at fast (``signoff sim signoff/pyrecv.toml bias --corner C``),
 against 5.2 to 8.6 ns on the schematic, so the row ``bias_start`` is pending.
-The cause is not yet found. The area leaves about 1040 um2 of the 2500 um2
+The waveform of the tt run shows two causes. The lines come within 3% of their
+final values only by 15 ns (the NMOS unit current is still 26% low at
+10 ns), and the release of the boost copy at about 42 ns steps the NMOS unit
+current by +12% and the PMOS one by +7%, against +3.5% on the schematic, so
+the figure is the end of that release step. The dummy switches that cancel
+the release charge were sized on the schematic, and the extracted wiring on
+the lines and the copy's nodes upsets that balance. The area leaves about 1040 um2 of the 2500 um2
 core budget for the charge pump, first stage and pulse generator.
 
 19. CPU time of CI

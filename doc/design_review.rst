@@ -219,8 +219,8 @@ The revised plan was read once more for what the revision changed.
      - bias bench at every corner (rows ``bias_start``, ``bias_idle``,
        ``bias_spread``), sequencer with W = 1 and 3 in Icarus
      - Met on the schematic bias: start 5.2 to 8.6 ns (design note 15). On
-       the drawn and extracted bias the start misses (45.7 to 69.3 ns), the
-       lines stay within 0.009% through 4 us of IDLE and the unit current is
+       the drawn and extracted bias the start misses (45.7 to 69.3 ns, the end of a
+       release step of up to 12%), the lines stay within 0.009% through 4 us of IDLE and the unit current is
        4.52 to 5.37 uA (CI run of 23 December 2026, design note 18). The bias is not yet
        connected in the lane, so W stays 1.
 
