@@ -44,25 +44,26 @@ def parse(text, bench):
     return None
 
 
+def folder(run):
+    bench, process, _, temp, vdd, _ = run
+    return os.path.join(FOLDER, f"{bench}_{process}_{temp}_{vdd}")
+
+
 def simulate(run):
-    bench, process, corner, temp, vdd, vddi = run
-    out = os.path.join(FOLDER, f"{bench}_{process}_{temp}_{vdd}")
-    words = command(bench, corner, temp, vdd, vddi, out)
+    bench, _, corner, temp, vdd, vddi = run
+    words = command(bench, corner, temp, vdd, vddi, folder(run))
     result = subprocess.run(words, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(out + ".log", "w") as stream:
-        stream.write(" ".join(words) + "\n" + text)
-    return run, " ".join(words), parse(text, bench), text.strip().splitlines()[:1]
+    with open(folder(run) + ".log", "w") as stream:
+        stream.write(" ".join(words) + "\n" + result.stdout + result.stderr)
+    return reread(run)
 
 
 def reread(run):
-    """A run's result from the log that simulate() left, without simulating."""
-    bench, process, corner, temp, vdd, vddi = run
-    out = os.path.join(FOLDER, f"{bench}_{process}_{temp}_{vdd}")
-    with open(out + ".log") as stream:
+    """A run's result from the log that simulate() left."""
+    with open(folder(run) + ".log") as stream:
         words = stream.readline().strip()
         text = stream.read()
-    return run, words, parse(text, bench), text.strip().splitlines()[:1]
+    return run, words, parse(text, run[0]), text.strip().splitlines()[:1]
 
 
 def cell(figures, name):
