@@ -2,6 +2,11 @@
 # Makefile  --  pyrecv lane builds, benches and tests
 # ----------------------------------------------------------------------------
 CONFIG     := signoff/pyrecv.toml
+
+# Signoff runs at most four jobs at once. With eight ngspice runs on eight
+# cores the same run took 18% more CPU time than alone, so CI's CPU time
+# depended on the machine's core count.
+JOBS       ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 SCENARIOS  := build/sequencer/scenario_sequence.vvp build/sequencer/scenario_long.vvp
 STIMULUS   := benches/data_500m.inc benches/data_1g.inc
 SEQUENCER  := rtl/sequencer.sv benches/lane_scenario.sv
@@ -66,7 +71,7 @@ LAYOUT_CELLS := trim_array bias
 
 layout:
 	$(PYTHON_EXE) layout/receiver_core.py $(LAYOUT_CELLS)
-	for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml && signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(LAYOUT_CELLS); do signoff run -j $(JOBS) signoff/$$cell.toml && signoff extract -j $(JOBS) signoff/$$cell.toml $$cell || exit 1; done
 
 layout_image:
 	$(PYTHON_EXE) layout/receiver_core.py $(LAYOUT_CELLS) --image doc
@@ -78,7 +83,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 test: pytest layout signoff
 

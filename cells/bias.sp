@@ -55,10 +55,14 @@ XCSX   VDD   X     cap_cmim w=3u l=3u
 * The 2.5 uA branches settle the consumer gates on VBP with a time constant
 * of about 13 ns, too slow for the start-up. For the first 40 to 55 ns after
 * power-up a copy of the core eight times stronger is therefore switched onto
-* both lines. It is cut off in order: BOOST opens the line switches while
-* BOOSTB turns on their dummies, about 2 ns later OFFB opens the MN2X drain
-* and lifts VBPX, and OFF grounds NGX and VBNX. The copy draws 120 to 190 uA
-* while it is on and nothing afterwards.
+* both lines. It is released slowly and in order: BOOST opens the line
+* switches over 15 to 30 ns, then OFFB cuts the copy over 10 to 20 ns, then
+* OFF grounds NGX and VBNX (schematic, about twice as long when extracted).
+* Every step is slow against the 13 ns of the line diodes, so the switch
+* charge goes to the copy and the swing of the copy's nodes reaches the lines
+* only as a small current. Fast edges here moved the mirror currents by up to
+* 12% on the extracted cell. The copy draws 120 to 190 uA while it is on and
+* nothing afterwards.
 * CT 6u x 6u: about 55 fF, lifts T with the VDD ramp and sets the boost time
 XCT    VDD   T     cap_cmim w=6u l=6u
 * MT 0.3u / 2u on VBN: 0.8 to 1.3 uA, drains CT only once the bias is up
@@ -70,22 +74,24 @@ XMI2N  A2    A1    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1
 XMI2P  A2    A1    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMI3N  A3    A2    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMI3P  A3    A2    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* MI4N 0.15u / 2u: BOOST falls in about 0.5 ns, so the switch channels
-* empty into the low-impedance boost side rather than into the lines
-XMI4N  BOOST A3    VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
+* MI4S 0.15u / 1u on VBN: starves the BOOST fall to 15 to 30 ns. A larger
+* gate coupled the jump of BS onto VBN
+XMI4N  BOOST A3    BS    VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI4S  BS    VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=1u as=0.05p ad=0.05p ps=1u pd=1u
 * MI4P 0.3u / 0.13u: BOOST follows VDD up at power-up
 XMI4P  BOOST A3    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* MI5 is driven from A2, one stage ahead of MI4. MI5P 0.3u / 1.3u slows the
-* BOOSTB rise to about 1.5 ns, set by simulation of the step on VBN at release
-XMI5N  BOOSTB A2   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI5P  BOOSTB A2   VDD   VDD  sg13_lv_pmos w=0.3u l=1.3u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* MI6N 0.15u / 4u: delays OFFB by about 2 ns, so the copy is cut only after
-* the line switches have opened. MI6P 0.3u / 0.13u holds OFFB high at power-up
-XMI6N  OFFB  BOOSTB VSS  VSS  sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=1u pd=1u
+* MI5 reads BOOST with a low threshold, so BOOSTB rises only once the line
+* switches are off. MI5P 0.15u / 6u also slows that rise to about 9 ns
+XMI5N  BOOSTB BOOST VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMI5P  BOOSTB BOOST VDD  VDD  sg13_lv_pmos w=0.15u l=6u as=0.05p ad=0.05p ps=1u pd=1u
+* MI6S 0.15u / 1u on VBN: starves the OFFB fall to 10 to 20 ns. MI6P holds
+* OFFB high at power-up
+XMI6N  OFFB  BOOSTB OS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMI6S  OS    VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=1u as=0.05p ad=0.05p ps=1u pd=1u
 XMI6P  OFFB  BOOSTB VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* MI7 0.3u / 0.13u: minimum inverter for OFF
-XMI7N  OFF   OFFB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI7P  OFF   OFFB  VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MI7 reads OFFB with a low threshold, so OFF rises once the copy is cut
+XMI7N  OFF   OFFB  VSS   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMI7P  OFF   OFFB  VDD   VDD  sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
 
 * ----------------------------------------------------------------------------
 * Boost copy of the core
@@ -116,21 +122,18 @@ XMNDX2 NDX   VBNX  VSS   VSS  sg13_lv_nmos w=16u l=1u ng=16 as=4.8p ad=4.8p ps=3
 * ----------------------------------------------------------------------------
 * Line switches and turn-off
 * ----------------------------------------------------------------------------
-* MSP 1u / 0.13u: small, to keep its released charge on VBP low
-XMSP   VBPX  BOOST VBP   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* MSPD 0.5u / 0.13u: half-size dummy for the charge of MSP
-XMSPD  VBP   BOOSTB VBP  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* MSN 1u / 0.13u: wider switches gave larger release steps on VBN
-XMSN   VBNX  BOOST VBN   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* MSND 0.75u / 0.13u: above half size, set by simulation of the step on
-* VBN at release
-XMSND  VBN   BOOSTB VBN  VSS  sg13_lv_nmos w=0.75u l=0.13u as=0.23p ad=0.23p ps=2.1u pd=2.1u
+* MSP, MSN 3u / 0.13u: at slow the switches pass the lines at 0.6 to 0.7 V
+* of gate drive, and 1u ones left the lines 3 ns behind the copy. Their
+* charge goes to the copy, because BOOST falls slowly
+XMSP   VBPX  BOOST VBP   VSS  sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMSN   VBNX  BOOST VBN   VSS  sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * MOD 4u / 0.13u: opens the MN2X drain, because MN2X (threshold 0.1 V at
 * fast) leaked 0.4 uA with NGX grounded. 4u keeps it out of the boost level
 XMOD   VBPX  OFFB  DX    VSS  sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* MOP, MOG, MON 0.3u / 0.13u: hold the copy off, minimum size as they carry
-* no current once the copy is cut
+* MOP 0.3u / 0.13u: holds VBPX at VDD once the copy is cut
 XMOP   VBPX  OFFB  VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMOG   NGX   OFF   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMON   VBNX  OFF   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* MOG, MON 0.15u / 2u: weak, so that NGX and VBNX leave their last 0.2 to
+* 0.3 V slowly
+XMOG   NGX   OFF   VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
+XMON   VBNX  OFF   VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
 .ends bias

@@ -321,3 +321,64 @@ corner, sets the delay. The sequence bench loses bits only at the slow
 process with the low supply (2 at -40 C, 3 at 85 C), the first falls after a
 refresh in the high state (fault D1). The spread of A at the rising edges is
 21 to 65 mV, over 20 mV at every crossing.
+
+21. Release of the boost copy on the extracted bias
+===================================================
+
+On the extracted bias the release of the boost copy moved the mirror currents
+by up to 12% (design note 18), and the currents came back only with the 13 ns
+time constant of the line diodes. The tt waveform, read with the timer and
+copy nodes saved, showed three sources: the dummy switch MSND and its gate
+wiring beside VBN (1.5 fF to BOOSTB), the Metal3 tracks of NGX, VBNX and VBPX
+beside those of VBP and VBN (up to 3.6 fF each), and the copy's nodes swinging
+to the rails within 2 ns once OFF rose. Each attempt below was run with
+``signoff sim signoff/pyrecv.toml bias --corner C`` on the extraction from
+``make layout`` (figure ``start_ns``, limit 10 ns).
+
+- Attempt 1, track order only: the lines take the lowest tracks of a channel
+  and the copy's nets the highest, with no sharing between the groups. The
+  start at tt fell from 52.5 to 42.4 ns, and the cell grew to 1472 um2,
+  over the 1400 um2 of its own area row, so it was not kept.
+- Attempt 2, a slow release. BOOST falls through a VBN-starved pull-down over
+  15 to 30 ns (schematic), BOOSTB and OFF are read from BOOST and OFFB with low
+  thresholds, so each stage starts once the one before has ended, OFFB falls
+  through a second starved pull-down, MOG and MON are weak, and the dummy
+  switches are gone. Every edge is then slow against the line diodes, so the
+  switch charge goes to the copy and a coupled swing reaches the lines only as
+  a small current. The tracks are packed as before, except that no net with a
+  fast edge may run on a track beside a line, and the devices on VBN sit
+  between the slow gates of the timer row, because A3 beside MI4S stepped VBN
+  by 13 mV. The release then moves the currents by at most 3.3% at every
+  corner, and the start is 7.4 ns at tt, 16.3 ns at slow, 13.2 ns at slow_hot
+  and 6.5 ns at fast, in 1354.5 um2.
+- Attempt 3, MSP and MSN widened from 1u to 3u, because at slow the NMOS
+  switches pass the lines with 0.6 to 0.7 V of gate drive and left them about
+  3 ns behind the copy: 8.9 ns at tt, 15.4 ns at slow, 13.4 ns at slow_hot and
+  5.3 ns at fast, in 1366.9 um2. On the schematic the same circuit starts in
+  7.9, 8.3, 8.0 and 5.1 ns (``signoff sim`` with the schematic bias).
+
+The row is met at tt and fast and stays pending at slow and slow_hot. There
+the lines enter the 5% band only when the copy's own loop has settled after
+the kick ends. The copy's NGX carries about 250 fF of MN2X gate and 40 fF of
+extracted wiring, and at -40 C and the slow process the kick node X, loaded
+by its own wiring as well as CSX, ends the kick while VBP is still about
+40 mV above its final value. A stronger MS2 shortened the start at tt and fast
+by 1.5 to 2 ns but lengthened it at slow by 2 ns, in runs on the extracted
+netlist with the device edited. The unit current on the extraction is 4.52 to
+5.37 uA over the four corners, and the lines stay within 0.17% through 4 us
+of IDLE.
+
+22. CPU time of CI and the number of jobs
+=========================================
+
+Four clean-clone CI runs of the same commit took 4789 to 5988 s of user CPU.
+One pattern run of the trim search, run alone and then eight at once on this
+machine's eight cores, took 5.5 s and 5.5 to 7.8 s (mean 6.5 s), so the CPU
+time of CI grows with the number of runs at once. ``make`` now passes
+``-j 4`` to signoff (or the core count, if lower), which makes the figure
+independent of the machine's core count above four. The work itself is
+unchanged. Shorter steps for the trim runs were tried and rejected: a
+maximum step of 500 ps or 1 ns instead of 200 ps gave the same time
+(14.7 to 14.9 s for the ramp run, whose steps are set by its breakpoints), and
+reltol 1e-3 halved the time but moved the thresholds of one slow sample by up
+to 17 mV and turned a passing pattern run into a failing one.

@@ -218,11 +218,13 @@ The revised plan was read once more for what the revision changed.
        (1 to 8) after IDLE falls.
      - bias bench at every corner (rows ``bias_start``, ``bias_idle``,
        ``bias_spread``), sequencer with W = 1 and 3 in Icarus
-     - Met on the schematic bias: start 5.2 to 8.6 ns (design note 15). On
-       the drawn and extracted bias the start misses (45.7 to 69.3 ns, the end of a
-       release step of up to 12%), the lines stay within 0.009% through 4 us of IDLE and the unit current is
-       4.52 to 5.37 uA (CI run of 23 December 2026, design note 18). The bias is not yet
-       connected in the lane, so W stays 1.
+     - Met on the schematic bias: start 5.1 to 8.3 ns (design note 21). On
+       the drawn and extracted bias the start is met at tt and fast (8.9 and
+       5.3 ns) and missed at slow and slow_hot (15.4 and 13.4 ns), after the
+       slow release of the boost copy (design note 21). The lines stay within
+       0.17% through 4 us of IDLE and the unit current is 4.52 to 5.37 uA
+       (``signoff sim`` runs of design note 21). The bias is not yet connected
+       in the lane, so W stays 1.
 
 4. Cases from the reading of the sequencer and wake path
 ========================================================

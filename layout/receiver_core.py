@@ -280,38 +280,41 @@ BIAS_ROWS = [
     ("nmos", "down", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
     ("nmos", "up", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
     # Boost copy switches
-    # MOD is drawn as four fingers of 1 um, which LVS merges into its one 4 um device.
+    # MOD, MSP and MSN are drawn as fingers of 1 um, which LVS merges into one device each.
     ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),      # MN1X
                       (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),      # MOD
-                      (0.3, 0.13, ["NGX", "VSS"], "OFF"),                  # MOG
-                      (0.3, 0.13, ["VBNX", "VSS"], "OFF"),                 # MON
                       (1, 0.5, ["VBPX", "VSS"], "X"),                      # MS1X
-                      (1, 0.13, ["VBPX", "VBP"], "BOOST"),                 # MSP
-                      (1, 0.13, ["VBNX", "VBN"], "BOOST")]),               # MSN
+                      (1, 0.13, ["VBPX", "VBP"] * 2, "BOOST"),             # MSP
+                      (1, 0.13, ["VBN", "VBNX"] * 2, "BOOST")]),           # MSN
     # Reference pair, VBN stack and kick
-    ("nmos", "up", [(0.5, 0.13, ["VBP", "VBP"], "BOOSTB"),                 # MSPD
-                    (1, 0.13, ["NG", "VSS"], "NG"),                        # MN1
+    ("nmos", "up", [(1, 0.13, ["NG", "VSS"], "NG"),                        # MN1
                     (2, 1, ["VBP", "NR"], "NG"),                           # MN2
                     (1, 1, ["VBN", None, "VSS"], "VBN"),                   # MND1, MND2
-                    (0.75, 0.13, ["VBN", "VBN"], "BOOSTB"),                # MSND
                     (1, 0.5, ["VBP", "VSS"], "X"),                         # MS1
                     (1, 1, ["X", "VSS"], "NG"),                            # MS2
-                    (0.3, 2, ["T", "VSS"], "VBN")]),                       # MT
+                    (0.3, 2, ["T", "VSS"], "VBN"),                         # MT
+                    (0.15, 2, ["NGX", "VSS"], "OFF"),                      # MOG
+                    (0.15, 2, ["VBNX", "VSS"], "OFF")]),                   # MON
     # Timer inverters
+    # MI5N and MI7N are drawn as two fingers of 0.5 um, which LVS merges. The
+    # devices on VBN sit between the slow gates BOOST and BOOSTB, because A3
+    # beside MI4S coupled a 13 mV step onto VBN.
     ("nmos", "down", [(0.3, 0.13, ["A1", "VSS"], "T"),                     # MI1N
                       (0.3, 0.13, ["A2", "VSS"], "A1"),                    # MI2N
                       (0.3, 0.13, ["A3", "VSS"], "A2"),                    # MI3N
-                      (0.15, 2, ["BOOST", "VSS"], "A3"),                   # MI4N
-                      (0.3, 0.13, ["BOOSTB", "VSS"], "A2"),                # MI5N
-                      (0.15, 4, ["OFFB", "VSS"], "BOOSTB"),                # MI6N
-                      (0.3, 0.13, ["OFF", "VSS"], "OFFB")]),               # MI7N
+                      (0.3, 0.13, ["BOOST", "BS"], "A3"),                  # MI4N
+                      (0.5, 0.13, ["BOOSTB", "VSS", "BOOSTB"], "BOOST"),   # MI5N
+                      (0.15, 1, ["VSS", "BS"], "VBN"),                     # MI4S
+                      (0.15, 1, ["OS", "VSS"], "VBN"),                     # MI6S
+                      (0.3, 0.13, ["OS", "OFFB"], "BOOSTB"),               # MI6N
+                      (0.5, 0.13, ["OFF", "VSS", "OFF"], "OFFB")]),        # MI7N
     ("pmos", "up", [(0.3, 0.13, ["A1", "VDD"], "T"),                       # MI1P
                     (0.3, 0.13, ["A2", "VDD"], "A1"),                      # MI2P
                     (0.3, 0.13, ["A3", "VDD"], "A2"),                      # MI3P
                     (0.3, 0.13, ["BOOST", "VDD"], "A3"),                   # MI4P
-                    (0.3, 1.3, ["BOOSTB", "VDD"], "A2"),                   # MI5P
+                    (0.15, 6, ["BOOSTB", "VDD"], "BOOST"),                 # MI5P
                     (0.3, 0.13, ["OFFB", "VDD"], "BOOSTB"),                # MI6P
-                    (0.3, 0.13, ["OFF", "VDD"], "OFFB"),                   # MI7P
+                    (0.15, 2, ["OFF", "VDD"], "OFFB"),                     # MI7P
                     (0.3, 0.13, ["VBPX", "VDD"], "OFFB")]),                # MOP
     # PMOS mirror stacks and MPCX
     ("pmos", "down", [(1, 1, ["NG", None, "VDD", None, "VBP"], "VBP"),     # MPA1, MPA2, MPB2, MPB1
@@ -339,6 +342,31 @@ TAP_GAP      = 0.6
 GATE_OFFSET  = 0.65     # gate contacts beyond the diffusion
 GATE_SIDE    = 1.3      # diffusion to the nearest track on the gate side
 STRIP_SIDE   = 0.5      # diffusion to the nearest track on the other side
+
+# Tracks of a channel. The lines take the lowest tracks, and no net with a
+# fast edge after power-up may run beside them. A timer or copy net beside a
+# line coupled up to 3.6 fF onto it, and the charge decays only with the
+# 13 ns time constant of the line diodes. BOOST falls over about 20 ns.
+LINES     = {"VBP", "VBN"}
+QUIET     = {"VSS", "VDD", "NG", "NR", "PA", "PB", "PC", "ND", "X", "BOOST"}
+NEIGHBOUR = 1.0     # overlap margin between a line and a switching net one track apart
+
+
+def track_free(used, number, left, end, net):
+    """Whether the net's span fits on the track, clear of switching nets beside a line."""
+    def overlaps(track, margin, nets):
+        return number + track in range(len(used)) and number + track >= 0 and any(
+            other in nets and left - margin < other_end and other_left < end + margin
+            for other_left, other_end, other in used[number + track])
+    if overlaps(0, 0.29 + 0.21, {other for track in used for _, _, other in track}):
+        return False
+    others = {other for track in used for _, _, other in track}
+    switching = others - LINES - QUIET
+    if net in LINES:
+        return not (overlaps(-1, NEIGHBOUR, switching) or overlaps(1, NEIGHBOUR, switching))
+    if net not in QUIET:
+        return not (overlaps(-1, NEIGHBOUR, LINES) or overlaps(1, NEIGHBOUR, LINES))
+    return True
 
 # Metal5 columns over the rows, for nets in more than one channel
 COLUMN_STEP  = 0.25     # grid of column positions
@@ -417,13 +445,15 @@ def draw_bias(layout):
             xs += [x for other, x, low, high in columns if other == net and k in (low, high)]
             middle = (min(xs) + max(xs)) / 2
             spans.append((min(min(xs), middle - 0.15), max(max(xs), middle + 0.15), net))
-        ends, track_of = [], {}
-        for left, end, net in sorted(spans):
-            free = [n for n, previous in enumerate(ends) if previous + 0.29 + 0.21 <= left]
-            number = free[0] if free else len(ends)
-            ends[number:number + 1] = [end]
+        used, track_of = [], {}
+        for left, end, net in sorted(spans, key=lambda span: (span[2] not in LINES, span[0])):
+            number = 0
+            while not track_free(used, number, left, end, net):
+                number += 1
+            used += [[] for _ in range(number + 1 - len(used))]
+            used[number].append((left, end, net))
             track_of[net] = (number, left, end)
-        tracks.append((len(ends), track_of))
+        tracks.append((len(used), track_of))
 
     # Heights, bottom up
     base = top + STRIP_SIDE

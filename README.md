@@ -97,9 +97,11 @@ the switches and bit inverters below. It is drawn by `make layout_image`.
 
 ![Trim array layout](doc/trim_array_layout.png)
 
-Figure 3 shows the drawn bias (26.2 um by 52.0 um, 1361.6 um2 from
+Figure 3 shows the drawn bias (26.2 um by 52.2 um, 1366.9 um2 from
 `signoff run signoff/bias.toml`). Its devices are placed in ten rows with
-Metal3 tracks between them and Metal5 columns joining the tracks. RREF and
+Metal3 tracks between them and Metal5 columns joining the tracks. VBP and VBN
+take the lowest track of each channel, and no net with a fast edge runs on a
+track beside them. RREF and
 RREFX lie in straight rppd segments at the bottom, under CT and CSX. The
 reference pair MN1 and MN2 sit side by side in one row, and the PMOS mirror
 stacks share one diffusion beside MPCX. The configuration's own bench
