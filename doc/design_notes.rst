@@ -356,17 +356,27 @@ to the rails within 2 ns once OFF rose. Each attempt below was run with
   3 ns behind the copy: 8.9 ns at tt, 15.4 ns at slow, 13.4 ns at slow_hot and
   5.3 ns at fast, in 1366.9 um2. On the schematic the same circuit starts in
   7.9, 8.3, 8.0 and 5.1 ns (``signoff sim`` with the schematic bias).
+- Attempt 4, the kick on the copy. The extracted netlist was run with its
+  wiring capacitance removed, which gave 7.7 ns at slow, and with one net's
+  wiring removed at a time, which gave 13.5 to 15.6 ns, so the wiring of every
+  node adds to the start. At slow the copy's NGX, with about 290 fF of MN2X
+  gate and wiring, rises at about 0.1 V/ns while MS1X holds VBPX down, and
+  MS1X had the size of the core's MS1 for eight times the load. MS1X is now
+  3u and MS2 1.75u, chosen from a grid of MS1X, MS2 and CSX sizes run on the
+  extracted netlist with the devices edited, whose figures jump by 2 to 5 ns
+  between neighbouring sizes where the kick overshoots. Redrawn and extracted,
+  the start is 5.95 ns at tt, 11.36 ns at slow, 10.91 ns at slow_hot and
+  4.21 ns at fast, and on the schematic 9.57, 11.24, 10.93 and 7.79 ns.
+  A PMOS switch beside MSP, for VBP near VDD at power-up, did not help.
 
-The row is met at tt and fast and stays pending at slow and slow_hot. There
-the lines enter the 5% band only when the copy's own loop has settled after
-the kick ends. The copy's NGX carries about 250 fF of MN2X gate and 40 fF of
-extracted wiring, and at -40 C and the slow process the kick node X, loaded
-by its own wiring as well as CSX, ends the kick while VBP is still about
-40 mV above its final value. A stronger MS2 shortened the start at tt and fast
-by 1.5 to 2 ns but lengthened it at slow by 2 ns, in runs on the extracted
-netlist with the device edited. The unit current on the extraction is 4.52 to
-5.37 uA over the four corners, and the lines stay within 0.17% through 4 us
-of IDLE.
+The row is met at tt and fast on the extraction and stays pending at slow
+and slow_hot, by 1.4 and 0.9 ns. There the lines enter the 5% band only when
+the copy's own loop has grown from the kick, and the kick, set by CSX, MS1,
+MS1X and MS2, either ends before the copy has settled or overshoots the lines,
+so the figure depends on the sizes in steps. A start-up that injects a
+defined current into NGX instead of a kick that ends on NG is the next
+candidate. The unit current on the extraction is 4.52 to 5.37 uA over the four
+corners, and the lines stay within 0.14% through 4 us of IDLE.
 
 22. CPU time of CI and the number of jobs
 =========================================

@@ -280,10 +280,10 @@ BIAS_ROWS = [
     ("nmos", "down", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
     ("nmos", "up", [(1, 1, ["VSS", "NDX", "VBNX", "NDX"] * 4 + ["VSS"], "VBNX")]),
     # Boost copy switches
-    # MOD, MSP and MSN are drawn as fingers of 1 um, which LVS merges into one device each.
+    # MOD, MS1X, MSP and MSN are drawn as fingers of 1 um, which LVS merges into one device each.
     ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),      # MN1X
                       (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),      # MOD
-                      (1, 0.5, ["VBPX", "VSS"], "X"),                      # MS1X
+                      (1, 0.5, ["VBPX", "VSS"] * 2, "X"),                  # MS1X
                       (1, 0.13, ["VBPX", "VBP"] * 2, "BOOST"),             # MSP
                       (1, 0.13, ["VBN", "VBNX"] * 2, "BOOST")]),           # MSN
     # Reference pair, VBN stack and kick
@@ -291,7 +291,7 @@ BIAS_ROWS = [
                     (2, 1, ["VBP", "NR"], "NG"),                           # MN2
                     (1, 1, ["VBN", None, "VSS"], "VBN"),                   # MND1, MND2
                     (1, 0.5, ["VBP", "VSS"], "X"),                         # MS1
-                    (1, 1, ["X", "VSS"], "NG"),                            # MS2
+                    (1.75, 1, ["X", "VSS"], "NG"),                         # MS2
                     (0.3, 2, ["T", "VSS"], "VBN"),                         # MT
                     (0.15, 2, ["NGX", "VSS"], "OFF"),                      # MOG
                     (0.15, 2, ["VBNX", "VSS"], "OFF")]),                   # MON
