@@ -39,17 +39,19 @@ XMND2  ND    VBN   VSS   VSS  sg13_lv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=
 * MS1 1u / 0.5u: L = 0.5u lowers the threshold, so that X at about half VDD
 * still kicks at slow
 XMS1   VBP   X     VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* MS1X 3u / 0.5u: the kick on VBPX, which carries the boost diodes. With
+* MS1X 2u / 0.5u: the kick on VBPX, which carries the boost diodes. With
 * 1u the extracted copy started too slowly at slow, because its nodes carry
 * eight times the load of the core's
-XMS1X  VBPX  X     VSS   VSS  sg13_lv_nmos w=3u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* MS2 1.75u / 1u on NG, the fastest node to answer the kick, which ends the
+XMS1X  VBPX  X     VSS   VSS  sg13_lv_nmos w=2u l=0.5u as=0.4p ad=0.4p ps=3.6u pd=3.6u
+* MS2 2u / 1u on NG, the fastest node to answer the kick, which ends the
 * kick before VBP overshoots at tt and fast
-XMS2   X     NG    VSS   VSS  sg13_lv_nmos w=1.75u l=1u as=0.4p ad=0.4p ps=3.6u pd=3.6u
+XMS2   X     NG    VSS   VSS  sg13_lv_nmos w=2u l=1u as=0.4p ad=0.4p ps=3.6u pd=3.6u
 * MS3 0.15u / 20u: weakest practical pull-up, its current runs all the time
 XMS3   X     VSS   VDD   VDD  sg13_lv_pmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-* CSX 3u x 3u: about 13 fF, above the gates of MS1 and MS1X and the drain of MS2
-XCSX   VDD   X     cap_cmim w=3u l=3u
+* CSX 3.5u x 3.5u: about 18 fF, lifts X with the VDD ramp above the gates
+* of MS1 and MS1X, the drain of MS2 and about 15 fF of wiring. CSX, MS1X and
+* MS2 were set together on the extracted cell, where 3.25u gave 12 ns at slow
+XCSX   VDD   X     cap_cmim w=3.5u l=3.5u
 
 * ----------------------------------------------------------------------------
 * Boost timer

@@ -369,14 +369,25 @@ to the rails within 2 ns once OFF rose. Each attempt below was run with
   4.21 ns at fast, and on the schematic 9.57, 11.24, 10.93 and 7.79 ns.
   A PMOS switch beside MSP, for VBP near VDD at power-up, did not help.
 
-The row is met at tt and fast on the extraction and stays pending at slow
-and slow_hot, by 1.4 and 0.9 ns. There the lines enter the 5% band only when
-the copy's own loop has grown from the kick, and the kick, set by CSX, MS1,
-MS1X and MS2, either ends before the copy has settled or overshoots the lines,
-so the figure depends on the sizes in steps. A start-up that injects a
-defined current into NGX instead of a kick that ends on NG is the next
-candidate. The unit current on the extraction is 4.52 to 5.37 uA over the four
-corners, and the lines stay within 0.14% through 4 us of IDLE.
+- Attempt 5, the kick set on the extraction. With attempt 4 the lines at
+  slow entered the 5% band only when the copy's loop had grown from the kick,
+  and the kick, set by CSX, MS1, MS1X and MS2, either ended before the copy
+  had settled or overshot the lines. A grid of 45 points over CSX (2.5 to
+  3.5 um), MS1 (1 to 2 um), MS1X (2 to 4 um) and MS2 (1.25 to 2.5 um) was run
+  at the four corners on the extracted netlist with the devices edited, and
+  the neighbours of the best points were run again. CSX 3.5u, MS1X 2u and
+  MS2 2u lie inside a region whose neighbours stay at or under 9.6 ns, while
+  CSX 3.25u or MS1X 1.5u give 11 to 12 ns at slow. Redrawn and extracted,
+  the start is 8.31 ns at tt, 8.17 ns at slow, 6.87 ns at slow_hot and 8.48 ns
+  at fast, so the row is met at every corner. An end of the kick on the copy's
+  NGX instead of NG failed, because NGX falls when the copy is cut and the
+  kick then returned.
+
+On the schematic the same bias starts in 9.78, 10.25, 11.23 and 9.83 ns,
+because the kick was set for the drawn cell, whose nodes carry 15 to 40 fF of
+wiring each. The row is judged on the extraction. The unit current on the
+extraction is 4.52 to 5.36 uA over the four corners, and the lines stay within
+0.12% through 4 us of IDLE.
 
 22. CPU time of CI and the number of jobs
 =========================================

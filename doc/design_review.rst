@@ -218,10 +218,10 @@ The revised plan was read once more for what the revision changed.
        (1 to 8) after IDLE falls.
      - bias bench at every corner (rows ``bias_start``, ``bias_idle``,
        ``bias_spread``), sequencer with W = 1 and 3 in Icarus
-     - On the drawn and extracted bias the start is met at tt and fast (5.95
-       and 4.21 ns) and missed at slow and slow_hot (11.36 and 10.91 ns),
-       after the slow release of the boost copy and a stronger kick on the
-       copy (design note 21). The schematic bias starts in 7.8 to 11.2 ns. The lines stay within
+     - On the drawn and extracted bias the start is met at every corner (6.87
+       to 8.48 ns), after the slow release of the boost copy and a kick set on
+       the extraction (design note 21). The schematic bias starts in 9.78 to
+       11.23 ns, over 10 ns at slow and slow_hot. The lines stay within
        0.17% through 4 us of IDLE and the unit current is 4.52 to 5.37 uA
        (``signoff sim`` runs of design note 21). The bias is not yet connected
        in the lane, so W stays 1.

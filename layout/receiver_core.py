@@ -283,7 +283,7 @@ BIAS_ROWS = [
     # MOD, MS1X, MSP and MSN are drawn as fingers of 1 um, which LVS merges into one device each.
     ("nmos", "down", [(1, 0.13, ["VSS", "NGX"] * 8 + ["VSS"], "NGX"),      # MN1X
                       (1, 0.13, ["DX", "VBPX"] * 2 + ["DX"], "OFFB"),      # MOD
-                      (1, 0.5, ["VBPX", "VSS"] * 2, "X"),                  # MS1X
+                      (1, 0.5, ["VBPX", "VSS", "VBPX"], "X"),              # MS1X
                       (1, 0.13, ["VBPX", "VBP"] * 2, "BOOST"),             # MSP
                       (1, 0.13, ["VBN", "VBNX"] * 2, "BOOST")]),           # MSN
     # Reference pair, VBN stack and kick
@@ -291,7 +291,7 @@ BIAS_ROWS = [
                     (2, 1, ["VBP", "NR"], "NG"),                           # MN2
                     (1, 1, ["VBN", None, "VSS"], "VBN"),                   # MND1, MND2
                     (1, 0.5, ["VBP", "VSS"], "X"),                         # MS1
-                    (1.75, 1, ["X", "VSS"], "NG"),                         # MS2
+                    (2, 1, ["X", "VSS"], "NG"),                            # MS2
                     (0.3, 2, ["T", "VSS"], "VBN"),                         # MT
                     (0.15, 2, ["NGX", "VSS"], "OFF"),                      # MOG
                     (0.15, 2, ["VBNX", "VSS"], "OFF")]),                   # MON
@@ -374,7 +374,7 @@ COLUMN_SPACE = 0.5      # centre to centre, columns and Metal4 landings
 PORTS        = ["VBN", "VBP", "VDD", "VSS"]
 
 # Timer and kick capacitors side by side over the resistors, top plates on VDD
-CAPACITORS   = [("X", 3.0), ("T", 6.0)]     # bottom plate net, side
+CAPACITORS   = [("X", 3.5), ("T", 6.0)]     # bottom plate net, side
 
 
 def draw_bias(layout):
