@@ -251,9 +251,9 @@ kept as a row or a run of the project's own.
        returns.
      - ``make long`` (sequence_long bench, outside CI), 15 us of constant
        zeros and of ones with TX_VALID high, row ``function_long`` at fast
-     - Met at fast: 0 errors, 17 refreshes in the run (``make long``,
-       schematic, run once outside CI before this revision; not rerun with
-       the present bit clock).
+     - Met at fast: 0 errors, 17 refreshes in the run (``make long`` with
+       the present bit clock, run once outside CI on 23 December 2026,
+       first-cut core, schematic with the trim array extracted).
    * - S2
      - REFRESH could rise at the edge where a registered sender had just
        launched a bit on READY.
@@ -261,9 +261,8 @@ kept as a row or a run of the project's own.
      - REFRESH rises two cycles after READY falls.
      - ``make long``, TX_VALID rising one cycle before, at and after the
        timeout, with a registered sender
-     - Met at fast: 0 errors in the three trials (``make long``, schematic,
-       run once outside CI before this revision; not rerun with the present
-       bit clock).
+     - Met at fast: 0 errors in the three trials (the same ``make long``
+       run).
    * - S3
      - Waking with IN high, a RESET that falls at the driver before the
        receiver lets the wire rise while A is still held, so OUT stays low.
@@ -274,8 +273,7 @@ kept as a row or a run of the project's own.
        with RESET to the driver 500 ps late
      - Met on the receiver-late side at tt and fast, 0 errors (CI run of 23 December 2026); slow
        and slow_hot have the errors of O2. The driver-late side met at fast,
-       first correct bit 11.5 ns (``make long``, run once outside CI, before
-       this revision).
+       first correct bit 11.46 ns (the same ``make long`` run).
    * - S4
      - Drift was measured with IDLE low, but the lane idles with IDLE high,
        where the IDLE step on A in the high state turns MNZ on.
