@@ -28,31 +28,27 @@ XMNZ  B     P2S    A    VSS  sg13_lv_nmos w=3u    l=0.4u  as=0.9p  ad=0.9p  ps=6
 * ----------------------------------------------------------------------------
 * C precharge
 * ----------------------------------------------------------------------------
-* NMOS T-switch with a PMOS across it. The NMOS pair passes V_C at slow, where
-* V_C is below abs VTP, and the PMOS passes it at fast, where V_C is too high
-* for the NMOS. Between pulses the middle node is held at VDD, so both NMOS see
-* a negative VGS, and the PMOS gate sits above both terminals.
-* NMOS 6u / 0.3u: lower threshold than minimum length for the slow corner
-XMCA  C     P1S    MID  VSS  sg13_lv_nmos w=6u    l=0.3u  as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-XMCB  B     P1S    MID  VSS  sg13_lv_nmos w=6u    l=0.3u  as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-XMCM  MID   P1S    VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* MPC 6u: at tt V_C (0.65 V) sits where both NMOS are near cut-off
-XMPC  C     P1SB   B    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-* local inverter for the PMOS gate, 10 fF of MPC gate within 40 ps
-XIPN  P1SB  P1S    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
-XIPP  P1SB  P1S    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
-
-* MNC holds C at VCL, a replica of V_C, while OUT is low, so the C
-* precharge starts near V_C
-XMNCA C     OUTB   NC   VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ stacked pair, C to VCL within 300 ps
-XMNCB NC    OUTB   VCL  VSS  sg13_lv_nmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ stacked pair, C to VCL within 300 ps
+* C is held at VCL, the replica of V_C, while OUT is low and through PHI1, and
+* floats from the end of PHI1 until the next fall. A transmission gate passes
+* VCL at every corner (the NMOS at slow, the PMOS at fast), and its two halves
+* inject charge of opposite sign when it opens.
+* CZ = OUTB or P1S
+XCZN1 CZB   OUTB   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XCZN2 CZB   P1S    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XCZP1 CZB   OUTB   CZQ  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XCZP2 CZQ   P1S    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XCZIN CZ    CZB    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XCZIP CZ    CZB    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+* 3u each: C settles on VCL within 300 ps after a fall at slow
+XMNC  C     CZ     VCL  VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+XMPC  C     CZB    VCL  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
 
 * ----------------------------------------------------------------------------
 * Kicks
 * ----------------------------------------------------------------------------
-* C_KA and C_KC set s_rise and s_fall with the switch charge of MNZ and MCA
+* C_KA and C_KC set s_rise and s_fall
 XCKA  A     KAB    cap_cmim w=2u    l=2u
-XCKC  C     KC     cap_cmim w=2.7u  l=2.7u  $ 11 fF: C about 45 mV above V_C before a fall at tt, after 120 mV of switch injection
+XCKC  C     KC     cap_cmim w=1.7u  l=1.7u
 
 * ----------------------------------------------------------------------------
 * Estimated wiring

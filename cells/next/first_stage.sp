@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * HG = IDLE and OUT opens the header. In the low state the header stays closed,
 * so the footer alone stops the stack and B is held at VDD through the limit.
-* The footer also opens once OUT rises and while P4S grounds A, so B stops
-* near mid-rail after a rise and MN1 does not fight the C precharge.
+* The footer also opens once OUT rises and while P4S grounds A, so MN1 is out
+* of the falling decision.
 * FOOT = not(IDLE or P4S or OUT).
 XIDN1 FOOT  IDLE   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ minimum
 XIDN2 FOOT  P4S    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u  $ drives the footer and MP1S gates, 10 fF, within 30 ps
@@ -39,12 +39,9 @@ XMY   T     LIM    S    VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=2
 * Decision stack
 * ----------------------------------------------------------------------------
 * MP2 short: V_C stays low enough for the NMOS C switch at slow
-XMP2  M     C      T    VDD  sg13_lv_pmos w=8u    l=0.13u as=2.4p  ad=2.4p  ps=16.6u pd=16.6u  $ 8u: gm for the C autozero against 4 fF more on C
-* MP1 6u: carries the C precharge slew with A at VSS
+XMP2  M     C      T    VDD  sg13_lv_pmos w=8u    l=0.13u as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
+* MP1 6u: carries the falling decision with A at VSS
 XMP1  B     A      M    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-* MP1 is shorted while P4S grounds A, so the C precharge does not wait for A
-* to discharge and sees MP2 against the keeper alone
-XMP1S B     FOOT   M    VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u  $ keeps M low, so MP2 stays saturated in the slew
 * MN1 8u / 0.3u: moderate inversion at I_A, threshold clear of the slow dead band
 XMN1  F     A      VSS  VSS  sg13_lv_nmos w=8u    l=0.3u  as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
 * footer 3u, open while IDLE is high
@@ -64,7 +61,7 @@ XMX   KX    VBN    VSS  VSS  sg13_lv_nmos w=10u   l=1u    ng=10 as=3p   ad=3p   
 * close to V_C.
 XMRP  VCL   VCL    VDD  VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u  $ 6 uA/um, as MP2 at I_K
 XMRN  VCL   VBN    VSS  VSS  sg13_lv_nmos w=1u    l=1u    as=0.3p  ad=0.3p  ps=2.6u pd=2.6u  $ one unit of VBN, 5 uA
-XMRC  VSS   VCL    VSS  VSS  sg13_lv_nmos w=10u   l=2u    as=3p    ad=3p    ps=20.6u pd=20.6u  $ about 170 fF, holds VCL against the charge of C
+XMRC  VSS   VCL    VSS  VSS  sg13_lv_nmos w=10u   l=10u   as=3p    ad=3p    ps=20.6u pd=20.6u  $ about 0.85 pF, VCL moves under 15 mV per edge
 
 * ----------------------------------------------------------------------------
 * Hold tails

@@ -58,8 +58,8 @@ XL1P     N1      LB      L1VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=
 XL1N     N1      LB      L1VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
 XCL1     N1      VSS     cap_cmim w=1.14u l=1.14u
-XM1N     M1      N1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XM1P     M1      N1      VDD     VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.135p ad=0.135p ps=1.5u  pd=1.5u
+XM1N     M1      N1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ ends PHI1, 15 fF of X1, X4 and LIMB gates
+XM1P     M1      N1      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ as XM1N
 XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
 XL2P     N2      M1      L2VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XL2N     N2      M1      L2VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
@@ -83,9 +83,9 @@ XDLP3    DLQ1    P4S     VDD     VDD  sg13_lv_pmos w=0.4u  l=0.13u as=0.12p  ad=
 * ----------------------------------------------------------------------- P1S --
 * two stages from OUT, driver for 25 fF
 XX1N1    X1      OUT     X1M1    VSS  sg13_lv_nmos w=1.4u  l=0.13u as=0.42p  ad=0.42p  ps=3.4u  pd=3.4u
-XX1N2    X1M1    M3      VSS     VSS  sg13_lv_nmos w=1.4u  l=0.13u as=0.42p  ad=0.42p  ps=3.4u  pd=3.4u
+XX1N2    X1M1    M1      VSS     VSS  sg13_lv_nmos w=1.4u  l=0.13u as=0.42p  ad=0.42p  ps=3.4u  pd=3.4u
 XX1P1    X1      OUT     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XX1P2    X1      M3      VDD     VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.36p  ad=0.36p  ps=3u    pd=3u
+XX1P2    X1      M1      VDD     VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.36p  ad=0.36p  ps=3u    pd=3u
 XP1SN    P1S     X1      VSS     VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
 XP1SP    P1S     X1      VDD     VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u
 
@@ -94,12 +94,12 @@ XP1SP    P1S     X1      VDD     VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p   ad=
 * the footer opens early in PHI1.
 * with P1S, and in a refresh with OUT low from REFRESH until stage 1 ends
 XX4N1    X4      OUT     X4M1    VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
-XX4N2    X4M1    M3      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
+XX4N2    X4M1    M1      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
 XX4N3    X4      OB      X4M2    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XX4N4    X4M2    F       X4M3    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XX4N5    X4M3    M1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XX4P1    X4      OUT     X4Q1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XX4P2    X4      M3      X4Q1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XX4P2    X4      M1      X4Q1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XX4P3    X4Q1    OB      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XX4P4    X4Q1    F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XX4P5    X4Q1    M1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
