@@ -3,6 +3,9 @@
 * ----------------------------------------------------------------------------
 .subckt bias IDLE VBN VBP VDD VSS
 
+* IDLE is not connected. The bias keeps running through idle, so the lines
+* need no time to wake.
+
 * reference core
 * MN1 is short and MN2 long, so the resistor carries the difference of their
 * thresholds (about 0.2 V at every corner) rather than n U_T ln K. A pure

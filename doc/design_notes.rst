@@ -170,8 +170,8 @@ with the limit closed.
 The next core (``cells/next/``: charge pump, first stage with the series
 limit, a pulse generator whose delay line is starved from the bias, and the
 bias) was run in the lane bench by ``signoff sim benches/blocks/next.toml
-lane_next --corner C`` (schematic). Only its last state receives the
-pattern, and only at tt, so the lane keeps the first cut.
+lane_next --corner C`` (schematic). Its last state receives the pattern at
+tt and fast only, so the lane keeps the first cut.
 
 - Attempt 1, the blocks tuned with stand-in pulses in their own bench: at
   slow the C precharge from VSS was too slow for the switch phase, k was about
@@ -198,12 +198,42 @@ pattern, and only at tt, so the lane keeps the first cut.
   fallen. At fast C ends PHI1 at 0.62 to 0.68 V against V_C of 0.86 V and A
   rests at -0.07 V before the next rise, for a reason not yet found.
 
-The analysis points at the C autozero. MP2's gm at I_K (about 50 uA) has to
-charge about 110 fF on C and 60 fF on B through a C switch that is weakest
-at V_C, and the charge that the switch injects as it opens (about 0.1 V on C)
-does not track the corners, so no single C_KC fits them all. The next steps
-are a faster rise decision at slow or a shorter PHI1, so that both fit in one
-bit, and a C switch whose opening injection is cancelled.
+- Attempt 5, C precharged from VCL through a transmission gate (3u NMOS and
+  3u PMOS, gated by OUTB or P1S) in place of the C-to-B switch, C_KC cut to
+  about 4.5 fF, MP1S removed, the VCL hold capacitor 10u by 10u, and PHI1
+  ending at the first delay stage. The two halves of the gate inject charge
+  of opposite sign, so C opens 13 mV (tt) and 27 mV (slow) above VCL instead
+  of about 0.1 V below. 0 errors at tt (delay 911 ps, restore 1471 ps,
+  291 fJ/bit, k 0.70 on A and 0.69 on C) and at fast (706 ps, 1143 ps,
+  389 fJ/bit), 93 errors at slow and 94 at slow_hot. At slow the A autozero
+  from VSS ends PHI2 at 0.22 V against V_M of 0.43 V, and a fall takes
+  1.37 ns.
+- Attempts 6 to 8, each from attempt 5: A left floating after a rise, so
+  that PHI2 starts from V_M (A then ends PHI2 on V_M at every corner, but the
+  kick leaves it only about 30 mV below and OUT rises by itself, 91 to 99
+  errors at every corner); the limit at half its width and then closed
+  through all of PHI2 (79 errors at slow, 92 to 99 elsewhere); the limit and
+  its bypass moved below MP2 (0 errors at tt with 839 ps and 1297 ps, 80 at
+  slow and slow_hot, 99 at fast). None was kept.
+
+At fast, A resting at -0.07 V before a rise was a symptom: the limit closes
+only about 150 ps before PHI2 ends, so A opens about 24 mV above V_M, the kick
+takes it 36 mV lower, B drifts up and OUT rises by itself about 1.9 ns after
+the fall, and PHI1 then grounds A. A PHI2 timed by one bias-tracked delay line
+cannot end A on V_M at both corners: at fast A opens 24 to 45 mV high and at
+slow, from VSS, 60 to 200 mV low. At slow a CMOS inverter on B switches only
+within about 0.51 to 0.55 V, so B must swing 0.5 to 0.7 V on either edge.
+The replicas that define V_M take it with C at VSS, while C now rests at VCL,
+so the real trip point in the low state differs from the replica's.
+
+Up to attempt 4 the analysis pointed at the C autozero. MP2's gm at I_K
+(about 50 uA) had to charge about 110 fF on C and 60 fF on B through a C
+switch that is weakest at V_C, and the charge that the switch injected as it
+opened (about 0.1 V on C) did not track the corners. Attempt 5 removed that
+switch, and the miss at slow is now the A autozero from VSS within PHI2. The
+next step is A left floating after a rise, as in attempt 6, with the limit
+kept out of triode in the low state and a kick that sets A about 60 mV below
+V_M at every corner.
 
 15. Bias start-up
 =================
