@@ -189,6 +189,12 @@ and the A-path limit, is under `cells/next/` with its block benches in
 | VDD   | supply |                                                           |
 | VSS   | ground |                                                           |
 
+A threshold-difference pair over an rppd resistor sets I_U (about 5 uA). For
+the first 40 to 70 ns after the VDD ramp a copy of the core, eight times
+stronger, drives both lines through switches and is then released in slow
+steps, so that the lines come within 5% in under 10 ns and the release moves
+them by no more than 3.3% (design note 21).
+
 ### 5.3 pulse_gen
 
 | Port    | Dir    | Function                                                       |
