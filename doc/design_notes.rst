@@ -413,6 +413,21 @@ to the rails within 2 ns once OFF rose. Each attempt below was run with
   NGX instead of NG failed, because NGX falls when the copy is cut and the
   kick then returned.
 
+With mismatch the start misses. ``signoff sim signoff/pyrecv.toml bias
+--corner C --samples 12`` (extracted bias, fixed seeds 1 to 12) gives 3 of 12
+samples within 10 ns at tt (7.8 to 57.6 ns), 2 of 12 at slow (7.5 to
+72.1 ns) and 3 of 12 at fast (8.0 to 59.7 ns). Before the release the lines
+sit at the copy's values, which differ from the core's own by -8.8 to +7.3%
+(tt and slow), and the lines reach the core's values only after the release,
+with the time constant of about 13 ns. The copy's devices are sixteen times
+the core's, so the offset is set by the core: MN1 (1u by 0.13u) alone has a
+threshold spread of about 10 mV against the 0.2 V across RREF, about 5% of
+the current. The row as written holds at the corners. A core whose current
+matches to about 1.5%, or a start-up whose last few percent are the core's
+own at a faster time constant, is needed to meet it over mismatch. The bias
+keeps running through IDLE, so the start-up occurs at power-up only, and up
+to 72 ns after the VDD ramp in these samples.
+
 On the schematic the same bias starts in 9.78, 10.25, 11.23 and 9.83 ns,
 because the kick was set for the drawn cell, whose nodes carry 15 to 40 fF of
 wiring each. The row is judged on the extraction. The unit current on the
