@@ -313,9 +313,12 @@ those of the first cut.
        it.
      - sequence bench at every corner (``sequence.errors``), autozero bench
        (``autozero.residual_c_mv``, ``autozero.spread_c_mv``)
-     - Open. Autozero bench at slow_hot: the fall after the refresh in the
-       high state starts PHI2 3.4 ns after the input edge, so the bench now
-       runs 10 ns past that fall to measure it.
+     - Open in the lane. Autozero bench at slow_hot: the fall after the
+       refresh in the high state starts PHI2 3.4 ns after the input edge, so
+       the bench now runs 10 ns past that fall to measure it. The next core
+       holds C at VCL in the low state and precharges it from VCL in every
+       PHI1, so a data and a refresh PHI1 start from the same level (design
+       note 14, attempt 5); it receives at tt and fast only.
    * - D2
      - At slow IN to HOLD1 fall takes 2.04 ns, longer than a bit.
      - Switch gates from the pulse generator's own drivers, budgets of the
@@ -351,7 +354,9 @@ those of the first cut.
        resting at 1.065 V, which takes 440 of the 967 ps.
      - A sense stage whose threshold tracks B's resting rail at slow.
      - lane delay at slow
-     - Open (row ``delay`` pending).
+     - Open (row ``delay`` pending). In the next core at slow a CMOS
+       inverter on B switches only within about 0.51 to 0.55 V, so B must
+       swing 0.5 to 0.7 V on either edge (design note 14).
    * - D7
      - The autozero bench measured at 0.9 VDD of ZA and PHI1, 165 to 206 ps
        before the switches open, and never saw a refresh.
