@@ -45,7 +45,7 @@ corners: all
 sequence: all
 	signoff sim $(CONFIG) sequence --corner tt
 
-# the lane and sequence at the process corners crossed with -40 and 85 C and
+# the lane, sequence and bias at the process corners crossed with -40 and 85 C and
 # both supply pairs, outside CI; writes doc/crossings.rst
 crossings: all layout
 	python3 doc/crossings.py doc/crossings.rst --jobs 4

@@ -352,6 +352,13 @@ process with the low supply (2 at -40 C, 3 at 85 C), the first falls after a
 refresh in the high state (fault D1). The spread of A at the rising edges is
 21 to 65 mV, over 20 mV at every crossing.
 
+The bias bench was added to the crossings after the slow release of the boost
+copy (design note 21) and run with ``python3 doc/crossings.py
+doc/crossings.rst --bench bias`` on the extracted bias. It starts in 6.3 to
+8.6 ns at seven crossings and in 10.13 ns at the slow process, 85 C and the
+high supply, over the 10 ns of the row, which is listed in pending. Its unit
+currents stay within 4.30 to 6.37 uA and its lines within 0.12% through IDLE.
+
 21. Release of the boost copy on the extracted bias
 ===================================================
 
