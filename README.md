@@ -129,7 +129,7 @@ which CI prints. `make corners`, `make sequence`, `make idle`, `make bias` and
 receiver core's finished cells (the trim array and the bias) with
 `layout/receiver_core.py` into `build/layout/`, and runs signoff's DRC, LVS and
 extraction on them through `signoff/trim_array.toml` and `signoff/bias.toml`. `make test` runs it
-before the lane's sign-off, whose benches simulate the extraction. `make crossings` runs the lane and sequence benches at ss and ff, each at
+before the lane's sign-off, whose benches simulate the extraction. `make crossings` runs the lane, sequence and bias benches at ss and ff, each at
 -40 and 85 C and at both supply pairs, outside CI, and writes their table
 in `doc/`. `make long` runs the long
 sequence (9 us idles, 15 us of constant data, requests around the idle
