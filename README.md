@@ -192,8 +192,11 @@ and the A-path limit, is under `cells/next/` with its block benches in
 A threshold-difference pair over an rppd resistor sets I_U (about 5 uA). For
 the first 40 to 70 ns after the VDD ramp a copy of the core, eight times
 stronger, drives both lines through switches and is then released in slow
-steps, so that the lines come within 5% in under 10 ns and the release moves
-them by no more than 3.3% (design note 21).
+steps, so that the lines come within 5% in under 10 ns at every corner and the
+release moves them by no more than 3.3% (design note 21). With mismatch the
+lines sit at the copy's values, up to 9% from the core's, until the release,
+so they can take up to 72 ns to come within 5%. The bias runs through IDLE,
+so this applies after power-up only.
 
 ### 5.3 pulse_gen
 
