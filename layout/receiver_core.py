@@ -346,7 +346,7 @@ STRIP_SIDE   = 0.5      # diffusion to the nearest track on the other side
 # Tracks of a channel. The lines take the lowest tracks, and no net with a
 # fast edge after power-up may run beside them. A timer or copy net beside a
 # line coupled up to 3.6 fF onto it, and the charge decays only with the
-# 13 ns time constant of the line diodes. BOOST falls over about 20 ns.
+# 13 ns time constant of the line diodes. BOOST falls over 15 to 50 ns.
 LINES     = {"VBP", "VBN"}
 QUIET     = {"VSS", "VDD", "NG", "NR", "PA", "PB", "PC", "ND", "X", "BOOST"}
 NEIGHBOUR = 1.0     # overlap margin between a line and a switching net one track apart
@@ -354,19 +354,21 @@ NEIGHBOUR = 1.0     # overlap margin between a line and a switching net one trac
 
 def track_free(used, number, left, end, net):
     """Whether the net's span fits on the track, clear of switching nets beside a line."""
-    def overlaps(track, margin, nets):
-        return number + track in range(len(used)) and number + track >= 0 and any(
+    def overlaps(offset, margin, nets):
+        track = number + offset
+        return 0 <= track < len(used) and any(
             other in nets and left - margin < other_end and other_left < end + margin
-            for other_left, other_end, other in used[number + track])
-    if overlaps(0, 0.29 + 0.21, {other for track in used for _, _, other in track}):
+            for other_left, other_end, other in used[track])
+    placed = {other for track in used for _, _, other in track}
+    if overlaps(0, 0.29 + 0.21, placed):
         return False
-    others = {other for track in used for _, _, other in track}
-    switching = others - LINES - QUIET
     if net in LINES:
-        return not (overlaps(-1, NEIGHBOUR, switching) or overlaps(1, NEIGHBOUR, switching))
-    if net not in QUIET:
-        return not (overlaps(-1, NEIGHBOUR, LINES) or overlaps(1, NEIGHBOUR, LINES))
-    return True
+        beside = placed - LINES - QUIET
+    elif net not in QUIET:
+        beside = LINES
+    else:
+        return True
+    return not (overlaps(-1, NEIGHBOUR, beside) or overlaps(1, NEIGHBOUR, beside))
 
 # Metal5 columns over the rows, for nets in more than one channel
 COLUMN_STEP  = 0.25     # grid of column positions
