@@ -45,10 +45,10 @@ XMS1   VBP   X     VSS   VSS  sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u p
 * MS1X 2u / 0.5u: the kick on VBPX, which carries the boost diodes. With
 * 1u the extracted copy started too slowly at slow, because its nodes carry
 * eight times the load of the core's
-XMS1X  VBPX  X     VSS   VSS  sg13_lv_nmos w=2u l=0.5u as=0.4p ad=0.4p ps=3.6u pd=3.6u
+XMS1X  VBPX  X     VSS   VSS  sg13_lv_nmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * MS2 2u / 1u on NG, the fastest node to answer the kick, which ends the
 * kick before VBP overshoots at tt and fast
-XMS2   X     NG    VSS   VSS  sg13_lv_nmos w=2u l=1u as=0.4p ad=0.4p ps=3.6u pd=3.6u
+XMS2   X     NG    VSS   VSS  sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * MS3 0.15u / 20u: weakest practical pull-up, its current runs all the time
 XMS3   X     VSS   VDD   VDD  sg13_lv_pmos w=0.15u l=20u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * CSX 3.5u x 3.5u: about 18 fF, lifts X with the VDD ramp above the gates
@@ -84,21 +84,21 @@ XMI3P  A3    A2    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1
 * MI4S 0.15u / 1u on VBN: starves the BOOST fall to 15 to 30 ns. A larger
 * gate coupled the jump of BS onto VBN
 XMI4N  BOOST A3    BS    VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI4S  BS    VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=1u as=0.05p ad=0.05p ps=1u pd=1u
+XMI4S  BS    VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * MI4P 0.3u / 0.13u: BOOST follows VDD up at power-up
 XMI4P  BOOST A3    VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * MI5 reads BOOST with a low threshold, so BOOSTB rises only once the line
 * switches are off. MI5P 0.15u / 6u also slows that rise to about 9 ns
 XMI5N  BOOSTB BOOST VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMI5P  BOOSTB BOOST VDD  VDD  sg13_lv_pmos w=0.15u l=6u as=0.05p ad=0.05p ps=1u pd=1u
+XMI5P  BOOSTB BOOST VDD  VDD  sg13_lv_pmos w=0.15u l=6u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 * MI6S 0.15u / 1u on VBN: starves the OFFB fall to 10 to 20 ns. MI6P holds
 * OFFB high at power-up
 XMI6N  OFFB  BOOSTB OS   VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI6S  OS    VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=1u as=0.05p ad=0.05p ps=1u pd=1u
+XMI6S  OS    VBN   VSS   VSS  sg13_lv_nmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 XMI6P  OFFB  BOOSTB VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * MI7 reads OFFB with a low threshold, so OFF rises once the copy is cut
 XMI7N  OFF   OFFB  VSS   VSS  sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMI7P  OFF   OFFB  VDD   VDD  sg13_lv_pmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
+XMI7P  OFF   OFFB  VDD   VDD  sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * ----------------------------------------------------------------------------
 * Boost copy of the core
@@ -132,8 +132,8 @@ XMNDX2 NDX   VBNX  VSS   VSS  sg13_lv_nmos w=16u l=1u ng=16 as=4.8p ad=4.8p ps=3
 * MSP, MSN 3u / 0.13u: at slow the switches pass the lines at 0.6 to 0.7 V
 * of gate drive, and 1u ones left the lines 3 ns behind the copy. Their
 * charge goes to the copy, because BOOST falls slowly
-XMSP   VBPX  BOOST VBP   VSS  sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMSN   VBNX  BOOST VBN   VSS  sg13_lv_nmos w=3u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMSP   VBPX  BOOST VBP   VSS  sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XMSN   VBNX  BOOST VBN   VSS  sg13_lv_nmos w=3u l=0.13u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 * MOD 4u / 0.13u: opens the MN2X drain, because MN2X (threshold 0.1 V at
 * fast) leaked 0.4 uA with NGX grounded. 4u keeps it out of the boost level
 XMOD   VBPX  OFFB  DX    VSS  sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
@@ -141,6 +141,6 @@ XMOD   VBPX  OFFB  DX    VSS  sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u 
 XMOP   VBPX  OFFB  VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * MOG, MON 0.15u / 2u: weak, so that NGX and VBNX leave their last 0.2 to
 * 0.3 V slowly
-XMOG   NGX   OFF   VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
-XMON   VBNX  OFF   VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.05p ad=0.05p ps=1u pd=1u
+XMOG   NGX   OFF   VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+XMON   VBNX  OFF   VSS   VSS  sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 .ends bias

@@ -435,7 +435,7 @@ own at a faster time constant, is needed to meet it over mismatch. The bias
 keeps running through IDLE, so the start-up occurs at power-up only, and up
 to 72 ns after the VDD ramp in these samples.
 
-On the schematic the same bias starts in 9.78, 10.25, 11.23 and 9.83 ns,
+On the schematic the same bias starts in 9.75, 10.29, 11.30 and 9.78 ns,
 because the kick was set for the drawn cell, whose nodes carry 15 to 40 fF of
 wiring each. The row is judged on the extraction. The unit current on the
 extraction is 4.52 to 5.36 uA over the four corners, and the lines stay within

@@ -220,8 +220,8 @@ The revised plan was read once more for what the revision changed.
        ``bias_spread``), sequencer with W = 1 and 3 in Icarus
      - On the drawn and extracted bias the start is met at every corner (6.87
        to 8.48 ns), after the slow release of the boost copy and a kick set on
-       the extraction (design note 21). The schematic bias starts in 9.78 to
-       11.23 ns, over 10 ns at slow and slow_hot. Over 12 mismatch samples
+       the extraction (design note 21). The schematic bias starts in 9.75 to
+       11.30 ns, over 10 ns at slow and slow_hot. Over 12 mismatch samples
        only 2 or 3 of 12 start within 10 ns, at most 72.1 ns (``signoff sim
        --samples 12``, design note 21, pending). The lines stay within
        0.17% through 4 us of IDLE and the unit current is 4.52 to 5.37 uA
