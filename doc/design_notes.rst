@@ -392,7 +392,8 @@ to the rails within 2 ns once OFF rose. Each attempt below was run with
   switches pass the lines with 0.6 to 0.7 V of gate drive and left them about
   3 ns behind the copy: 8.9 ns at tt, 15.4 ns at slow, 13.4 ns at slow_hot and
   5.3 ns at fast, in 1366.9 um2. On the schematic the same circuit starts in
-  7.9, 8.3, 8.0 and 5.1 ns (``signoff sim`` with the schematic bias).
+  7.9, 8.3, 8.0 and 5.1 ns (``signoff sim benches/blocks/bias.toml bias
+  --corner C``, the schematic bias).
 - Attempt 4, the kick on the copy. The extracted netlist was run with its
   wiring capacitance removed, which gave 7.7 ns at slow, and with one net's
   wiring removed at a time, which gave 13.5 to 15.6 ns, so the wiring of every
@@ -435,7 +436,8 @@ own at a faster time constant, is needed to meet it over mismatch. The bias
 keeps running through IDLE, so the start-up occurs at power-up only, and up
 to 72 ns after the VDD ramp in these samples.
 
-On the schematic the same bias starts in 9.75, 10.29, 11.30 and 9.78 ns,
+On the schematic (``signoff sim benches/blocks/bias.toml bias --corner C``)
+the same bias starts in 9.75, 10.29, 11.30 and 9.78 ns,
 because the kick was set for the drawn cell, whose nodes carry 15 to 40 fF of
 wiring each. The row is judged on the extraction. The unit current on the
 extraction is 4.52 to 5.36 uA over the four corners, and the lines stay within
