@@ -224,9 +224,11 @@ The revised plan was read once more for what the revision changed.
        11.30 ns, over 10 ns at slow and slow_hot. Over 12 mismatch samples
        only 2 or 3 of 12 start within 10 ns, at most 72.1 ns (``signoff sim
        --samples 12``, design note 21, pending). The lines stay within
-       0.17% through 4 us of IDLE and the unit current is 4.52 to 5.37 uA
-       (``signoff sim`` runs of design note 21). The bias is not yet connected
-       in the lane, so W stays 1.
+       0.12% through 4 us of IDLE and the unit current is 4.52 to 5.36 uA
+       (``signoff sim`` runs of design note 21). The bias draws 6.6 to
+       7.8 uA through IDLE, over the 500 nA of the stretch row
+       ``idle_current`` on its own. The bias is not yet connected in the
+       lane, so W stays 1.
 
 4. Cases from the reading of the sequencer and wake path
 ========================================================
