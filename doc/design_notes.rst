@@ -457,3 +457,16 @@ maximum step of 500 ps or 1 ns instead of 200 ps gave the same time
 (14.7 to 14.9 s for the ramp run, whose steps are set by its breakpoints), and
 reltol 1e-3 halved the time but moved the thresholds of one slow sample by up
 to 17 mV and turned a passing pattern run into a failing one.
+
+23. Numerical spread of the figures
+===================================
+
+Taking the receiver's composition into the cells file that signoff writes,
+instead of including ``cells/receiver.sp`` in each deck, leaves every
+subcircuit as it is and changes only the order of the netlist. In ``signoff
+sim`` runs it moved ``idle.current_na`` at fast from 61421 to 59768 nA (2.7%),
+``idle.a_drift_mv`` from 113.1 to 113.3 mV and ``autozero.residual_a_mv`` at
+tt from 48.97 to 48.31 mV, and left ``lane_1g.errors`` at 90. Figures within
+about 3% of a limit can therefore turn on the order of a netlist at reltol
+1e-4. The change was not kept, because the row ``hysteresis`` is met by
+0.96 mV at tt.
