@@ -322,7 +322,13 @@ current by +12% and the PMOS one by +7%, against +3.5% on the schematic, so
 the figure is the end of that release step. The dummy switches that cancel
 the release charge were sized on the schematic, and the extracted wiring on
 the lines and the copy's nodes upsets that balance. The area leaves about 1040 um2 of the 2500 um2
-core budget for the charge pump, first stage and pulse generator.
+core budget for the charge pump, first stage and pulse generator. A rough
+estimate, the device footprints of each schematic (gate length plus contact
+pitch by width plus spacing, MIM plates with their margins) times the 1.9 that
+the drawn bias needs over its own footprints, gives about 330 um2 for the
+next charge pump, 600 um2 for the next first stage and 590 um2 for the next
+pulse generator (202 devices), about 1530 um2 in all, so the next core or the
+bias (1367 um2 after design note 21, half of it the boost copy) must shrink.
 
 19. CPU time of CI
 ==================
