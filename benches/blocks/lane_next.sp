@@ -43,8 +43,8 @@ XLOAD  outl out vbench 0                                                    sg13
 * ----------------------------------------------------------------------------
 * Trip points on the lane's own bias
 * ----------------------------------------------------------------------------
-* V_M: A tied to B, C at VSS, limit closed, OUT held low
-* V_C: C tied to B, A at VSS, limit bypassed, OUT held high
+* V_M: A tied to B, C at VSS, OUT held low
+* V_C: C tied to B, A at VSS, OUT held high
 XVM    vm  vm  low  om  obm  low  high low low high high low low vclm vbn vbp vbench 0  first_stage
 XVC    low vc  vc   oc  obc  high low  low low high low  low low vclc vbn vbp vbench 0  first_stage
 
@@ -54,7 +54,7 @@ XVC    low vc  vc   oc  obc  high low  low low high low  low low vclc vbn vbp vb
 set num_threads=1
 save v(vm) v(vc) v(vcl) v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi)
 +    vdd#branch vddi#branch vmdrv#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch vmbi#branch
-+    v(p4s) v(kc) v(kab) v(lim) v(hold2) v(tail1) v(tail2b) v(vbn) v(vbp) v(outb) v(xfs.t) v(xfs.m) v(xfs.foot) v(xfs.f) v(xfs.s) v(xcp.cz) v(xfs.kx) v(xfs.bn)
++    v(p4s) v(kc) v(kab) v(hold2) v(tail1) v(tail2b) v(vbn) v(vbp) v(outb) v(xfs.t) v(xfs.m) v(xfs.foot) v(xfs.f) v(xcp.cz) v(xfs.kx) v(xfs.bn)
 tran 100p 460n
 let ivdd = -vdd#branch
 let ivddi = -vddi#branch
@@ -66,6 +66,6 @@ meas tran v_cl find v(vcl) at=60n
 print energy_bias_fj
 wrdata lane.txt v(in) v(out) v(rx) v(a) v(b) v(c) v(p1s) v(p2s) v(hold1) v(vdd) v(vddi) ivdd ivddi
 +      vmdrv#branch vmpg#branch vmcp#branch vmtr#branch vmfs#branch
-wrdata detail.txt v(p4s) v(kc) v(kab) v(lim) v(hold2) v(tail1) v(tail2b) v(vbn) v(vbp) v(outb) vmbi#branch v(xfs.t) v(xfs.m) v(xfs.foot) v(xfs.f) v(xfs.s) v(xcp.cz) v(xfs.kx) v(xfs.bn)
+wrdata detail.txt v(p4s) v(kc) v(kab) v(hold2) v(tail1) v(tail2b) v(vbn) v(vbp) v(outb) vmbi#branch v(xfs.t) v(xfs.m) v(xfs.foot) v(xfs.f) v(xcp.cz) v(xfs.kx) v(xfs.bn)
 .endc
 .end

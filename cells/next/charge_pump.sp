@@ -22,8 +22,8 @@ XMN4A A     P4S    N4   VSS  sg13_lv_nmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=1
 XMN4B N4    P4S    VSS  VSS  sg13_lv_nmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
 
 * MNZ, A to B autozero; L = 0.4u conducts at V_M at slow
-* 3u: its resistance stays well below the stack's 1/gm
-XMNZ  B     P2S    A    VSS  sg13_lv_nmos w=3u    l=0.4u  as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+* 5u: A follows B within PHI2 at fast; its opening is part of the A kick
+XMNZ  B     P2S    A    VSS  sg13_lv_nmos w=5u    l=0.4u  as=1.5p  ad=1.5p  ps=10.6u pd=10.6u
 
 * ----------------------------------------------------------------------------
 * C precharge
@@ -48,7 +48,7 @@ XMPC  C     CZB    VCL  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6
 * ----------------------------------------------------------------------------
 * C_KA and C_KC set s_rise and s_fall
 XCKA  A     KAB    cap_cmim w=2u    l=2u
-XCKC  C     KC     cap_cmim w=1.7u  l=1.7u
+XCKC  C     KC     cap_cmim w=1.25u l=1.25u
 
 * ----------------------------------------------------------------------------
 * Estimated wiring

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* first_stage.sp  --  limited PMOS-over-NMOS stack, keeper and output gate
+* first_stage.sp  --  self-biased PMOS-over-NMOS stack, keeper and output gate
 * ----------------------------------------------------------------------------
 * Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
 .subckt first_stage A B C OUT OUTB HOLD1 HOLD2 RESET TAIL1 TAIL2B LIM IDLE P4S VCL VBN VBP VDD VSS
@@ -8,7 +8,7 @@
 * Idle control
 * ----------------------------------------------------------------------------
 * HG = IDLE and OUT opens the header. In the low state the header stays closed,
-* so the footer alone stops the stack and B is held at VDD through the limit.
+* so the footer alone stops the stack and B is held at VDD through MP1.
 * The footer also opens once OUT rises and while P4S grounds A, so MN1 is out
 * of the falling decision.
 * FOOT = not(IDLE or P4S or OUT).
@@ -26,23 +26,29 @@ XHIN  HG    HGB    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1
 XHIP  HG    HGB    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * ----------------------------------------------------------------------------
-* A-path limit
+* Header
 * ----------------------------------------------------------------------------
-* header 12u: carries the C precharge slew, 250 uA measured at tt
-XMH   S     HG     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u
-* limit, 12 units of VBP: I_A of about 50 uA (stack_dc, tt), for tau_A
-XML   T     VBP    S    VDD  sg13_lv_pmos w=12u   l=1u    ng=12 as=3.6p  ad=3.6p  ps=24.6u pd=24.6u
-* bypass while LIM is low, 12u as the header
-XMY   T     LIM    S    VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u
+* The stack runs self-biased in every state. A current limit in the A path
+* moved the trip point between the end of PHI2 and the low state by more
+* than the A kick at fast, so LIM and VBP are left unconnected here.
+XMH   T     HG     VDD  VDD  sg13_lv_pmos w=12u   l=0.13u as=3.6p  ad=3.6p  ps=24.6u pd=24.6u  $ wide, little drop at the fall current
 
 * ----------------------------------------------------------------------------
 * Decision stack
 * ----------------------------------------------------------------------------
 * MP2 short: V_C stays low enough for the NMOS C switch at slow
 XMP2  M     C      T    VDD  sg13_lv_pmos w=8u    l=0.13u as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
-* MP1 6u: carries the falling decision with A at VSS
+* MP2 is shorted while OUT is low. C then rests at VCL, where MP2 alone would
+* carry no more than I_K and would starve the A autozero.
+XMP2Y M     OUT    T    VDD  sg13_lv_pmos w=8u    l=0.13u as=2.4p  ad=2.4p  ps=16.6u pd=16.6u  $ as MP2
+* MP1 6u: pull-up of the A autozero and of the low state
 XMP1  B     A      M    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-* MN1 8u / 0.3u: moderate inversion at I_A, threshold clear of the slow dead band
+* A floats high while OUT is high, so MP1S carries the falling decision
+XMP1S B     FOOT   M    VDD  sg13_lv_pmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u  $ as MP1
+* MN1S ties M to B while B is low, so MP2 stays in saturation and a falling
+* edge is not choked by MP1S, whose gate drive is only V(M).
+XMN1S B     OUT    M    VSS  sg13_lv_nmos w=4u    l=0.13u as=1.2p  ad=1.2p  ps=8.6u pd=8.6u
+* MN1 8u / 0.3u: threshold clear of the slow dead band
 XMN1  F     A      VSS  VSS  sg13_lv_nmos w=8u    l=0.3u  as=2.4p  ad=2.4p  ps=16.6u pd=16.6u
 * footer 3u, open while IDLE is high
 XMF   B     FOOT   F    VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
@@ -74,13 +80,16 @@ XMPB  B     TAIL2B VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3
 * ----------------------------------------------------------------------------
 * B sense
 * ----------------------------------------------------------------------------
-* The OUT-gated legs move the threshold towards the rail B rests at.
+* The OUT-gated legs move the threshold towards the rail B rests at. Their
+* B-gated devices are 0.3u long for the lower threshold of a longer channel,
+* so at slow B need not reach the dead band between VTN and VDD - |VTP|
+* (0.51 to 0.55 V).
 XMSP  BN    B      VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSN  BN    B      VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=2u    l=0.3u  as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 XMSP3 SP    OUT    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
-XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
-XMSN3 SN    OUT    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=2u    l=0.3u  as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMSN3 SN    OUT    VSS  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 
 * ----------------------------------------------------------------------------
 * Output gate

@@ -5,8 +5,8 @@
 .subckt pulse_gen OUT RESET REFRESH VBN VBP P1S P4S KC P2S KAB LIM HOLD1 TAIL1 HOLD2 TAIL2B VDD VSS
 
 * -------------------------------------------------------------------- inputs --
-XOBN     OB      OUT     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ OB drives six gates
-XOBP     OB      OUT     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u  $ OB drives six gates
+XOBN     OB      OUT     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ OB drives eight gates
+XOBP     OB      OUT     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u  $ OB drives eight gates
 XOBFN    OBF     OUT     VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ OBF drives X2 alone, 1.6u of gate
 XOBFP    OBF     OUT     VDD     VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ OBF drives X2 alone, 1.6u of gate
 XRBN     RB      RESET   VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, two gates
@@ -50,25 +50,25 @@ XLBP4    LBQ1    F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=
 
 * ---------------------------------------------------------------- delay line --
 * Current-starved stages on unit mirrors (w=1u l=1u, I_U each), so the phase
-* follows the bias. Stage 1 (XL1SN, XL1SP and XCL1) alone sets PHI1, the LIM
-* tap and the end of a refresh pre-phase on P4S. The three stages set PHI2.
-XL1SP    L1VP    VBP     VDD     VDD  sg13_lv_pmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ 3 units of bias, stage 1
+* follows the bias. Stage 1 (XL1SN and XL1SP) alone sets PHI1 and the end
+* of a refresh pre-phase on P4S. The three stages set PHI2. LIM is no longer
+* driven, because the first stage has no current limit.
+XL1SP    L1VP    VBP     VDD     VDD  sg13_lv_pmos w=4u    l=1u    as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u  $ 4 units of bias, stage 1
 XL1P     N1      LB      L1VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, current set by the mirror
 XL1N     N1      LB      L1VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, current set by the mirror
-XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=3u    l=1u    as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ 3 units of bias, stage 1
-XCL1     N1      VSS     cap_cmim w=1.14u l=1.14u
-XM1N     M1      N1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ ends PHI1, 15 fF of X1, X4 and LIMB gates
+XL1SN    L1VN    VBN     VSS     VSS  sg13_lv_nmos w=4u    l=1u    as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u  $ 4 units of bias, stage 1
+XM1N     M1      N1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ ends PHI1, 12 fF of X1 and X4 gates
 XM1P     M1      N1      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ as XM1N
-XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u  $ 2 units of bias, stage 2
+XL2SP    L2VP    VBP     VDD     VDD  sg13_lv_pmos w=4u    l=1u    as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u  $ 4 units of bias, stage 2
 XL2P     N2      M1      L2VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, current set by the mirror
 XL2N     N2      M1      L2VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, current set by the mirror
-XL2SN    L2VN    VBN     VSS     VSS  sg13_lv_nmos w=2u    l=1u    as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u  $ 2 units of bias, stage 2
+XL2SN    L2VN    VBN     VSS     VSS  sg13_lv_nmos w=4u    l=1u    as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u  $ 4 units of bias, stage 2
 XM2N     M2      N2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, drives stage 3 and CD
 XM2P     M2      N2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, drives stage 3 and CD
-XL3SP    L3VP    VBP     VDD     VDD  sg13_lv_pmos w=5u    l=1u    as=1.5p   ad=1.5p   ps=10.6u pd=10.6u  $ 5 units of bias, stage 3
+XL3SP    L3VP    VBP     VDD     VDD  sg13_lv_pmos w=10u   l=1u    as=3p     ad=3p     ps=20.6u pd=20.6u  $ 10 units of bias, stage 3
 XL3P     N3      M2      L3VP    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, current set by the mirror
 XL3N     N3      M2      L3VN    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, current set by the mirror
-XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=5u    l=1u    as=1.5p   ad=1.5p   ps=10.6u pd=10.6u  $ 5 units of bias, stage 3
+XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=10u   l=1u    as=3p     ad=3p     ps=20.6u pd=20.6u  $ 10 units of bias, stage 3
 XM3N     M3      N3      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives DL, 0.8u of gate
 XM3P     M3      N3      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ drives DL, 0.8u of gate
 * DL also waits for P4S to fall, so the refresh pre-phase never overlaps P2S
@@ -89,20 +89,16 @@ XP1SN    P1S     X1      VSS     VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p   ad=
 XP1SP    P1S     X1      VDD     VDD  sg13_lv_pmos w=4u    l=0.13u as=1.2p   ad=1.2p   ps=8.6u  pd=8.6u  $ P1S drives CZ, S1 and Q1B, 2.5u of gate
 
 * ----------------------------------------------------------------------- P4S --
-* P4S rises with P1S, and in a refresh with OUT low it runs from REFRESH until
-* stage 1 ends.
-XX4N1    X4      OUT     X4M1    VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
-XX4N2    X4M1    M1      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ fast X4 fall on the OUT rise
+* P4S runs only in a refresh with OUT low, from REFRESH until stage 1 ends.
+* After a data rise A is left floating, so it enters the next PHI2 near V_M.
 XX4N3    X4      OB      X4M2    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ refresh path, not timed
 XX4N4    X4M2    F       X4M3    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ refresh path, not timed
 XX4N5    X4M3    M1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ refresh path, not timed
-XX4P1    X4      OUT     X4Q1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
-XX4P2    X4      M1      X4Q1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
-XX4P3    X4Q1    OB      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
-XX4P4    X4Q1    F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
-XX4P5    X4Q1    M1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
+XX4P3    X4      OB      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
+XX4P4    X4      F       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
+XX4P5    X4      M1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, the P4S end is not timed
 XP4SN    P4S     X4      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ P4S load 25 fF (MN4, footer NOR)
-XP4SP    P4S     X4      VDD     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ P4S rises with P1S
+XP4SP    P4S     X4      VDD     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u  $ P4S load 25 fF (MN4, footer NOR)
 
 * ----------------------------------------------------------------------- P2S --
 * OBF serves this path alone, driver for 15 fF
@@ -112,17 +108,6 @@ XX2P1    X2      OBF     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=
 XX2P2    X2      DL      VDD     VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ ends PHI2 within 30 ps of DL
 XP2SN    P2S     X2      VSS     VSS  sg13_lv_nmos w=1.4u  l=0.13u as=0.42p  ad=0.42p  ps=3.4u  pd=3.4u  $ P2S drives 15 fF (MNZ, S2, Q2B)
 XP2SP    P2S     X2      VDD     VDD  sg13_lv_pmos w=2.8u  l=0.13u as=0.84p  ad=0.84p  ps=6.2u  pd=6.2u  $ P2S drives 15 fF (MNZ, S2, Q2B)
-
-* ----------------------------------------------------------------------- LIM --
-* LIM drives 20 fF of bypass gate and must fall within 60 ps of OUT
-XLMBN1   LIMB    OB      LMBM1   VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ twice the PMOS path's load
-XLMBN2   LMBM1   M1      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ twice the PMOS path's load
-XLMBN3   LIMB    RESET   VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ twice the PMOS path's load
-XLMBP1   LIMB    OB      LMBQ1   VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ LIMB rises within 40 ps of OB
-XLMBP2   LIMB    M1      LMBQ1   VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ LIMB rises within 40 ps of OB
-XLMBP3   LMBQ1   RESET   VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ LIMB rises within 40 ps of OB
-XLIMN    LIM     LIMB    VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ 20 fF of bypass gate
-XLIMP    LIM     LIMB    VDD     VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u  $ 20 fF of bypass gate
 
 * ------------------------------------------------------------------ PHI1 end --
 * Q1 marks that P1S has been high. E1B falls once P1S is back low, which starts
@@ -205,10 +190,12 @@ XE2BP2   E2B     S2      VDD     VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=
 XKBBN1   KABB    KAB     KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBN2   KABB    P4S     KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBN3   KABB    RESET   KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
+XKBBN5   KABB    P1S     KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBN4   KBBM1   E2B     VSS     VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBP1   KABB    KAB     KBBQ1   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
 XKBBP2   KBBQ1   P4S     KBBQ2   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
-XKBBP3   KBBQ2   RESET   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
+XKBBP3   KBBQ2   RESET   KBBQ3   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
+XKBBP5   KBBQ3   P1S     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
 XKBBP4   KABB    E2B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
 XKABN    KAB     KABB    VSS     VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ drives C_KA, under 10 fF
 XKABP    KAB     KABB    VDD     VDD  sg13_lv_pmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives C_KA, under 10 fF
