@@ -26,7 +26,8 @@ VHI    hi    0     {vdd}
 * ----------------------------------------------------------------------------
 * Trip points
 * ----------------------------------------------------------------------------
-* A tied to B with the limit bypassed (self-biased) and closed, OUT held low
+* A tied to B, OUT held low. The first stage has no limit any more, so XS and
+* XL are the same trip point and the LIM pin is left as it was.
 XS  nms  nms  lo  os  obs  lo  hi  lo  lo  hi  lo  lo  lo  vcl_s  vbn  vbp  vsv  0  first_stage
 XL  nml  nml  lo  ol  obl  lo  hi  lo  lo  hi  hi  lo  lo  vcl_l  vbn  vbp  vsl  0  first_stage
 * C tied to B, A at VSS, OUT held high so the keeper is on
@@ -61,7 +62,7 @@ let i_high  = -i(vsh)*1e6
 let i_idle_low  = -i(vsil)*1e9
 let i_idle_high = -i(vsih)*1e9
 print vm_self i_self vm_lim i_lim vc i_k i_low i_high i_idle_low i_idle_high v(bk) v(bh) v(bil) v(bih) v(ok) v(oh)
-print v(xl.s) v(xl.t) v(xl.m) v(xs.t) v(xs.m) v(xc.t) v(xc.m) v(xl.f) v(vbp) v(vbn)
+print v(xl.t) v(xl.m) v(xs.t) v(xs.m) v(xc.t) v(xc.m) v(xl.f) v(vbp) v(vbn)
 dc VSS_ 0.5 1.4 0.005
 let ist = -i(vss_)
 meas dc v_stack_ia when ist=30e-6

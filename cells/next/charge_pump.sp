@@ -47,7 +47,7 @@ XMPC  C     CZB    VCL  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6
 * Kicks
 * ----------------------------------------------------------------------------
 * C_KA and C_KC set s_rise and s_fall
-XCKA  A     KAB    cap_cmim w=2u    l=2u
+XCKA  A     KAB    cap_cmim w=2.4u  l=2.4u
 XCKC  C     KC     cap_cmim w=1.25u l=1.25u
 
 * ----------------------------------------------------------------------------

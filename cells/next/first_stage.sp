@@ -86,9 +86,9 @@ XMPB  B     TAIL2B VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3
 * (0.51 to 0.55 V).
 XMSP  BN    B      VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XMSN  BN    B      VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=2u    l=0.3u  as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=3u    l=0.3u  as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
 XMSP3 SP    OUT    VDD  VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
-XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=2u    l=0.3u  as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
+XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=3u    l=0.3u  as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
 XMSN3 SN    OUT    VSS  VSS  sg13_lv_nmos w=2u    l=0.13u as=0.6p  ad=0.6p  ps=4.6u pd=4.6u
 
 * ----------------------------------------------------------------------------
