@@ -171,7 +171,8 @@ The next core (``cells/next/``: charge pump, first stage with the series
 limit, a pulse generator whose delay line is starved from the bias, and the
 bias) was run in the lane bench by ``signoff sim benches/blocks/next.toml
 lane_next --corner C`` (schematic). Its last state receives the pattern at
-tt and fast only, so the lane keeps the first cut.
+every corner, but without the A-path limit and at 391 fJ/bit at tt, so the
+lane keeps the first cut.
 
 - Attempt 1, the blocks tuned with stand-in pulses in their own bench: at
   slow the C precharge from VSS was too slow for the switch phase, k was about
@@ -226,14 +227,51 @@ within about 0.51 to 0.55 V, so B must swing 0.5 to 0.7 V on either edge.
 The replicas that define V_M take it with C at VSS, while C now rests at VCL,
 so the real trip point in the low state differs from the replica's.
 
+- Attempts 9 and 10, from attempt 5 (22 recorded runs in all): MP2 shorted
+  by MP2Y while OUT is low, A left floating after a rise so that PHI2 starts
+  near V_M, KAB set by P1S, MP1S back across MP1 with MN1S tying M to B in
+  the high state, the B-gated sense legs 3u by 0.3u for a lower threshold at
+  slow, MNZ 5u, C_KC 1.25u, C_KA 2.4u and a shorter delay line. Every run
+  that kept the A-path limit, closed at the end of PHI2 or through all of it,
+  failed at fast (72 to 99 errors), because closing it moved the trip point
+  by more than the A kick (T and M, about 80 fF, swing 0.2 to 0.4 V when it
+  closes). With the limit removed the stack runs self-biased in every state
+  and receives at every corner.
+
+The state of attempt 10 gives these figures (schematic, lane bench):
+
+=========  ====  =====  ========  ========  ========  =====  =====  ========
+Corner     Err   Delay  Restore   Energy    First     k_A    k_C    Spread A
+                 (ps)   (ps)      (fJ/bit)  stage                   (mV)
+=========  ====  =====  ========  ========  ========  =====  =====  ========
+tt         0     629    1113      391       253       0.62   0.68   19.5
+slow       0     1245   1861      240       133       0.64   0.70   75.3
+slow_hot   0     1318   1885      266       159       0.65   0.70   72.2
+fast       0     479    823       664       484       0.59   0.66   25.3
+=========  ====  =====  ========  ========  ========  =====  =====  ========
+
+The price is the stack current: about 71 uA in the low state and 35 to 55 uA
+in the high state at tt (``signoff sim benches/blocks/core.toml stack_dc
+--corner tt``), and energy of 391 fJ/bit against 291 for attempt 5. Delay
+misses 450 ps except at fast, restore misses 1.2 ns at slow and slow_hot, k
+is under 0.70 on A at every corner, and A after RESET rests 15 to 20 mV below
+its level after data at slow. The margins are thin: at fast B rests at about
+0.33 V in a long high run with C about 30 mV above V_C, and at slow a fall's
+restore takes 1.86 to 1.89 ns of the 2 ns bit. A refresh in the low state
+still grounds A before PHI2, unlike a data PHI2, and the lane bench does not
+exercise it. The VCL replica draws 5 uA through IDLE. The block bench
+``benches/blocks/core.sp`` drives stand-in pulses that ground A in PHI1 and
+drive LIM, which the core no longer does, and its calculations after the run
+fail, so it no longer applies. A limit that never switches would need I_A
+well above I_K (finding R5), so a core that meets the energy limit needs
+another way to lower the stack current between edges.
+
 Up to attempt 4 the analysis pointed at the C autozero. MP2's gm at I_K
 (about 50 uA) had to charge about 110 fF on C and 60 fF on B through a C
 switch that is weakest at V_C, and the charge that the switch injected as it
 opened (about 0.1 V on C) did not track the corners. Attempt 5 removed that
-switch, and the miss at slow is now the A autozero from VSS within PHI2. The
-next step is A left floating after a rise, as in attempt 6, with the limit
-kept out of triode in the low state and a kick that sets A about 60 mV below
-V_M at every corner.
+switch, and attempts 9 and 10 removed the A autozero from VSS by leaving A
+floating after a rise.
 
 15. Bias start-up
 =================

@@ -175,9 +175,10 @@ The revised plan was read once more for what the revision changed.
      - The limit acts in the low state only and is bypassed from the rise of
        OUT to the next PHI2 (LIM from the pulse generator).
      - lane bench at slow and slow_hot, falling-edge delay, on the next core
-     - Open. The lane still has the first cut, which has no limit. The next
-       core with the bypassed limit does not yet receive the pattern (design
-       note 14).
+     - Open. The lane still has the first cut, which has no limit. No state
+       of the next core with the limit received at fast. The next core now
+       receives at every corner without the limit, at 391 fJ/bit at tt
+       (design note 14, attempt 10).
    * - R6
      - With a series limit the loop keeps only MN1's gm and V_M steps from the
        self-biased point, so A ends high after a data PHI2 but settles after
@@ -199,7 +200,8 @@ The revised plan was read once more for what the revision changed.
      - lane bench, ``lane.k_a`` and ``lane.k_c`` at every corner (rows
        ``coupling_a`` and ``coupling_c``)
      - Miss on the first cut: about 0.63 on A and on C at tt. The next core
-       reaches 0.66 to 0.72 on A in its lane runs (design note 14).
+       gives 0.59 to 0.65 on A and 0.66 to 0.70 on C in attempt 10 (design
+       note 14).
    * - R8
      - At tt the kick cuts a moderate-inversion current only to a quarter,
        so the stack carries 8 to 22 uA between edges.
@@ -320,7 +322,7 @@ those of the first cut.
        the bench now runs 10 ns past that fall to measure it. The next core
        holds C at VCL in the low state and precharges it from VCL in every
        PHI1, so a data and a refresh PHI1 start from the same level (design
-       note 14, attempt 5); it receives at tt and fast only.
+       note 14, attempt 5); since attempt 10 it receives at every corner.
    * - D2
      - At slow IN to HOLD1 fall takes 2.04 ns, longer than a bit.
      - Switch gates from the pulse generator's own drivers, budgets of the
@@ -350,7 +352,8 @@ those of the first cut.
      - The limit and a footer cut the stack in IDLE, B at its rail.
      - idle bench at fast, both states, IDLE low and high
      - Open (row ``a_drift`` pending, stretch row ``idle_current`` unmet).
-       The next first stage idles at 45.7 nA at fast (design note 13).
+       The next first stage's stack idles at 5.4 uA at tt in attempt 10,
+       most of it the VCL replica (design note 14).
    * - D6
      - At slow the B sense inverter switches at B = 0.19 to 0.37 V with B
        resting at 1.065 V, which takes 440 of the 967 ps.

@@ -164,9 +164,10 @@ Each block is one subcircuit in `cells/`. The tables give the ports in
 subcircuit order. The lane is built from the first cut of the receiver core
 (`cells/charge_pump.sp`, `first_stage.sp`, `pulse_gen.sp` and `trim_array.sp`),
 whose stack is self-biased. The bias block is built and measured on its own
-bench and is not yet connected. The next core, with the bias-defined autozero
-and the A-path limit, is under `cells/next/` with its block benches in
-`benches/blocks/`, and is not yet part of the lane.
+bench and is not yet connected. The next core is under `cells/next/` with its
+block benches in `benches/blocks/`. It receives at every corner in its own lane
+bench, but its stack is still self-biased and it takes 391 fJ/bit at tt, so it
+is not yet part of the lane (design note 14).
 
 ### 5.1 driver
 
