@@ -502,6 +502,12 @@ maximum step of 500 ps or 1 ns instead of 200 ps gave the same time
 reltol 1e-3 halved the time but moved the thresholds of one slow sample by up
 to 17 mV and turned a passing pattern run into a failing one.
 
+The clean-clone CI run of 24 December 2026 with four jobs took 5021 s of user
+and 42 s of system CPU for ``make test`` (1314 s wall, 8 cores), against 4789
+to 5988 s with eight jobs. Its trim samples took 20 to 40 s at tt and 21 to
+50 s at slow (1754 s in all, against 2180 s with eight jobs), so the slow
+corner still misses the 30 s a sample of design note 16.
+
 23. Numerical spread of the figures
 ===================================
 
