@@ -67,7 +67,7 @@ trim: all
 # Receiver core layout
 # ----------------------------------------------------------------------------
 PYTHON_EXE   ?= python3
-LAYOUT_CELLS := trim_array bias
+LAYOUT_CELLS := trim_array bias charge_pump
 
 layout:
 	$(PYTHON_EXE) layout/receiver_core.py $(LAYOUT_CELLS)

@@ -597,9 +597,224 @@ def draw_tap(sketch, x, kind, landings, net, layer):
 
 
 # ----------------------------------------------------------------------------
+# Charge pump
+# ----------------------------------------------------------------------------
+# Capacitors, MIM origin and side. C_CL and C_CH share one RX plate. C_KA and
+# C_KC sit in a row under C_CH, and the devices lie beneath all four plates,
+# screened from A and C by the Metal5 bottom plates.
+#               x       y       side
+PUMP_CAPS = {
+    "CL":      (0.6,    0.6,    7.7),
+    "CH":      (10.06,  4.5,    5.5),
+    "KA":      (10.54,  0.6,    2.4),
+    "KC":      (14.86,  0.6,    1.25),
+}
+LANDING_A    = (9.42, 2.4)      # Metal5 landing of A, between C_CL and C_KA
+LANDING_C    = (15.29, 3.1)     # Metal5 landing of C, over the C strip of MNC
+KC_OVER      = 0.2              # TopMetal1 beyond C_KC, for a 1.64 um strip (TM1.a)
+
+# Devices, bottom left corner of the diffusion
+NMOS_Y       = 1.3
+PMOS_Y       = 3.42
+GATE_LOW     = 0.88     # gate contacts under the NMOS row
+GATE_HIGH    = 4.84     # gate contacts over the logic PMOS
+MNZ_X        = 7.1
+LOGIC_X      = [10.4, 11.42, 12.44]      # OUTB, P1S and CZB columns
+SWITCH_X     = 14.61    # MNC under MPC
+WELL_TIE_Y   = 5.7
+WELL         = (10.09, 3.11, SWITCH_X + 1.63, 6.31)
+
+# Metal2 tracks, Metal3 columns
+A_TRACK      = 2.4
+B_TRACK      = 1.7
+CZB_TRACK    = 1.45
+CZQ_TRACK    = 3.9
+CZ_TRACK     = 2.6
+CZ_COLUMN    = SWITCH_X - 0.15
+VCL_TRACK    = 4.2
+MPC_GATE     = 5.34
+
+
+def draw_charge_pump(layout):
+    sketch = Sketch(layout, "charge_pump")
+    box = sketch.box
+
+    # Capacitors from the kit's PCell
+    for x, y, side in PUMP_CAPS.values():
+        sketch.place("cmim", x, y, w=f"{side:g}u", l=f"{side:g}u")
+
+    # RX plate joining C_CL and C_CH
+    cl, ch = PUMP_CAPS["CL"], PUMP_CAPS["CH"]
+    cl_top = cl[1] + cl[2] + 0.6
+    box("Metal5", cl[0] + cl[2] + 0.6, ch[1] - 0.6, ch[0] - 0.6, cl_top)
+    sketch.pin("Metal5", "RX", cl[0], cl_top - 0.6, cl[0] + 1.0, cl_top)
+
+    # Kick plates
+    ka, kc = PUMP_CAPS["KA"], PUMP_CAPS["KC"]
+    sketch.pin("Metal5", "KAB", ka[0] - 0.6, ka[1] - 0.6, ka[0] + ka[2] + 0.6, ka[1] - 0.1)
+    sketch.pin("Metal5", "KC", kc[0] - 0.6, kc[1] - 0.6, kc[0] + kc[2] + 0.6, kc[1] - 0.1)
+
+    # Top plates and landings
+    # A joins C_KA to C_CL across its landing, no higher than the top of C_KA,
+    # so that A keeps 1.64 um of TopMetal1 space (TM1.b) from C_CH above. The
+    # PCell draws the top plate of a large MIM inside its edge, so the joins run
+    # onto the large plates. The C strip runs 1.64 um up C_CH because it stands
+    # out beyond the plate's right edge, where a shorter step is a TM1.a neck.
+    ax, ay = LANDING_A
+    cx, cy = LANDING_C
+    box("TopMetal1", cl[0] + cl[2] - 0.5, ka[1] - 0.06, ka[0] + 0.5, ka[1] + ka[2] + 0.06)
+    box("TopMetal1", kc[0] - KC_OVER, kc[1] - KC_OVER, kc[0] + kc[2] + KC_OVER, ch[1] + 0.23 + 1.64)
+    for x, y in (LANDING_A, LANDING_C):
+        box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+        box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        box("TopMetal1", x - 0.63, y - 0.63, x + 0.63, y + 0.63)
+    sketch.pin("TopMetal1", "A", ka[0], ka[1], ka[0] + 1.64, ka[1] + 1.64)
+    sketch.pin("TopMetal1", "C", kc[0] - KC_OVER, kc[1] - KC_OVER, kc[0] + kc[2] + KC_OVER, kc[1] + kc[2])
+
+    # Rails and ties
+    right = max(ch[0] + ch[2], kc[0] + kc[2]) + 0.6
+    box("Metal1", MNZ_X - 0.4, 0.0, WELL[2], 0.5)
+    box("Activ", MNZ_X - 0.2, 0.1, WELL[2] - 0.2, 0.4)
+    box("pSD", MNZ_X - 0.23, 0.07, WELL[2] - 0.17, 0.43)
+    contacts(sketch, MNZ_X, WELL[2] - 0.4, 0.17)
+    box("NWell", *WELL)
+    box("Metal1", WELL[0], WELL_TIE_Y, WELL[2], WELL_TIE_Y + 0.3)
+    box("Activ", LOGIC_X[0], WELL_TIE_Y, WELL[2] - 0.31, WELL_TIE_Y + 0.3)
+    contacts(sketch, LOGIC_X[0] + 0.1, WELL[2] - 0.41, WELL_TIE_Y + 0.07)
+    sketch.pin("Metal1", "VSS", MNZ_X - 0.4, 0.0, MNZ_X + 0.6, 0.5)
+    sketch.pin("Metal1", "VDD", WELL[2] - 1.0, WELL_TIE_Y, WELL[2], WELL_TIE_Y + 0.3)
+
+    # P4S stays a port but drives nothing, because the A precharge to VSS was removed.
+    box("Metal2", MNZ_X - 1.0, 0.0, MNZ_X - 0.7, 0.7)
+    sketch.pin("Metal2", "P4S", MNZ_X - 1.0, 0.0, MNZ_X - 0.7, 0.5)
+
+    # MNZ, strips B A B
+    mnz = sketch.place("nmos", MNZ_X, NMOS_Y, w="5u", l="0.4u", ng=2)
+    b_left, a_mnz, b_right = strip_centres(mnz)
+    gate_bar(sketch, mnz, a_mnz, GATE_LOW)
+    gate_pin(sketch, "P2S", a_mnz, GATE_LOW)
+    for strip in (b_left, b_right):
+        sketch.stack(strip, B_TRACK, "Metal1", "Metal2", 0.3)
+    box("Metal2", b_left - 0.145, B_TRACK - 0.15, b_right + 0.145, B_TRACK + 0.15)
+    box("Metal2", b_left - 0.145, 0.0, b_left + 0.145, B_TRACK)
+    sketch.pin("Metal2", "B", b_left - 0.145, 0.0, b_left + 0.145, 0.5)
+
+    # A from its landing to MNZ
+    sketch.stack(ax, ay, "Metal2", "Metal5", 0.62)
+    sketch.stack(a_mnz, A_TRACK, "Metal1", "Metal2")
+    box("Metal2", a_mnz - 0.145, A_TRACK - 0.15, ax + 0.145, A_TRACK + 0.15)
+
+    # CZ logic, one device a column with its gate contact to the right
+    #           NMOS width  NMOS strips      PMOS strips
+    columns = [(0.3,        ("VSS", "CZB"),  ("CZQ", "CZB")),     # OUTB
+               (0.3,        ("VSS", "CZB"),  ("VDD", "CZQ")),     # P1S
+               (0.5,        ("VSS", "CZ"),   ("VDD", "CZ"))]      # CZB
+    for x, (width, lower, upper) in zip(LOGIC_X, columns):
+        sketch.place("nmos", x, NMOS_Y, w=f"{width:g}u", l="0.13u", ng=1)
+        sketch.place("pmos", x, PMOS_Y, w="1u", l="0.13u", ng=1)
+        side_gate(sketch, x, NMOS_Y, GATE_LOW)
+        side_gate(sketch, x, PMOS_Y + 1.0, GATE_HIGH)
+        if lower[0] == "VSS":
+            box("Metal1", x + 0.07, 0.5, x + 0.23, NMOS_Y + 0.1)
+        if upper[0] == "VDD":
+            box("Metal1", x + 0.07, PMOS_Y + 0.9, x + 0.23, WELL_TIE_Y + 0.1)
+        if lower[1] == upper[1]:
+            box("Metal1", x + 0.58, NMOS_Y + width - 0.1, x + 0.74, PMOS_Y + 0.1)
+    box("pSD", LOGIC_X[0] - 0.18, PMOS_Y - 0.3, SWITCH_X + 1.5, PMOS_Y + 1.8)
+    outb, p1s, czb = (x + 0.57 for x in LOGIC_X)
+
+    # Inputs on Metal3 columns down to the pins
+    for x, net in ((outb, "OUTB"), (p1s, "P1S")):
+        for y, reach in ((GATE_LOW, -0.33), (GATE_HIGH, 0.33)):
+            sketch.stack(x, y, "Metal1", "Metal3", 0.34)
+            box("Metal2", x - 0.145, y, x + 0.145, y + reach)
+        box("Metal3", x - 0.145, 0.0, x + 0.145, GATE_HIGH)
+        sketch.pin("Metal3", net, x - 0.145, 0.0, x + 0.145, 0.5)
+
+    # CZB, the NOR output, to the inverter and MPC
+    for x in LOGIC_X[:2]:
+        sketch.stack(x + 0.66, CZB_TRACK, "Metal1", "Metal2", 0.34)
+    box("Metal2", LOGIC_X[0] + 0.66 - 0.145, CZB_TRACK - 0.15, czb + 0.145, CZB_TRACK + 0.15)
+    sketch.stack(czb, GATE_LOW, "Metal1", "Metal2", 0.34)
+    box("Metal2", czb - 0.145, GATE_LOW, czb + 0.145, CZB_TRACK)
+    sketch.stack(czb, CZB_TRACK, "Metal2", "Metal3", 0.3)
+    sketch.stack(czb, GATE_HIGH, "Metal1", "Metal3", 0.34)
+    box("Metal3", czb - 0.145, CZB_TRACK, czb + 0.145, GATE_HIGH)
+    box("Metal2", czb - 0.145, GATE_HIGH, czb + 0.145, MPC_GATE + 0.15)
+
+    # CZQ between the series PMOS
+    for x in (LOGIC_X[0] + 0.15, LOGIC_X[1] + 0.66):
+        sketch.stack(x, CZQ_TRACK, "Metal1", "Metal2")
+    box("Metal2", LOGIC_X[0] + 0.005, CZQ_TRACK - 0.15, LOGIC_X[1] + 0.805, CZQ_TRACK + 0.15)
+
+    # Transmission gate, MNC under MPC, strips VCL C VCL joined on Metal1
+    mnc = sketch.place("nmos", SWITCH_X, NMOS_Y, w="3u", l="0.13u", ng=2)
+    mpc = sketch.place("pmos", SWITCH_X, PMOS_Y, w="3u", l="0.13u", ng=2)
+    strips = strip_centres(mnc)
+    for strip in strips:
+        box("Metal1", strip - 0.08, NMOS_Y + 1.4, strip + 0.08, PMOS_Y + 0.1)
+    gate_bar(sketch, mnc, strips[1], GATE_LOW)
+    gate_bar(sketch, mpc, strips[1], MPC_GATE)
+    sketch.stack(strips[1], GATE_LOW, "Metal1", "Metal2", 0.34)
+    sketch.stack(strips[1], MPC_GATE, "Metal1", "Metal2", 0.34)
+    box("Metal2", czb - 0.145, MPC_GATE - 0.15, strips[1] + 0.145, MPC_GATE + 0.15)
+
+    # CZ from the inverter to MNC, clear of the C strip
+    inverter = LOGIC_X[2] + 0.66
+    sketch.stack(inverter, CZ_TRACK, "Metal1", "Metal2", 0.3)
+    box("Metal2", inverter - 0.145, CZ_TRACK - 0.15, CZ_COLUMN + 0.145, CZ_TRACK + 0.15)
+    box("Metal2", CZ_COLUMN - 0.145, GATE_LOW - 0.17, CZ_COLUMN + 0.145, CZ_TRACK + 0.15)
+    box("Metal2", CZ_COLUMN - 0.145, GATE_LOW - 0.17, strips[1] + 0.145, GATE_LOW + 0.17)
+
+    # C down from its landing, VCL out to the right edge over MPC
+    sketch.stack(cx, cy, "Metal1", "Metal5", 0.62)
+    for strip in (strips[0], strips[2]):
+        sketch.stack(strip, VCL_TRACK, "Metal1", "Metal2", 0.3)
+    box("Metal2", strips[0] - 0.145, VCL_TRACK - 0.15, right, VCL_TRACK + 0.15)
+    sketch.pin("Metal2", "VCL", right - 0.5, VCL_TRACK - 0.15, right, VCL_TRACK + 0.15)
+    return sketch.cell
+
+
+def strip_centres(shapes):
+    return [(strip[0] + strip[2]) / 2 for strip in shapes("Metal1")]
+
+
+def contacts(sketch, left, end, y):
+    """Contacts at a 0.5 um pitch along a tie."""
+    x = left
+    while x + 0.16 <= end:
+        sketch.box("Cont", x, y, x + 0.16, y + 0.16)
+        x += 0.5
+
+
+def gate_bar(sketch, shapes, x, y):
+    """Poly bar at y joining every finger, with a contact at x."""
+    fingers = shapes("GatPoly")
+    for poly in fingers:
+        sketch.box("GatPoly", poly[0], y, poly[2], poly[1] if y < poly[1] else poly[3])
+    sketch.box("GatPoly", fingers[0][0], y - 0.15, fingers[-1][2], y + 0.15)
+    sketch.gate_contact(x, y)
+
+
+def gate_pin(sketch, net, x, y):
+    sketch.stack(x, y, "Metal1", "Metal2", 0.34)
+    sketch.box("Metal2", x - 0.145, 0.0, x + 0.145, y)
+    sketch.pin("Metal2", net, x - 0.145, 0.0, x + 0.145, 0.5)
+
+
+def side_gate(sketch, x, edge, y):
+    """Gate contact of a single finger at x, set to its right at y beyond the diffusion edge."""
+    box = sketch.box
+    box("GatPoly", x + 0.34, min(edge, y - 0.15), x + 0.47, max(edge, y + 0.15))
+    box("GatPoly", x + 0.34, y - 0.15, x + 0.72, y + 0.15)
+    box("Cont", x + 0.49, y - 0.08, x + 0.65, y + 0.08)
+    box("Metal1", x + 0.42, y - 0.17, x + 0.72, y + 0.17)
+
+
+# ----------------------------------------------------------------------------
 # Cells and output
 # ----------------------------------------------------------------------------
-CELLS    = {"trim_array": draw_trim_array, "bias": draw_bias}
+CELLS    = {"trim_array": draw_trim_array, "bias": draw_bias, "charge_pump": draw_charge_pump}
 PICTURED = ["Activ", "GatPoly", "PolyRes", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1",
             "NWell"]
 

@@ -7,11 +7,16 @@ import numpy as np
 
 from pyrecv.waves import MeasureError, crossings, emit, file_main, load_wrdata
 
-VECTORS = ["a", "c", "p1s", "p2s", "vm", "vc", "vdd"]
+VECTORS = ["a", "c", "c_switch", "a_switch", "vm", "vc", "vdd"]
 
 # A switch is taken as open where its gate has fallen to this far above the
 # net it connects, which leaves it in weak inversion.
 OPEN_ABOVE = 0.1
+
+# The next core's C switch gate is OUTB or P1S, so it dips for a few tens of
+# ps between the fall of OUTB and the rise of P1S at every rise of OUT. A dip
+# shorter than this is part of the pulse around it.
+GLITCH = 0.1e-9
 
 # openings in the run: A after RESET, three data falls and a refresh with OUT
 # low; C after three data rises and a refresh with OUT high
@@ -20,11 +25,14 @@ C_OPENINGS = 4
 
 
 def openings(time, net, gate, count, vdd):
-    """Where the gate of each switch pulse first comes down to OPEN_ABOVE
-    over the net. A pulse runs from a rise of the gate through VDD/2, or from
-    the start of the run, and the opening must come before the next rise."""
+    """Where the gate of each switch pulse last comes down to OPEN_ABOVE over
+    the net. A pulse runs from a rise of the gate through VDD/2, or from the
+    start of the run, to the next rise. A dip of the gate shorter than GLITCH
+    does not count as a pulse, and a dip that does not reach VDD/2 is passed
+    over by taking the last such crossing."""
     rises, _ = crossings(time, gate, vdd / 2, 1)
     falls, _ = crossings(time, gate, vdd / 2, -1)
+    falls = np.array([fall for fall in falls if not np.any((rises > fall) & (rises < fall + GLITCH))])
     if len(falls) != count:
         raise MeasureError(f"{len(falls)} switch pulses in the run, expected {count}")
     closes, _ = crossings(time, gate - net, OPEN_ABOVE, -1)
@@ -37,7 +45,7 @@ def openings(time, net, gate, count, vdd):
         inside = closes[(closes > begin) & (closes < end)]
         if len(inside) == 0:
             raise MeasureError("a switch pulse ends without its gate reaching the net")
-        ends.append(inside[0])
+        ends.append(inside[-1])
     return np.array(ends)
 
 
@@ -51,8 +59,8 @@ def figures(path):
     waves = load_wrdata(path, VECTORS)
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
-    a = residuals(time, waves["a"], waves["p2s"], waves["vm"], A_OPENINGS, vdd)
-    c = residuals(time, waves["c"], waves["p1s"], waves["vc"], C_OPENINGS, vdd)
+    a = residuals(time, waves["a"], waves["a_switch"], waves["vm"], A_OPENINGS, vdd)
+    c = residuals(time, waves["c"], waves["c_switch"], waves["vc"], C_OPENINGS, vdd)
     emit("residual_a_mv", float(np.max(np.abs(a))), 1e3)
     emit("residual_c_mv", float(np.max(np.abs(c))), 1e3)
     emit("spread_a_mv", float(np.ptp(a)), 1e3)

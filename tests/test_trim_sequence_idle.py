@@ -247,8 +247,10 @@ def test_idle_garbled_file_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # Autozero residual
 # ---------------------------------------------------------------------------
-def autozero_file(path, a_levels, c_levels, extra_pulse=False):
-    """Switch pulses of the autozero run with the net level at each opening."""
+def autozero_file(path, a_levels, c_levels, extra_pulse=False, dip=0.0, dip_low=0.0, dip_net=0.3):
+    """Switch pulses of the autozero run with the net level at each opening.
+    A dip of the given length down to dip_low, with C at dip_net, opens each
+    C pulse."""
     time = np.arange(0, 104e-9, 10e-12)
     p2s_at = [50e-9, 57.5e-9, 61.5e-9, 67e-9, 100.5e-9]
     p1s_at = [55.5e-9, 59.5e-9, 80.5e-9, 86e-9] + ([90e-9] if extra_pulse else [])
@@ -262,6 +264,10 @@ def autozero_file(path, a_levels, c_levels, extra_pulse=False):
     for end, level in zip(p1s_at, c_levels + [0.4] * extra_pulse):
         p1s[(time > end - 0.5e-9) & (time < end)] = VDD
         c[(time > end - 0.5e-9) & (time < end + 0.2e-9)] = level
+        if dip:
+            p1s[(time > end - 0.5e-9 - 2 * dip) & (time < end - 0.5e-9 - dip)] = VDD
+            p1s[(time >= end - 0.5e-9 - dip) & (time <= end - 0.5e-9)] = dip_low
+            c[(time > end - 0.5e-9 - 2 * dip) & (time <= end - 0.5e-9)] = dip_net
     write_wrdata(path, time, [a, c, p1s, p2s, np.full_like(time, 0.5), np.full_like(time, 0.4),
                               np.full_like(time, VDD)])
 
@@ -281,6 +287,28 @@ def test_autozero_residual_and_spread_at_the_switch_openings(tmp_path, capsys, o
     assert figures["spread_a_mv"] == pytest.approx(11, abs=0.01)
     assert figures["spread_c_mv"] == pytest.approx(11, abs=0.01)
     assert figures["v_m_mv"] == pytest.approx(500) and figures["v_c_mv"] == pytest.approx(400)
+
+
+def test_autozero_short_dip_of_the_switch_gate_is_not_an_opening(tmp_path, capsys):
+    from pyrecv import autozero_figures
+    a_levels = [0.504, 0.5, 0.5, 0.493, 0.5]
+    c_levels = [0.391, 0.4, 0.402, 0.4]
+    path = tmp_path / "autozero.txt"
+    # a 30 ps dip ahead of every C pulse, with C 100 mV low during the dip
+    autozero_file(path, a_levels, c_levels, dip=30e-12)
+    assert autozero_figures.main(["--file", str(path)]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["residual_c_mv"] == pytest.approx(9, abs=0.01)
+    assert figures["spread_c_mv"] == pytest.approx(11, abs=0.01)
+    # a 300 ps dip that stays above VDD/2 but comes within 0.1 V of C
+    autozero_file(path, a_levels, c_levels, dip=300e-12, dip_low=0.65, dip_net=0.6)
+    assert autozero_figures.main(["--file", str(path)]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["residual_c_mv"] == pytest.approx(9, abs=0.01)
+    assert figures["spread_c_mv"] == pytest.approx(11, abs=0.01)
+    # a 300 ps gap makes two pulses of each
+    autozero_file(path, a_levels, c_levels, dip=300e-12)
+    assert autozero_figures.main(["--file", str(path)]) == 1
 
 
 def test_autozero_needs_every_opening(tmp_path):

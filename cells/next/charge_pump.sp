@@ -16,10 +16,6 @@ XCCH  C     RX     cap_cmim w=5.5u  l=5.5u
 * ----------------------------------------------------------------------------
 * A precharge
 * ----------------------------------------------------------------------------
-* MN4, stacked minimum pair for low leakage in the low state
-* 6u each: A falls below VTN within 100 ps of P4S
-XMN4A A     P4S    N4   VSS  sg13_lv_nmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
-XMN4B N4    P4S    VSS  VSS  sg13_lv_nmos w=6u    l=0.13u as=1.8p  ad=1.8p  ps=12.6u pd=12.6u
 
 * MNZ, A to B autozero; L = 0.4u conducts at V_M at slow
 * 5u: A follows B within PHI2 at fast; its opening is part of the A kick
@@ -49,11 +45,4 @@ XMPC  C     CZB    VCL  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6
 * C_KA and C_KC set s_rise and s_fall
 XCKA  A     KAB    cap_cmim w=2.4u  l=2.4u
 XCKC  C     KC     cap_cmim w=1.25u l=1.25u
-
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-CWA   A     VSS    6f
-CWC   C     VSS    5f
-CWR   RX    VSS    4f
 .ends charge_pump

@@ -188,12 +188,12 @@ XE2BN2   E2BM1   S2      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=
 XE2BP1   E2B     Q2      VDD     VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, the E2B rise is not timed
 XE2BP2   E2B     S2      VDD     VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, the E2B rise is not timed
 XKBBN1   KABB    KAB     KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
-XKBBN2   KABB    P4S     KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
+XKBBN2   KABB    F       KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBN3   KABB    RESET   KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBN5   KABB    P1S     KBBM1   VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBN4   KBBM1   E2B     VSS     VSS  sg13_lv_nmos w=0.2u  l=0.13u as=0.06p  ad=0.06p  ps=1u    pd=1u  $ minimum latch
 XKBBP1   KABB    KAB     KBBQ1   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
-XKBBP2   KBBQ1   P4S     KBBQ2   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
+XKBBP2   KBBQ1   F       KBBQ2   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
 XKBBP3   KBBQ2   RESET   KBBQ3   VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
 XKBBP5   KBBQ3   P1S     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
 XKBBP4   KABB    E2B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum latch
