@@ -39,15 +39,17 @@ module lane_scenario #(
     // ------------------------------------------------------------------------
     // Clocks
     // ------------------------------------------------------------------------
-    // The 500 MHz bit clock comes from the deck. Generated here, Icarus ran
+    // The bit clock comes from the deck. Generated here, Icarus ran
     // ahead of ngspice and failed with a time reversal whenever the analog
     // solver rejected a step.
     logic [2:0] bit_phase = 3'd4;
     logic       clk       = 1'b0;
 
-    // The 100 MHz clk rises on every fifth clk_bit edge, so bit phase 0 of
-    // each word starts on a clk edge.
-    always @(posedge clk_bit) begin
+    // clk_bit runs at 250 MHz and both of its edges step the bits, which
+    // halves the analog time points that the clock's ramps set. The 100 MHz
+    // clk rises on every fifth clk_bit edge, so bit phase 0 of each word
+    // starts on a clk edge.
+    always @(posedge clk_bit or negedge clk_bit) begin
         bit_phase <= (bit_phase == 3'd4) ? 3'd0 : bit_phase + 3'd1;
         clk       <= (bit_phase == 3'd4) || (bit_phase == 3'd0);
     end

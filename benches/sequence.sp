@@ -13,11 +13,12 @@ VBENCH vbench 0  {vdd}
 * ----------------------------------------------------------------------------
 * Sequencer and sender in Icarus
 * ----------------------------------------------------------------------------
-* The 500 MHz bit clock is the only input. Outputs follow the module port
-* order, the phase marker most significant bit first. The clock is a pulse
-* source through an adc_bridge, so that Icarus only sees edges at time points
-* ngspice has accepted. Its 250 ps ramps cross VDD/2 on the 1 ns grid.
-VCLK   clk_a 0 pulse(0 {vdd} 0.875n 250p 250p 0.75n 2n)
+* The bit clock is the only input, at 250 MHz with a bit on each edge.
+* Outputs follow the module port order, the phase marker most significant bit
+* first. The clock is a pulse source through an adc_bridge, so that Icarus
+* only sees edges at time points ngspice has accepted. Its 250 ps ramps cross
+* VDD/2 on the 1 ns grid.
+VCLK   clk_a 0 pulse(0 {vdd} 0.875n 250p 250p 1.75n 4n)
 ACLK   [clk_a] [clk_d] clock_in
 .model clock_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 ASCEN  [clk_d]

@@ -273,6 +273,37 @@ opened (about 0.1 V on C) did not track the corners. Attempt 5 removed that
 switch, and attempts 9 and 10 removed the A autozero from VSS by leaving A
 floating after a rise.
 
+Two later attempts, one on the delay and one on the energy, were run in the
+same lane bench (``signoff sim benches/blocks/next.toml lane_next --corner
+C``, schematic, the bias and trim array as schematics).
+
+- Attempt 11, on the delay. At slow a rise took 160 ps from IN to RX, then
+  about 290 ps for B to fall to mid-rail (A ends only about 85 mV above
+  V_M, so MN1 wins over MP1 by 40 to 80 uA on 30 fF), then 180 ps for the B
+  sense, whose NMOS leg dumped its channel charge into BN as B fell and took
+  BN to -0.19 V, then 230 ps through OUTB and OUT, which carried about 45 fF
+  of gate. The OUT-gated switch of each sense leg was moved next to BN, OUT
+  was split into the pin driver and an internal copy OUTI for the stage's own
+  gates, and the OUTB gate was widened. Delay 600 ps at tt and 1180 ps at
+  slow (from 629 and 1245), restore 1070 and 1805 ps, energy 390 fJ/bit at
+  tt. Narrower sense legs (1.5u) gave 630 ps at tt and 1199 ps at slow and
+  were not kept. This state is the one in ``cells/next/``.
+- Attempt 12, on the energy. T was fed through a 12u PMOS pass device that a
+  symmetric OTA on 2.5 uA held at the top of a one-eighth replica of the stack
+  in its autozero state, fed from one unit of VBP, with about 1.4 pF of MOS
+  capacitance on T and a 12u by 12u cap_cmim across the loop. The loop gain
+  bench gave at least 52.8 degrees of phase margin at 8 to 16 MHz at every
+  corner. The first stage fell from 253 to 193 fJ/bit at tt (lane 331
+  fJ/bit) with 0 errors at every corner, but the delay rose to 923 ps at tt,
+  1027 ps at fast, 1191 ps at slow and 1393 ps at slow_hot, and with IDLE
+  high the header cut the pass device off, so T and the sense legs on it
+  sagged by 0.36 V in 40 ns. The stack still drew about 72 uA in the low
+  state in the lane (T overshoots after each droop, with a loop time constant
+  of about 10 ns), and the high state, MP2 against the 50 uA keeper, is not
+  reached by such a limit at all. It was not kept, because it costs delay at
+  every corner and about 300 um2 of capacitors for an energy that stays far above
+  200 fJ/bit.
+
 15. Bias start-up
 =================
 
@@ -520,3 +551,102 @@ tt from 48.97 to 48.31 mV, and left ``lane_1g.errors`` at 90. Figures within
 about 3% of a limit can therefore turn on the order of a netlist at reltol
 1e-4. The change was not kept, because the row ``hysteresis`` is met by
 0.96 mV at tt.
+
+24. The next core on the project's benches
+==========================================
+
+The next core was tried in place of the first cut in every project bench, on
+a branch that moved ``cells/next/`` into ``cells/`` and connected the bias in
+the lane (``signoff sim signoff/pyrecv.toml BENCH --corner C``, the bias and
+trim array extracted, the charge pump as a schematic with its estimated
+wiring). These runs found four faults of the next core or its benches.
+
+- MN4, the stacked pair that grounded A in a refresh with OUT low, leaked A
+  down by 82 mV in 5 us at fast, and after 10 us in the low state the idle
+  bench's rising edge was lost (two OUT flips). MN4 was removed, so a refresh
+  PHI2 now starts from A's resting level like a data PHI2 (finding R6). The
+  low-state drift fell to 3 mV. In the high state with IDLE high the header
+  and footer cut B to VSS, MNZ then sees no reverse gate voltage and drains
+  A from 0.59 V to 0 V within about 3 us at fast, so A drift reads 586 mV.
+  A is not a decision net in the high state, but the next PHI2 then starts
+  from VSS.
+- In a refresh with OUT low, KAB was set by P4S, a pulse of about 200 ps
+  that reached only 0.94 V at tt, and the minimum-size latch did not flip.
+  No kick followed the refresh PHI2, so A rested 21 mV below V_M at tt, and
+  at slow OUT rose by itself 4 ns after every such refresh (1095 errors and a
+  1081 mV glitch in the sequence bench). KAB is now set by the refresh
+  request F, which lasts until stage 2 of the delay line flips. The autozero
+  bench then shows A back at 0.40 V after the refresh, as before it.
+- The trim runs started from 0 V (uic). VCL then rises on its 0.85 pF hold
+  capacitor through a diode-connected replica at 5 uA, which approaches its
+  level only slowly from below, so C was 100 mV short of V_C at the first
+  rise 2 ns after RESET, OUT fell by itself and no code gave a threshold.
+  From the operating point the runs read normally.
+- The C switch gate is OUTB or P1S, so it dips for 30 to 50 ps between the
+  fall of OUTB and the rise of P1S, and the autozero measurement took the dip
+  for the opening. It now ignores dips shorter than 100 ps and takes the
+  last approach of the gate to the net in each pulse.
+
+The figures of these runs are in the table below (schematic except the bias
+and trim array, before the KAB fix).
+
+==============================  =========  =========  =========  =========
+Figure                          tt         slow       slow_hot   fast
+==============================  =========  =========  =========  =========
+lane errors                     0          0          0          0
+delay (ps)                      620        1213       1260       458
+restore (ps)                    1090       1832       1842       793
+energy (fJ/bit)                 392        244        268        653
+k_A, k_C                        0.61 0.68  0.65 0.70  0.66 0.70  0.60 0.66
+precharge spread, data (mV)     14.9       74.2       68.8       19.3
+sequence errors                 0          1095
+refresh glitch (mV)             1203       1081
+==============================  =========  =========  =========  =========
+
+The trim search at tt (30 samples) gave hysteresis 78.8 to 130.7 mV and a
+smallest swing of 160 to 167 mV, with every sample at code 111 and s_rise
+155 to 162 mV, against s_fall of 79 to 131 mV. The idle bench at fast gave 0
+OUT flips and 13.9 uA with IDLE high, most of it the bias and the VCL
+replica.
+
+The lane keeps the first cut, because the whole CI would not fit its CPU
+budget. Each sequence run took about 1320 s of CPU (213,798 time points,
+about ten a nanosecond from start to end), and each trim sample 47 to 88 s
+(ramp run 32 s, pattern runs 12.6 s each), against about 750 s and 20 to 50 s
+with the first cut. The next core and its bias carry about 1.5 times the
+first cut's devices, and the pulse generator alone has 192.
+
+25. Drawn charge pump
+=====================
+
+The next core's charge pump is drawn in ``layout/receiver_core.py`` (16.71 um
+by 10.60 um, 177.1 um2) and passes DRC, LVS and its own rows in ``signoff run
+signoff/charge_pump.toml``. C_CL sits beside C_CH, joined to it by their
+shared RX plate on Metal5, and C_KA and C_KC lie in a row beneath C_CH. Every
+device is placed under the plates, so the Metal5 bottom plates screen A and C
+from the switching nets. A reaches MNZ through one landing between C_CL and
+C_KA, and C reaches the transmission gate through one landing above C_KC. The
+estimated wiring capacitors left the schematic when the cell was drawn. The
+extraction puts 3.10 fF of wiring on A, 3.01 fF on C and 3.35 fF on RX,
+against the 6, 5 and 4 fF that the schematic runs assumed (rows of the
+configuration, read by ``pyrecv/wiring.py``), plus 1.11 fF from A and 0.67 fF
+from C to RX that add to the coupling. The closest fast nets are P2S on A
+(0.13 fF) and CZ and CZB on C (0.08 fF each), and A and C couple by 0.70 fF,
+because their TopMetal1 runs sit at the minimum space. P4S is a port with no
+connection inside the cell since MN4 was removed.
+
+With the drawn charge pump, ``signoff sim benches/blocks/next.toml lane_next
+autozero_next --corner C`` (bias and trim array extracted, KAB set by F) gave
+these figures.
+
+=========  ====  =====  ========  ========  =====  =====  ===========  ===========
+Corner     Err   Delay  Restore   Energy    k_A    k_C    Residual     Spread
+                 (ps)   (ps)      (fJ/bit)                A, C (mV)    A, C (mV)
+=========  ====  =====  ========  ========  =====  =====  ===========  ===========
+tt         0     618    1088      391       0.66   0.73   47.1, 32.4   14.3, 2.0
+slow       0     1317   1943      242       0.68   0.75   25.7, 55.1   24.4, 14.8
+=========  ====  =====  ========  ========  =====  =====  ===========  ===========
+
+The lower wiring raised k_A from 0.61 to 0.66 at tt, and k_C now meets 0.70
+at both corners, but the delay at slow rose from 1213 to 1317 ps and the
+restore from 1832 to 1943 ps, which is not yet explained.

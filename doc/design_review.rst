@@ -191,7 +191,11 @@ The revised plan was read once more for what the revision changed.
        ``autozero.spread_a_mv``), trim bench at tt and slow
      - Miss on the first cut (see the rows of the results table). The trim
        now primes its ramp run with a data fall, so that the code read first
-       no longer sees the RESET level.
+       no longer sees the RESET level. In the next core a refresh no longer
+       grounds A, so its PHI2 starts from A's resting level like a data PHI2,
+       and KAB is set by the refresh request, so the refresh ends with the
+       kick. Its autozero bench gives an A spread of 14.3 mV at tt and
+       24.4 mV at slow (design notes 24 and 25).
    * - R7
      - C_KA, an IDLE step capacitor and three trim load units leave k about
        0.56, so the 0.75 line could not be met.
@@ -201,7 +205,8 @@ The revised plan was read once more for what the revision changed.
        ``coupling_a`` and ``coupling_c``)
      - Miss on the first cut: about 0.63 on A and on C at tt. The next core
        gives 0.59 to 0.65 on A and 0.66 to 0.70 on C in attempt 10 (design
-       note 14).
+       note 14), and with its drawn charge pump 0.66 and 0.68 on A and 0.73
+       and 0.75 on C at tt and slow (design note 25).
    * - R8
      - At tt the kick cuts a moderate-inversion current only to a quarter,
        so the stack carries 8 to 22 uA between edges.

@@ -99,7 +99,14 @@ the switches and bit inverters below. It is drawn by `make layout_image`.
 
 ![Trim array layout](doc/trim_array_layout.png)
 
-Figure 3 shows the drawn bias (26.2 um by 52.2 um, 1366.9 um2 from
+Figure 3 shows the drawn charge pump of the next core (16.71 um by 10.60 um,
+177.1 um2 from `signoff run signoff/charge_pump.toml`). C_CL and C_CH share
+one RX plate, C_KA and C_KC lie beneath C_CH, and every device sits under the
+plates, which screen A and C from the switching nets (design note 25).
+
+![Charge pump layout](doc/charge_pump_layout.png)
+
+Figure 4 shows the drawn bias (26.2 um by 52.2 um, 1366.9 um2 from
 `signoff run signoff/bias.toml`). Its devices are placed in ten rows with
 Metal3 tracks between them and Metal5 columns joining the tracks. VBP and VBN
 take the lowest track of each channel, and no net with a fast edge runs on a
@@ -111,7 +118,7 @@ stacks share one diffusion beside MPCX. The configuration's own bench
 
 ![Bias layout](doc/bias_layout.png)
 
-Figure 4 shows the start-up of the extracted bias at the four corners, the
+Figure 5 shows the start-up of the extracted bias at the four corners, the
 NMOS and PMOS unit currents divided by their values before IDLE, from the same
 CI run (`PYTHONPATH=. python3 doc/plot_bias.py CORNER=build/signoff/pyrecv/spec/bias/CORNER/bias.txt ... doc/bias_start.png`).
 The grey band is the 5% of the row `bias_start`. The steps between 40 and
@@ -136,9 +143,10 @@ trim code use numpy alone, so scipy is not installed.
 `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`,
 which CI prints. `make corners`, `make sequence`, `make idle`, `make bias` and
 `make trim` run single benches while designing. `make layout` draws the
-receiver core's finished cells (the trim array and the bias) with
-`layout/receiver_core.py` into `build/layout/`, and runs signoff's DRC, LVS and
-extraction on them through `signoff/trim_array.toml` and `signoff/bias.toml`. `make test` runs it
+receiver core's finished cells (the trim array, the bias and the next core's
+charge pump) with `layout/receiver_core.py` into `build/layout/`, and runs
+signoff's DRC, LVS and extraction on them through `signoff/trim_array.toml`,
+`signoff/bias.toml` and `signoff/charge_pump.toml`. `make test` runs it
 before the lane's sign-off, whose benches simulate the extraction. `make crossings` runs the lane, sequence and bias benches at ss and ff, each at
 -40 and 85 C and at both supply pairs, outside CI, and writes their table
 in `doc/`. `make long` runs the long
@@ -175,9 +183,11 @@ subcircuit order. The lane is built from the first cut of the receiver core
 (`cells/charge_pump.sp`, `first_stage.sp`, `pulse_gen.sp` and `trim_array.sp`),
 whose stack is self-biased. The bias block is built and measured on its own
 bench and is not yet connected. The next core is under `cells/next/` with its
-block benches in `benches/blocks/`. It receives at every corner in its own lane
-bench, but its stack is still self-biased and it takes 391 fJ/bit at tt, so it
-is not yet part of the lane (design note 14).
+block benches in `benches/blocks/`, and its charge pump is drawn. It receives
+at every corner in its own lane bench (`signoff sim benches/blocks/next.toml
+lane_next --corner C`), but its stack is still self-biased, it takes
+391 fJ/bit at tt, and with it the CI would overrun its CPU budget, so it is
+not yet part of the lane (design notes 14 and 24).
 
 ### 5.1 driver
 
