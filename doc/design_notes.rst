@@ -374,6 +374,19 @@ errors at slow against 2 with the pulse clock, and a first bit 0.28 ns later,
 so the digital side lost events on the rejected steps. The benches keep the
 pulse clock through an adc_bridge, with 250 ps ramps and 1 ns steps.
 
+After each ramp corner ngspice restarts from a 20 ps step and doubles it, so
+the clock alone set about ten time points a nanosecond for the whole run
+(213,798 points in a run with the next core). The bit clock now runs at
+250 MHz with the same 250 ps ramps, and both of its edges step the bits in
+Icarus, so the edges fall at the same times with half the ramp corners. In
+a first 400 ns of the run with the next core the time points fell from 6293
+to 4581 and the CPU time from 47.8 to 37.4 s, with every edge of IN, READY,
+RESET and OUT within 30 ps of the old run. The whole run at tt with the first
+cut took about 460 s of CPU against about 750 s, with the same figures (0
+errors, first bit 10.703 ns against 10.71, glitch 15.50 mV, spread
+27.62 mV). A triangle clock at 250 MHz set fewer points but moved edges by
+up to 1.3 ns and saved no CPU time.
+
 18. Drawn bias
 ==============
 
