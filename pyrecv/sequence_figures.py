@@ -120,7 +120,13 @@ def figures(path):
         emit("a_spread_mv", float(np.ptp(np.interp(in_rises, time, waves["a"]))), 1e3)
 
     def glitch():
+        # At power-up REFRESH can start just under VDD/2 and rise through it
+        # before the sequencer first raises RESET, which is not a refresh.
+        wakes, _ = crossings(time, waves["reset"], vdd / 2, 1)
+        if len(wakes) == 0:
+            raise MeasureError("RESET never rises")
         rises, _ = crossings(time, waves["refresh"], vdd / 2, 1)
+        rises = rises[rises > wakes[0]]
         if len(rises) == 0:
             raise MeasureError("no refresh in the run")
         excursions = []

@@ -131,7 +131,7 @@ def test_search_fails_when_the_full_swing_fails():
 # ---------------------------------------------------------------------------
 # Sequence figures
 # ---------------------------------------------------------------------------
-def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9):
+def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9, power_up_refresh=False):
     time = np.arange(0, 200e-9, 20e-12)
     # RESET starts part-way up, falls, and is raised by the sequencer at 1 ns,
     # while OUT starts high from its power-up state
@@ -154,6 +154,10 @@ def sequence_file(path, glitch=0.0, late_first=False, ready_at=21e-9):
     vout = np.where(time < 0.5e-9, VDD, vout)
     vin = np.where(time < 0.2e-9, 0.0, np.where(time < 0.6e-9, VDD, vin))
     refresh = np.where((time > 150e-9) & (time < 160e-9), VDD, 0.0)
+    if power_up_refresh:
+        # REFRESH starts just under VDD/2 and rises through it while OUT
+        # leaves its power-up level
+        refresh = np.where(time < 0.2e-9, 0.45 * VDD, np.where(time < 0.4e-9, 0.55 * VDD, refresh))
     ready = np.where(time > ready_at, VDD, 0.0)
     if glitch:
         high = np.interp(150e-9, time, vout) > VDD / 2
@@ -198,6 +202,14 @@ def test_sequence_glitch_and_lost_first_bit(tmp_path, capsys):
     assert figures["errors"] >= 1
     # bit 6 is lost, so the first correct bit is bit 7
     assert figures["first_bit_ns"] == pytest.approx((21.1e-9 + 7.75 * 2e-9 - 20.05e-9) * 1e9, abs=0.1)
+
+
+def test_refresh_rise_at_power_up_is_not_a_refresh(tmp_path, capsys):
+    sequence_file(tmp_path / "sequence.txt", glitch=0.05, power_up_refresh=True)
+    assert sequence_figures.main(["--file", str(tmp_path / "sequence.txt")]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["glitch_mv"] == pytest.approx(50, abs=1)
+    assert figures["refreshes"] == 1
 
 
 def test_sequence_without_reset_fails(tmp_path):
