@@ -303,6 +303,21 @@ C``, schematic, the bias and trim array as schematics).
   reached by such a limit at all. It was not kept, because it costs delay at
   every corner and about 300 um2 of capacitors for an energy that stays far above
   200 fJ/bit.
+- Attempt 13, on the energy of the pulse generator. Meters on every
+  transistor at the rails put its crowbar current at about 1 fJ/bit of the
+  71.7 at tt. The rest charges about 190 fF once for each pair of edges, and
+  the switch-gate drivers with the stages in front of them take about
+  35 fJ/bit on their own. The compare of stage 2 with OUT, which switched on
+  every data edge but serves only a refresh, is now held while REFRESH is
+  low, XDLN1 and XDLN2 were narrowed to 0.35u to return the end of PHI2 to
+  471 ps (tt) and 762 ps (slow) after OUT, and the RESET-only pull-up of
+  HOLD2 went to minimum. The block takes 69.6 fJ/bit at tt, 53.9 at slow,
+  54.6 at slow_hot and 90.6 at fast, with 0 errors and restore 1070, 1805,
+  1810 and 778 ps. A smaller P1S driver saved up to 4.4 fJ/bit but moved
+  PHI1 and PHI2 early, and once they were restored the P1S rise was 4 to 6 ps
+  later, so it was not kept. The budget of 35 fJ/bit needs smaller switch
+  loads (MNZ, the C transmission gate, C_KA, the HOLD1 gate) or fewer
+  internal nodes.
 
 15. Bias start-up
 =================

@@ -15,16 +15,25 @@ XRBP     RB      RESET   VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=
 * ----------------------------------------------------------- refresh request --
 * F inverts the line input until stage 2 has flipped, then DONE holds it off
 * until REFRESH falls, so one REFRESH pulse fires one sequence.
-XM2BN    M2B     M2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
-XM2BP    M2B     M2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
+* M2B is held high and CD low while REFRESH is low, which keeps the compare of
+* stage 2 with OUT from switching on every data edge. The line has settled
+* before a refresh, so CD is already low when the hold is released.
+XRFN     RFB     REFRESH VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
+XRFP     RFB     REFRESH VDD     VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
+XM2BN1   M2B     M2      M2BM1   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
+XM2BN2   M2BM1   REFRESH VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
+XM2BP1   M2B     M2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
+XM2BP2   M2B     REFRESH VDD     VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XCDN1    CD      M2      CDM1    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XCDN2    CDM1    OB      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XCDN3    CD      M2B     CDM2    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XCDN4    CDM2    OUT     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XCDP1    CD      M2      CDQ1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
 XCDP2    CD      OB      CDQ1    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
-XCDP3    CDQ1    M2B     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
-XCDP4    CDQ1    OUT     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
+XCDP3    CDQ1    M2B     CDQ2    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
+XCDP4    CDQ1    OUT     CDQ2    VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
+XCDN5    CD      RFB     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
+XCDP5    CDQ2    RFB     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, refresh logic only
 XDBN1    DB      DONE    DBM1    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XDBN2    DB      CD      DBM1    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
 XDBN3    DBM1    REFRESH VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u  $ minimum, refresh logic only
@@ -72,8 +81,8 @@ XL3SN    L3VN    VBN     VSS     VSS  sg13_lv_nmos w=10u   l=1u    as=3p     ad=
 XM3N     M3      N3      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives DL, 0.8u of gate
 XM3P     M3      N3      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u  $ drives DL, 0.8u of gate
 * DL also waits for P4S to fall, so the refresh pre-phase never overlaps P2S
-XDLN1    DL      M3      DLM1    VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives X2, 1.3u of gate
-XDLN2    DLM1    RB      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives X2, 1.3u of gate
+XDLN1    DL      M3      DLM1    VSS  sg13_lv_nmos w=0.35u l=0.13u as=0.105p ad=0.105p ps=1.3u  pd=1.3u  $ narrow, trims the end of PHI2
+XDLN2    DLM1    RB      VSS     VSS  sg13_lv_nmos w=0.35u l=0.13u as=0.105p ad=0.105p ps=1.3u  pd=1.3u  $ narrow, trims the end of PHI2
 XDLN3    DL      P4S     VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives X2, 1.3u of gate
 XDLP1    DL      M3      DLQ1    VDD  sg13_lv_pmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives X2, 1.3u of gate
 XDLP2    DL      RB      DLQ1    VDD  sg13_lv_pmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u  $ drives X2, 1.3u of gate
@@ -234,5 +243,5 @@ XH2N2    HOLD2   OUT     H2M1    VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=
 XH2N3    H2M1    RB      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ HOLD2 falls one gate after OUT
 XH2P1    HOLD2   A2B     H2Q1    VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ series pair, HOLD2 rises within 40 ps of OUT
 XH2P2    H2Q1    OUT     VDD     VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ series pair, HOLD2 rises within 40 ps of OUT
-XH2P3    HOLD2   RB      VDD     VDD  sg13_lv_pmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u  $ series pair, HOLD2 rises within 40 ps of OUT
+XH2P3    HOLD2   RB      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u  $ minimum, RESET only
 .ends pulse_gen
