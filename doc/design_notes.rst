@@ -637,12 +637,19 @@ smallest swing of 160 to 167 mV, with every sample at code 111 and s_rise
 OUT flips and 13.9 uA with IDLE high, most of it the bias and the VCL
 replica.
 
-The lane keeps the first cut, because the whole CI would not fit its CPU
-budget. Each sequence run took about 1320 s of CPU (213,798 time points,
-about ten a nanosecond from start to end), and each trim sample 47 to 88 s
-(ramp run 32 s, pattern runs 12.6 s each), against about 750 s and 20 to 50 s
-with the first cut. The next core and its bias carry about 1.5 times the
-first cut's devices, and the pulse generator alone has 192.
+With KAB set by F and the 250 MHz bench clock (design note 17), the
+sequence bench gave 0 errors at all four corners, a first bit at 10.39 to
+10.80 ns, refresh glitches of 16 to 23 mV and a wake spread of 15.1 mV (tt),
+75.5 mV (slow), 69.4 mV (slow_hot) and 19.8 mV (fast), with 127,726 time
+points at tt. The glitch of 1203 mV in the table above was REFRESH rising
+through VDD/2 at power-up, before the first RESET, which the measurement now
+passes over. The trim search at slow (30 samples) gave hysteresis of 145 to
+160 mV but a smallest swing of 177 to 317 mV (29 of 30 over 180 mV), because
+s_fall is 189 to 257 mV at slow against 79 to 131 mV at tt, and the trim
+moves only s_rise. Each sequence run then took about 750 s of CPU against
+about 460 s with the first cut, and each trim sample 44 to 103 s at slow.
+The next core and its bias carry about 1.5 times the first cut's devices,
+and the pulse generator alone has 198.
 
 25. Drawn charge pump
 =====================
