@@ -646,10 +646,12 @@ through VDD/2 at power-up, before the first RESET, which the measurement now
 passes over. The trim search at slow (30 samples) gave hysteresis of 145 to
 160 mV but a smallest swing of 177 to 317 mV (29 of 30 over 180 mV), because
 s_fall is 189 to 257 mV at slow against 79 to 131 mV at tt, and the trim
-moves only s_rise. Each sequence run then took about 750 s of CPU against
-about 460 s with the first cut, and each trim sample 44 to 103 s at slow.
-The next core and its bias carry about 1.5 times the first cut's devices,
-and the pulse generator alone has 198.
+moves only s_rise. The sequence run sets as many time points with either
+core (127,726 and 128,242 at tt), but each point costs more with the next
+core, whose trim ramp run took 32 s against 14.7 s with the first cut (design
+note 22), and its trim samples took 44 to 103 s at slow. The next core and
+its bias carry about 1.5 times the first cut's devices, and the pulse
+generator alone has 198.
 
 25. Drawn charge pump
 =====================
