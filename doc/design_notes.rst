@@ -372,6 +372,26 @@ still misses the 30 s budget. Every sample gave its figures: hysteresis 61 to
 121 mV at tt and 108 to 170 mV at slow, smallest swing 114 to 141 mV at tt
 (met) and 157 to 201 mV at slow, where 13 of 30 samples are over 180 mV.
 
+A trial of the search on the next core, whose runs start from the operating
+point, brought a slow sample from 47 to 60 s of CPU to about 34 s on a
+quiet machine (34 to 47 s under load) without moving a threshold by more
+than 1.2 mV or a smallest swing beyond the 5 mV resolution (four samples at
+tt and four at slow against the earlier search). RESET was held for 2 ns,
+the corners of held sources were moved out of each run, the pattern run
+ended with its last bit, the search tried the three swings nearest the
+threshold before its 20 mV steps, and the ramp run integrated with the
+trapezoidal rule, repeating with gear where a step became too small. The
+pattern runs kept gear, because trapezoidal steps moved the passing swing of
+one tt sample by 5 mV, and a faster ramp read every threshold about 7 mV
+higher. The operating point needed gmin stepping (noopiter) for one slow
+sample. The 30-sample runs then took 1458 s at slow and 1308 s at tt. The
+first cut's search keeps its start from 0 V and was not changed, because its
+operating point does not converge for some samples at slow and the row
+hysteresis is met by under 1 mV at tt. In the same trial one tt sample did
+not hold a run of six 1s at 166 mV (OUT sagged to 0.90 V and fell 2.5 ns
+after the last bit), which the error count, ending at the last bit's
+sample, does not see.
+
 17. Sequence bench clock
 ========================
 
@@ -652,6 +672,22 @@ core, whose trim ramp run took 32 s against 14.7 s with the first cut (design
 note 22), and its trim samples took 44 to 103 s at slow. The next core and
 its bias carry about 1.5 times the first cut's devices, and the pulse
 generator alone has 198.
+
+With every project bench on the next core, its charge pump drawn and
+extracted and the trim search of design note 16's trial without gmin
+stepping, ``make test``
+took 7655 s of user CPU (2035 s wall, four signoff jobs, two more ngspice
+runs beside it), against the 6000 s budget. Its rows met were
+function_typical, function_corners (0 errors at every corner), bit_errors,
+wake (10.39 to 10.81 ns), refresh_glitch (15.9 to 23.3 mV), idle_out_flips,
+autozero_spread_c (2.5 to 13.8 mV), coupling_c (0.708 to 0.749) and the
+three bias rows. It missed delay (459 to 1332 ps), restore (794 to
+1968 ps), energy (390 fJ/bit), a_drift (602 mV), the autozero residuals,
+autozero_spread_a (24.4 mV at slow), both precharge spreads (78 mV at slow)
+and coupling_a (0.63 to 0.68), and one slow sample of the trim failed its
+pattern word at full swing, so hysteresis and min_swing were not measured.
+The lane keeps the first cut until the next core is cheaper to simulate,
+above all its pulse generator, and the trim search is faster still.
 
 25. Drawn charge pump
 =====================
