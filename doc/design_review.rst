@@ -327,7 +327,10 @@ those of the first cut.
        the bench now runs 10 ns past that fall to measure it. The next core
        holds C at VCL in the low state and precharges it from VCL in every
        PHI1, so a data and a refresh PHI1 start from the same level (design
-       note 14, attempt 5); since attempt 10 it receives at every corner.
+       note 14, attempt 5); since attempt 10 it receives at every corner. In
+       the sequence bench at every corner, on a trial with the next core in
+       the lane, it gave 0 errors and its C spread at the openings was 2.5 to
+       13.8 mV (design note 24).
    * - D2
      - At slow IN to HOLD1 fall takes 2.04 ns, longer than a bit.
      - Switch gates from the pulse generator's own drivers, budgets of the
@@ -358,7 +361,10 @@ those of the first cut.
      - idle bench at fast, both states, IDLE low and high
      - Open (row ``a_drift`` pending, stretch row ``idle_current`` unmet).
        The next first stage's stack idles at 5.4 uA at tt in attempt 10,
-       most of it the VCL replica (design note 14).
+       most of it the VCL replica (design note 14). In the idle bench at fast
+       the next core drifts 3 mV in the low state once MN4 is gone, but in
+       the high state with IDLE high B is cut to VSS and MNZ drains A by
+       586 mV (design note 24).
    * - D6
      - At slow the B sense inverter switches at B = 0.19 to 0.37 V with B
        resting at 1.065 V, which takes 440 of the 967 ps.
