@@ -299,6 +299,74 @@ falls before a refresh or READY.
 | idle       | out | to the lane's IDLE                        |
 | ready      | out | sender may drive the lane                 |
 
+### 5.8 Next core
+
+The next core's blocks in `cells/next/` have these ports. Its `receiver.sp`
+also holds the bias, so it has the lane receiver's pins.
+
+#### pulse_gen
+
+| Port    | Dir    | Function                                                       |
+|---------|--------|----------------------------------------------------------------|
+| OUT     | in     | receiver output, starts every data pulse                       |
+| RESET   | in     | high: P2S and HOLD2 high, KAB set; its fall ends like a PHI2   |
+| REFRESH | in     | one precharge pulse for the present state of OUT               |
+| VBN     | in     | bias line of the delay line's NMOS mirrors                     |
+| VBP     | in     | bias line of the delay line's PMOS mirrors                     |
+| P1S     | out    | PHI1 after OUT rises: C held at VCL                            |
+| P4S     | out    | refresh pre-phase with OUT low: footer open, KAB set           |
+| KC      | out    | rises after PHI1 ends: C kicked up through C_KC                |
+| P2S     | out    | PHI2 after OUT falls, and through RESET: A shorted to B        |
+| KAB     | out    | falls after PHI2 ends: A kicked down through C_KA              |
+| LIM     | out    | not driven (the A-path limit is not built)                     |
+| HOLD1   | out    | holds OUT high through PHI1 and its tail                       |
+| TAIL1   | out    | high: MNB takes B to VSS                                       |
+| HOLD2   | out    | holds OUT low through PHI2, its tail and RESET                 |
+| TAIL2B  | out    | low: MPB takes B to VDD                                        |
+| VDD     | supply |                                                                |
+| VSS     | ground |                                                                |
+
+#### charge_pump
+
+| Port | Dir    | Function                                                   |
+|------|--------|------------------------------------------------------------|
+| RX   | in     | wire far end                                               |
+| A    | inout  | rise-decision gate net                                     |
+| B    | inout  | first-stage output node                                    |
+| C    | inout  | fall-decision gate net                                     |
+| OUTB | in     | high: C held at VCL through the transmission gate          |
+| P1S  | in     | high: C held at VCL                                        |
+| P4S  | in     | not connected inside                                       |
+| KC   | in     | drives C_KC                                                |
+| P2S  | in     | high: MNZ shorts A to B                                    |
+| KAB  | in     | drives C_KA                                                |
+| VCL  | in     | level of C in the low state, near V_C                      |
+| VDD  | supply | CZ logic                                                   |
+| VSS  | ground |                                                            |
+
+#### first_stage
+
+| Port   | Dir    | Function                                                   |
+|--------|--------|------------------------------------------------------------|
+| A      | in     | gate of MP1 and MN1                                        |
+| B      | inout  | stack output                                               |
+| C      | in     | gate of MP2                                                |
+| OUT    | out    | receiver output                                            |
+| OUTB   | out    | its complement                                             |
+| HOLD1  | in     | forces OUT high                                            |
+| HOLD2  | in     | forces OUT low                                             |
+| RESET  | in     | forces OUT low                                             |
+| TAIL1  | in     | MNB on                                                     |
+| TAIL2B | in     | MPB on (low)                                               |
+| LIM    | in     | not connected inside (the A-path limit is not built)       |
+| IDLE   | in     | high: header or footer cuts the stack                      |
+| P4S    | in     | high: footer open                                          |
+| VCL    | out    | replica level of C for the charge pump                     |
+| VBN    | in     | bias line of the keeper and the VCL replica                |
+| VBP    | in     | not connected inside                                       |
+| VDD    | supply |                                                            |
+| VSS    | ground |                                                            |
+
 ## 6. Layout of the project
 
 | Folder | Contents |
