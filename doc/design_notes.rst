@@ -632,8 +632,12 @@ wiring). These runs found four faults of the next core or its benches.
   From the operating point the runs read normally.
 - The C switch gate is OUTB or P1S, so it dips for 30 to 50 ps between the
   fall of OUTB and the rise of P1S, and the autozero measurement took the dip
-  for the opening. It now ignores dips shorter than 100 ps and takes the
-  last approach of the gate to the net in each pulse.
+  for the opening. It now ignores dips shorter than 100 ps and reads each
+  opening on the gate's final fall, from where the gate was last at 90% of
+  VDD. Taking instead the last approach of the gate to the net in each pulse
+  read 654 mV at slow for the first cut in one CI run, because A swings
+  below VSS after MNZ opens and comes back within 0.1 V of the grounded
+  gate.
 
 The figures of these runs are in the table below (schematic except the bias
 and trim array, before the KAB fix).

@@ -13,6 +13,11 @@ VECTORS = ["a", "c", "c_switch", "a_switch", "vm", "vc", "vdd"]
 # net it connects, which leaves it in weak inversion.
 OPEN_ABOVE = 0.1
 
+# A pulse's final fall starts where its gate was last this near VDD. A net
+# that swings below VSS after its switch has opened can bring the gate within
+# OPEN_ABOVE of it again, which is not an opening.
+HIGH = 0.9
+
 # The next core's C switch gate is OUTB or P1S, so it dips for a few tens of
 # ps between the fall of OUTB and the rise of P1S at every rise of OUT. A dip
 # shorter than this is part of the pulse around it.
@@ -25,11 +30,11 @@ C_OPENINGS = 4
 
 
 def openings(time, net, gate, count, vdd):
-    """Where the gate of each switch pulse last comes down to OPEN_ABOVE over
-    the net. A pulse runs from a rise of the gate through VDD/2, or from the
-    start of the run, to the next rise. A dip of the gate shorter than GLITCH
-    does not count as a pulse, and a dip that does not reach VDD/2 is passed
-    over by taking the last such crossing."""
+    """Where the gate of each switch pulse comes down to OPEN_ABOVE over the
+    net on its final fall. A pulse runs from a rise of the gate through
+    VDD/2, or from the start of the run, to the next rise, and its final
+    fall starts where the gate was last at HIGH of VDD. A dip of the gate
+    shorter than GLITCH does not count as a pulse."""
     rises, _ = crossings(time, gate, vdd / 2, 1)
     falls, _ = crossings(time, gate, vdd / 2, -1)
     falls = np.array([fall for fall in falls if not np.any((rises > fall) & (rises < fall + GLITCH))])
@@ -42,10 +47,13 @@ def openings(time, net, gate, count, vdd):
         begin = earlier[-1] if len(earlier) else time[0]
         later = rises[rises > fall]
         end = later[0] if len(later) else time[-1]
-        inside = closes[(closes > begin) & (closes < end)]
+        high = time[(time > begin) & (time < end) & (gate >= HIGH * vdd)]
+        if len(high) == 0:
+            raise MeasureError("a switch pulse never reaches its high level")
+        inside = closes[(closes > high[-1]) & (closes < end)]
         if len(inside) == 0:
             raise MeasureError("a switch pulse ends without its gate reaching the net")
-        ends.append(inside[-1])
+        ends.append(inside[0])
     return np.array(ends)
 
 

@@ -259,7 +259,8 @@ def test_idle_garbled_file_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # Autozero residual
 # ---------------------------------------------------------------------------
-def autozero_file(path, a_levels, c_levels, extra_pulse=False, dip=0.0, dip_low=0.0, dip_net=0.3):
+def autozero_file(path, a_levels, c_levels, extra_pulse=False, dip=0.0, dip_low=0.0, dip_net=0.3,
+                  undershoot=False):
     """Switch pulses of the autozero run with the net level at each opening.
     A dip of the given length down to dip_low, with C at dip_net, opens each
     C pulse."""
@@ -273,6 +274,9 @@ def autozero_file(path, a_levels, c_levels, extra_pulse=False, dip=0.0, dip_low=
     for end, level in zip(p2s_at, a_levels):
         p2s[(time > end - 0.5e-9) & (time < end)] = VDD
         a[(time > end - 0.5e-9) & (time < end + 0.2e-9)] = level
+        if undershoot:
+            # A swings below VSS after the opening and comes back
+            a[(time >= end + 0.2e-9) & (time < end + 1.2e-9)] = -0.2
     for end, level in zip(p1s_at, c_levels + [0.4] * extra_pulse):
         p1s[(time > end - 0.5e-9) & (time < end)] = VDD
         c[(time > end - 0.5e-9) & (time < end + 0.2e-9)] = level
@@ -321,6 +325,16 @@ def test_autozero_short_dip_of_the_switch_gate_is_not_an_opening(tmp_path, capsy
     # a 300 ps gap makes two pulses of each
     autozero_file(path, a_levels, c_levels, dip=300e-12)
     assert autozero_figures.main(["--file", str(path)]) == 1
+
+
+def test_autozero_net_below_vss_after_the_opening_is_not_an_opening(tmp_path, capsys):
+    from pyrecv import autozero_figures
+    path = tmp_path / "autozero.txt"
+    autozero_file(path, [0.504, 0.5, 0.5, 0.493, 0.5], [0.391, 0.4, 0.402, 0.4], undershoot=True)
+    assert autozero_figures.main(["--file", str(path)]) == 0
+    figures = parse(capsys.readouterr().out)
+    assert figures["residual_a_mv"] == pytest.approx(7, abs=0.01)
+    assert figures["spread_a_mv"] == pytest.approx(11, abs=0.01)
 
 
 def test_autozero_needs_every_opening(tmp_path):
