@@ -417,10 +417,13 @@ Icarus, so the edges fall at the same times with half the ramp corners. In
 a first 400 ns of the run with the next core the time points fell from 6293
 to 4581 and the CPU time from 47.8 to 37.4 s, with every edge of IN, READY,
 RESET and OUT within 30 ps of the old run. The whole run at tt with the first
-cut took about 460 s of CPU against about 750 s, with the same figures (0
-errors, first bit 10.703 ns against 10.71, glitch 15.50 mV, spread
-27.62 mV). A triangle clock at 250 MHz set fewer points but moved edges by
-up to 1.3 ns and saved no CPU time.
+cut gave the same figures (0 errors, first bit 10.703 ns against 10.71,
+glitch 15.50 mV, spread 27.62 mV), and with the next core the run's time
+points fell from 213,798 to 127,726. The CPU time of CI's ``make test`` went
+only from 5021 to 5011 s (with the drawn charge pump added to ``make
+layout``), so on the first cut the saving is small. A triangle clock at
+250 MHz set fewer points but moved edges by up to 1.3 ns and saved no CPU
+time.
 
 18. Drawn bias
 ==============
@@ -585,7 +588,10 @@ The clean-clone CI run of 24 December 2026 with four jobs took 5021 s of user
 and 42 s of system CPU for ``make test`` (1314 s wall, 8 cores), against 4789
 to 5988 s with eight jobs. Its trim samples took 20 to 40 s at tt and 21 to
 50 s at slow (1754 s in all, against 2180 s with eight jobs), so the slow
-corner still misses the 30 s a sample of design note 16.
+corner still misses the 30 s a sample of design note 16. The later
+clean-clone run of commit 3556a50, with the drawn charge pump in ``make
+layout`` and the 250 MHz bench clock, took 5011 s of user and 40 s of
+system CPU (1324 s wall).
 
 23. Numerical spread of the figures
 ===================================
