@@ -732,4 +732,8 @@ slow       0     1317   1943      242       0.68   0.75   25.7, 55.1   24.4, 14.
 
 The lower wiring raised k_A from 0.61 to 0.66 at tt, and k_C now meets 0.70
 at both corners, but the delay at slow rose from 1213 to 1317 ps and the
-restore from 1832 to 1943 ps, which is not yet explained.
+restore from 1832 to 1943 ps. Against attempt 11 at slow, every fall is
+about 115 ps later (B rises later, with C's wiring cut from 5 to 3 fF and
+MN4 gone), most rises are about 25 ps earlier, and the rises that follow
+long runs of 0s, where B has already left VDD before the edge, are about
+135 ps later. The cause of the later falls was not isolated.
