@@ -148,10 +148,7 @@ def draw_trim_array(layout):
     box("Metal1", 0.0, 0.0, width, 0.5)
     box("Activ", 0.2, 0.1, width - 0.2, 0.4)
     box("pSD", 0.17, 0.07, width - 0.17, 0.43)
-    x = 0.4
-    while x + 0.16 < width - 0.4:
-        box("Cont", x, 0.17, x + 0.16, 0.33)
-        x += 0.5
+    contacts(sketch, 0.4, width - 0.4, 0.17)
     box("Metal1", 0.0, VDD_Y, width, VDD_Y + 0.5)
     sketch.pin("Metal1", "VSS", 0.0, 0.0, 1.0, 0.5)
     sketch.pin("Metal1", "VDD", 0.0, VDD_Y, 1.0, VDD_Y + 0.5)
@@ -241,10 +238,7 @@ def draw_switches(sketch, x, bit):
     sketch.place("pmos", pmos, y, w="0.6u", l="0.13u", ng=1)
 
     # The XIN gate contact is set to the right, clear of the source strip that runs down to VSS.
-    box("GatPoly", nmos + 0.34, TRIM_Y - 0.15, nmos + 0.47, y)
-    box("GatPoly", nmos + 0.34, TRIM_Y - 0.15, nmos + 0.72, TRIM_Y + 0.15)
-    box("Cont", nmos + 0.49, TRIM_Y - 0.08, nmos + 0.65, TRIM_Y + 0.08)
-    box("Metal1", nmos + 0.42, TRIM_Y - 0.17, nmos + 0.72, TRIM_Y + 0.17)
+    side_gate(sketch, nmos, y, TRIM_Y)
     box("Via1", nmos + 0.475, TRIM_Y - 0.095, nmos + 0.665, TRIM_Y + 0.095)
     box("GatPoly", pmos + 0.34, TRIM_Y, pmos + 0.47, y)
     sketch.gate_contact(pmos + 0.405, TRIM_Y)
