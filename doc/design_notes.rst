@@ -591,9 +591,9 @@ to 5988 s with eight jobs. Its trim samples took 20 to 40 s at tt and 21 to
 corner still misses the 30 s a sample of design note 16. The later
 clean-clone run of commit 3556a50, with the drawn charge pump in ``make
 layout`` and the 250 MHz bench clock, took 5011 s of user and 40 s of
-system CPU (1324 s wall), and the run of 4c5e9cc, with the same figures,
-4830 s and 38 s (1278 s wall), so runs of one commit still differ by about
-4%.
+system CPU (1324 s wall). The run of 4c5e9cc, whose layout script draws the
+same geometry, gave the same figures in 4830 s and 38 s (1278 s wall), so
+the CPU time of equal work still moves by about 4% between runs.
 
 23. Numerical spread of the figures
 ===================================
