@@ -11,7 +11,7 @@ SCENARIOS  := build/sequencer/scenario_sequence.vvp build/sequencer/scenario_lon
 STIMULUS   := benches/data_500m.inc benches/data_1g.inc
 SEQUENCER  := rtl/sequencer.sv benches/lane_scenario.sv
 
-.PHONY: all typ corners crossings sequence long idle bias trim layout layout_image test signoff pytest results clean
+.PHONY: all typ corners crossings sequence long mismatch idle bias trim layout layout_image test signoff pytest results clean
 
 all: $(SCENARIOS)
 
@@ -53,6 +53,11 @@ crossings: all layout
 # over 40 minutes of CPU, so outside CI; results are kept in doc/design_review.rst
 long: all
 	signoff sim benches/long.toml sequence_long --corner fast
+
+# ten mismatch samples of the lane at fast, about 2000 s of CPU, so outside
+# CI; results are kept in the design notes
+mismatch: layout
+	signoff sim benches/mismatch.toml lane --corner fast
 
 idle: all
 	signoff sim $(CONFIG) idle --corner fast

@@ -33,10 +33,10 @@ XTHI   high   vbench 0         sg13g2_tiehi
 * test compares with this list.
 XDRV   in  reset tx vdd_drv vddi 0                                          driver
 XWIRE  tx  rx  0                                                            wire
-XCP    rx a b c out outb phi1 za low vdd_cp 0                               charge_pump
+XCP    rx a b c out outb phi1 za cz low vdd_cp 0                            charge_pump
 XTR    a rx high low low vdd_tr 0                                           trim_array
 XFS    a b c out outb hold1 hold2 reset tail1 tail2b vdd_fs 0               first_stage
-XPG    out reset low phi1 phi1b hold1 hold1b tail1 za hold2 tail2b vdd_pg 0 pulse_gen
+XPG    out reset low phi1 cz hold1 hold1b tail1 za hold2 tail2b vdd_pg 0 pulse_gen
 XLOAD  outl out vbench 0                                                    sg13g2_buf_1
 
 .options method=gear reltol=1e-4

@@ -24,15 +24,15 @@ XMNX  B     OUT    VSS  VSS  sg13_lv_nmos w=0.6u  l=1u    as=0.18p ad=0.18p ps=1
 XMNB  B     TAIL1  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XMPB  B     TAIL2B VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 
-* B sense inverter, threshold moved towards the rail B rests at: the extra PMOS
-* leg is on while OUT is low (B rests high), the extra NMOS leg while OUT is high
-* base legs small, so B carries little gate load
-XMSP  BN    B      VDD  VDD  sg13_lv_pmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMSN  BN    B      VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMSP2 BN    B      SP   VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XMSP3 SP    OUT    VDD  VDD  sg13_lv_pmos w=1.5u  l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-XMSN2 BN    B      SN   VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-XMSN3 SN    OUT    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+* B sense inverter, threshold well above the level B rests at in the high
+* state, where MP2, kicked towards off by C_KC, balances the keeper: only a
+* falling RX edge lifts B over it, not a few millivolts of mismatch or a
+* change of passives. In the low state B rests at VDD and falls through the
+* same high threshold early in the rise decision.
+* MSP 3u against MSN 0.6u: threshold 0.67 V at tt, 0.57 V at slow and 0.76 V at
+* fast; the 0.6u NMOS pulls BN down within the falling decision at slow
+XMSP  BN    B      VDD  VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
+XMSN  BN    B      VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * hold release, off the data path
 * minimum sizes: HR changes only with the holds and RESET

@@ -2,7 +2,7 @@
 * pulse_gen.sp  --  self-timed switch, hold and tail pulses
 * ----------------------------------------------------------------------------
 * Junction rule for every MOS: as = ad = W x 0.30u, ps = pd = 2 x (W + 0.30u).
-.subckt pulse_gen OUT RESET REFRESH PHI1 PHI1B HOLD1 HOLD1B TAIL1 ZA HOLD2 TAIL2B VDD VSS
+.subckt pulse_gen OUT RESET REFRESH PHI1 CZ HOLD1 HOLD1B TAIL1 ZA HOLD2 TAIL2B VDD VSS
 
 * ------------------------------------------------------- data delay line --
 * input inverter, minimum to keep the load on OUT low
@@ -31,17 +31,40 @@ XTL2P  TL2     TL1      VDD     VDD  sg13_lv_pmos w=0.15u l=0.2u  as=0.045p ad=0
 XD2BN  D2B     TL2      VSS     VSS  sg13_lv_nmos w=0.35u l=0.13u as=0.105p ad=0.105p ps=1.3u  pd=1.3u
 XD2BP  D2B     TL2      VDD     VDD  sg13_lv_pmos w=0.7u  l=0.13u as=0.21p  ad=0.21p  ps=2u    pd=2u
 * HOLD1 taps the tail section halfway because its latch path adds two gates.
+* D1HB and D1HC delay the end of HOLD1 and TAIL1 by the two stages that XTD
+* delays the start of TAIL1, so the tail still takes B to VSS before OUT is
+* released.
 XD1HAN D1HA    TL1      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XD1HAP D1HA    TL1      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XD1HN  D1H     D1HA     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XD1HP  D1H     D1HA     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
+XD1HBN D1HB    D1HA     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
+XD1HBP D1HB    D1HA     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XD1HCN D1HC    D1HB     VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
+XD1HCP D1HC    D1HB     VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XD1HN  D1H     D1HC     VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XD1HP  D1H     D1HC     VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
 
 * ---------------------------------------------------------- refresh line --
 * copy of the data line, with a longer channel to match the data pulse width
 XRFBN  REFB    REFRESH  VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XRFBP  REFB    REFRESH  VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XRL1N  RL1     REFB     VSS     VSS  sg13_lv_nmos w=0.15u l=0.75u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
-XRL1P  RL1     REFB     VDD     VDD  sg13_lv_pmos w=0.18u l=0.75u as=0.054p ad=0.054p ps=0.96u pd=0.96u
+* The refresh PHI1 starts one clear stage after REFRESH: while RDA, long and
+* loaded by the CZ gate, is still low, CZ clears C (charge_pump MNCZ) and
+* HOLD1, which starts from REFRESH at once, holds OUT. RDB then starts the
+* line. HOLD1 leads the C switch by 1.1 ns at tt and 1.8 ns at slow_hot, well
+* inside the 10 ns REFRESH pulse of the sequencer, which also ends RW through
+* the same stage.
+XRDAN  RDA     REFB     VSS     VSS  sg13_lv_nmos w=0.15u l=0.8u  as=0.045p ad=0.045p ps=0.9u  pd=0.9u
+XRDAP  RDA     REFB     VDD     VDD  sg13_lv_pmos w=0.18u l=0.8u  as=0.054p ad=0.054p ps=0.96u pd=0.96u
+XRDBN  RDB     RDA      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XRDBP  RDB     RDA      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
+* CZ = RH and not RDA, from RHB so that it starts with HOLD1; PMOS wide to
+* drive the 6 fF of MNCZ and CZB gates in the charge pump
+XCZN1  CZ      RHB      VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p  ad=0.15p  ps=1.6u  pd=1.6u
+XCZN2  CZ      RDA      VSS     VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p  ad=0.15p  ps=1.6u  pd=1.6u
+XCZP1  CZ      RHB      CZQ     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
+XCZP2  CZQ     RDA      VDD     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
+XRL1N  RL1     RDB      VSS     VSS  sg13_lv_nmos w=0.15u l=0.75u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
+XRL1P  RL1     RDB      VDD     VDD  sg13_lv_pmos w=0.18u l=0.75u as=0.054p ad=0.054p ps=0.96u pd=0.96u
 XRL2N  RL2     RL1      VSS     VSS  sg13_lv_nmos w=0.18u l=0.75u as=0.054p ad=0.054p ps=0.96u pd=0.96u
 XRL2P  RL2     RL1      VDD     VDD  sg13_lv_pmos w=0.15u l=0.75u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XR1N   R1      RL2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
@@ -54,11 +77,11 @@ XR2BN  R2B     RT2      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0
 XR2BP  R2B     RT2      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XR2N   R2      R2B      VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
 XR2P   R2      R2B      VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-* RW = REFRESH and not R1. It is wide because RW switches the wide refresh devices in X, ZA and ZAB.
+* RW = REFRESH (after the clear stage) and not R1. It is wide because RW switches the wide refresh devices in X, ZA and ZAB.
 XRWN1  RW      R1       VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
-XRWN2  RW      REFB     VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
+XRWN2  RW      RDB      VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
 XRWP1  RW      R1       RWQ     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
-XRWP2  RWQ     REFB     VDD     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
+XRWP2  RWQ     RDB      VDD     VDD  sg13_lv_pmos w=3u    l=0.13u as=0.9p   ad=0.9p   ps=6.6u  pd=6.6u
 XRWBN  RWB     RW       VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u
 XRWBP  RWB     RW       VDD     VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p   ad=0.6p   ps=4.6u  pd=4.6u
 * RH = REFRESH and not R2
@@ -78,7 +101,7 @@ XRTLP  RTL     RESETB   VDD     VDD  sg13_lv_pmos w=0.15u l=0.2u  as=0.045p ad=0
 XRTBN  RTB     RTL      VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
 XRTBP  RTB     RTL      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u
 
-* -------------------------------------------------------- PHI1 and PHI1B --
+* ----------------------------------------------------- PHI1 and the tail --
 * X = not(OUT and (D1X or RW))
 XXN1   X       D1X      XM      VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u
 XXN2   XM      OUT      VSS     VSS  sg13_lv_nmos w=1u    l=0.13u as=0.3p   ad=0.3p   ps=2.6u  pd=2.6u
@@ -89,15 +112,16 @@ XXP3   XQ      RW       VDD     VDD  sg13_lv_pmos w=2u    l=0.13u as=0.6p   ad=0
 * PHI1 driver, 8 fF
 XPH1N  PHI1    X        VSS     VSS  sg13_lv_nmos w=0.55u l=0.13u as=0.165p ad=0.165p ps=1.7u  pd=1.7u
 XPH1P  PHI1    X        VDD     VDD  sg13_lv_pmos w=1.1u  l=0.13u as=0.33p  ad=0.33p  ps=2.8u  pd=2.8u
-* PHI1B is taken one stage later than PHI1 so that C is kicked after MN4 has let go of A.
-XXBN   XB      X        VSS     VSS  sg13_lv_nmos w=0.4u  l=0.13u as=0.12p  ad=0.12p  ps=1.4u  pd=1.4u
-XXBP   XB      X        VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u
-* PHI1B driver, 20 fF, PMOS sized for the kick edge
-XPHBN  PHI1B   XB       VSS     VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
-XPHBP  PHI1B   XB       VDD     VDD  sg13_lv_pmos w=1.6u  l=0.13u as=0.48p  ad=0.48p  ps=3.8u  pd=3.8u
 * light copy of not X for the tail
 XXTN   XT      X        VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XXTP   XT      X        VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
+* XTD, two stages after XT, starts TAIL1 after the C switch has opened: P1S
+* falls two inverters after PHI1 in the charge pump, and a tail that pulled B
+* down while the switch still conducted dragged C down with it
+XXDAN  XDA     XT       VSS     VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u  pd=0.9u
+XXDAP  XDA     XT       VDD     VDD  sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XXDN   XTD     XDA      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+XXDP   XTD     XDA      VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
 
 * ------------------------------------------------------- HOLD1 and TAIL1 --
 * Y = not(OUT and (D1H or RH)), sized to fall ahead of X
@@ -126,10 +150,10 @@ XH1P1  HOLD1   Y        VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0
 XH1P2  HOLD1   S1B      VDD     VDD  sg13_lv_pmos w=0.8u  l=0.13u as=0.24p  ad=0.24p  ps=2.2u  pd=2.2u
 XH1BN  HOLD1B  HOLD1    VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XH1BP  HOLD1B  HOLD1    VDD     VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u  pd=1.8u
-* TAIL1 = not(XT or S1B)
-XT1N1  TAIL1   XT       VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
+* TAIL1 = not(XTD or S1B)
+XT1N1  TAIL1   XTD      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
 XT1N2  TAIL1   S1B      VSS     VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u  pd=1.2u
-XT1P1  TAIL1   XT       T1Q     VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.36p  ad=0.36p  ps=3u    pd=3u
+XT1P1  TAIL1   XTD      T1Q     VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.36p  ad=0.36p  ps=3u    pd=3u
 XT1P2  T1Q     S1B      VDD     VDD  sg13_lv_pmos w=1.2u  l=0.13u as=0.36p  ad=0.36p  ps=3u    pd=3u
 
 * -------------------------------------------------------------------- ZA --

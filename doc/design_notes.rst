@@ -739,3 +739,64 @@ about 115 ps later (B rises later, with C's wiring cut from 5 to 3 fF and
 MN4 gone), most rises are about 25 ps earlier, and the rises that follow
 long runs of 0s, where B has already left VDD before the edge, are about
 135 ps later. The cause of the later falls was not isolated.
+
+26. Falling decision of the first cut
+=====================================
+
+The lane lost its high state at fast on one mismatch sample of ten (93 wrong
+bits of 200 on sample 5, ``signoff sim`` of the lane bench at fast with ten
+fixed-seed samples, first cut before this note), and the falling threshold
+was 18 mV at fast and 13 mV at the crossing of fast transistors at 1.32 V and
+85 C with VDDI 0.25 V and worst-case passives and wire. After a rise, PHI1
+autozeroes C against the keeper, but the data autozero started from C at VSS
+while MN4 was still grounding A, so C ended 90 to 130 mV short of V_C, and
+the hold tail, which started before the C switch had opened, dragged C down
+by another 40 to 60 mV (fault D3). The kick only made up for this, so C
+rested 35 to 55 mV above V_C, and B rested where MP2 balanced the keeper:
+0.32 V at tt and 0.54 V at fast, next to the B sense threshold, which OUT
+high moved down towards VSS. A refresh PHI1 started near V_C and settled, so
+after a refresh the falling threshold was 230 to 240 mV at every corner, ten
+millivolts under the 250 mV swing at slow (fault D1).
+
+Each attempt was run on a development deck (driver, wire and receiver with
+the extracted trim array; a 16-bit word after RESET, then the falling
+threshold read on a 5 mV/ns fall of RX after a data rise, and again after a
+refresh with OUT high), run with ngspice directly at tt, slow, slow_hot and
+fast, at fast with mismatch seed 5, and at the crossing above. The deck was
+not kept. The figures are the falling threshold after a data rise and after
+a refresh.
+
+- Attempt 1, the B sense threshold held high in both states (the OUT-high
+  NMOS leg removed, the OUT-low PMOS leg always on): 102 and 274 mV at tt,
+  129 and 250 mV at slow, 87 and 281 mV at fast, 77 and 297 mV at the
+  crossing. The data case gained margin, but a refresh left no margin at slow
+  and at the crossing, and the falls at fast took 397 ps against 286 ps.
+- Attempt 2, a clear of C at the start of a refresh (CZ, MNCZ): 94 and 219 mV
+  at tt, 77 and 212 mV at fast. A refresh still ended higher, because its
+  autozero ran with A already at VSS and the data one did not.
+- Attempt 3, MN4 on OUT, so A is at VSS whenever OUT is high, and TAIL1 two
+  stages later, after the C switch has opened (fault D3), with C_KC 9 fF:
+  147 and 150 mV at tt, 166 and 192 mV at slow, 110 and 124 mV at fast, 100
+  and 119 mV at the crossing. Data and refresh now agree. C_KC was then set
+  at 12 fF, where the thresholds are 113 and 118 mV at tt. Without the clear
+  of C the refresh case read 146 to 167 mV against 75 to 140 mV for data.
+  With the sense threshold of the first cut the lane failed at fast, since B
+  rests at 0.5 V above it.
+
+Three faults of the attempts were found on the project benches and mended.
+With the hold ending as before, B was still at 0.64 V when HOLD1 released
+OUT at fast, so the end of HOLD1 and TAIL1 moved two stages later as well
+(D1HB, D1HC), and B is at 0.19 V then. MN4 pairs of 4u leaked A down by 76 mV
+in 5 us of low state at fast, and the idle bench lost its rising edge, so
+MN4 stays at 2u. MNCZ to VSS leaked C down in the high state until OUT fell
+after 1.15 us of idle at fast, so its source is now CZB, at VDD between
+refreshes. Finally, the sense inverter of attempt 1 (1.5u and 0.3u) left the
+lane at slow_hot with 38 wrong bits: its weak NMOS slowed the falls to about
+1.1 ns, so the A autozero after a lone 0 ran into the next rise. At 3u and
+0.6u, with the same threshold of 0.67 V at tt, the falls at slow_hot take
+950 ps on the development deck and the lane receives every bit.
+
+The final circuit reads, on the development deck, 114 and 121 mV at tt, 130
+and 134 mV at slow, 122 and 126 mV at slow_hot, 73 and 97 mV at fast and 65
+and 94 mV at the crossing, with B resting at 0.27 V at tt and 0.51 V at fast
+against a sense threshold of 0.67 and 0.76 V.

@@ -150,8 +150,8 @@ def coupling_ratios(time, vin, rx, a, c, vdd, begin=0.05, end=0.30):
 
     Each ratio is the change of the net over the change of RX while RX moves
     from begin to end of its step, before the first stage decides. k is taken
-    at every edge, since A floats in both states, and k_C at falling edges
-    alone, because C is held at VSS in the low state.
+    at rising edges alone, because A is held at VSS in the high state, and k_C
+    at falling edges alone, because C is held at VSS in the low state.
     """
     ratios_a = []
     ratios_c = []
@@ -170,8 +170,9 @@ def coupling_ratios(time, vin, rx, a, c, vdd, begin=0.05, end=0.30):
         if len(first) == 0 or len(last) == 0:
             continue
         moved = value_at(time, rx, last[0]) - value_at(time, rx, first[0])
-        ratios_a.append((value_at(time, a, last[0]) - value_at(time, a, first[0])) / moved)
-        if direction < 0:
+        if direction > 0:
+            ratios_a.append((value_at(time, a, last[0]) - value_at(time, a, first[0])) / moved)
+        else:
             ratios_c.append((value_at(time, c, last[0]) - value_at(time, c, first[0])) / moved)
     if not ratios_a or not ratios_c:
         raise MeasureError("no wire edge to take the coupling ratios from")

@@ -25,26 +25,46 @@ RESET_END = 12e-9
 
 # ramp run: a priming rise and fall after RESET, so that every code is read
 # after a data fall as on the wire, then one slow rise from the settled low
-# state at every code, each followed by a fast step to the full swing and a
-# fast fall, then one fast rise and one slow fall for s_fall, which the trim
-# of the A coupling does not move
+# state at every code, each followed by a fast step to the full swing, a
+# refresh and a fast fall, then one fast rise and one slow fall for s_fall,
+# which the trim of the A coupling does not move. OUT rises during a slow
+# rise with C autozeroed near the threshold, and a fall from the full swing
+# to 0 alone would not take it low again; the refresh at the full swing
+# autozeroes C there, so the fall is a full-swing data fall.
 FAST_EDGE = 0.2e-9
+REFRESH_AFTER = 0.5e-9
+REFRESH_WIDTH = 3e-9
+REFRESH_CLEAR = 0.5e-9
+RESTART = REFRESH_AFTER + REFRESH_WIDTH + REFRESH_CLEAR
 SETTLE = 2.8e-9
 PRIME_RISE = RESET_END + 2e-9
 PRIME_FALL = PRIME_RISE + 5e-9
 RISE_DELAY = 1e-9
 RISE_RAMP = 10e-9
 RISE_TOP = 0.30
-CODE_PERIOD = RISE_DELAY + RISE_RAMP + 2 * FAST_EDGE + SETTLE
+CODE_PERIOD = RISE_DELAY + RISE_RAMP + 2 * FAST_EDGE + RESTART + SETTLE
 FIRST_CODE = PRIME_FALL + FAST_EDGE + SETTLE
 FALL_START = FIRST_CODE + len(CODES) * CODE_PERIOD
 FALL_HOLD = 3e-9
 FALL_RAMP = 12e-9
 RAMP_STOP = FALL_START + FAST_EDGE + FALL_HOLD + FALL_RAMP + 1e-9
 
-# A threshold is read where OUT leaves its rail by a tenth of the supply, so
-# the decision time adds little to the ramp reading.
+# A threshold is read where OUT leaves its rail by a tenth of the supply.
 LEAVE = 0.1
+
+# The ramps above, at about 30 mV/ns, choose the code. Near its threshold the
+# receiver takes a nanosecond or more to decide, and meanwhile such a ramp
+# moves on, so it reads up to about 30 mV above the static threshold. The
+# figures are therefore read again in a static run: for the chosen code, the
+# default code and the fall, RX steps to FINE_BELOW under the ramp reading,
+# holds there for FINE_HOLD, then moves on at FINE_RATE (5 mV/ns) over
+# FINE_SPAN. Where OUT has already left its rail at the end of the hold, the
+# window is run again from RX at rest.
+FINE_BELOW = 0.060
+FINE_SPAN = 0.090
+FINE_RATE = 5e6
+FINE_HOLD = 1e-9
+FINE_RAMP = FINE_SPAN / FINE_RATE
 
 # pattern run: a 16-bit word after RESET, bisected to RESOLUTION above the
 # larger ramp threshold, which is taken as the failing end. The word holds the
@@ -75,11 +95,12 @@ VRESET reset  0  pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_edge} 0)
 VTRIM2 trim2  0  pwl({trim2})
 VTRIM1 trim1  0  pwl({trim1})
 VTRIM0 trim0  0  pwl({trim0})
+VREFR  refr   0  pwl({refresh})
 VLOW   low    0  0
 
 XDRV   in  reset tx vdd vddi 0                               driver
 XWIRE  tx  rx  0                                             wire
-XRX    rx  out reset low low trim2 trim1 trim0 vdd 0         receiver
+XRX    rx  out reset refr low trim2 trim1 trim0 vdd 0        receiver
 XLOAD  outl out vbench 0                                     sg13g2_buf_1
 
 * rshunt: 1 TOhm on every node, which lets the ramp run of some samples step
@@ -101,11 +122,26 @@ def ramp_profile():
         rise = code_start(index) + RISE_DELAY
         top = rise + RISE_RAMP
         points += [(rise, 0.0), (top, RISE_TOP), (top + FAST_EDGE, FULL_SWING),
-                   (top + 2 * FAST_EDGE, 0.0)]
+                   (top + FAST_EDGE + RESTART, FULL_SWING), (top + 2 * FAST_EDGE + RESTART, 0.0)]
     top = FALL_START + FAST_EDGE
     points += [(FALL_START, 0.0), (top, FULL_SWING), (top + FALL_HOLD, FULL_SWING),
                (top + FALL_HOLD + FALL_RAMP, 0.0)]
     return points
+
+
+def ramp_refreshes():
+    """Start times of the refresh pulses of a ramp run, one after each code."""
+    return [code_start(index) + RISE_DELAY + RISE_RAMP + FAST_EDGE + REFRESH_AFTER
+            for index in range(len(CODES))]
+
+
+def refresh_pwl(starts, high):
+    """REFRESH: a pulse of REFRESH_WIDTH at each start, at the level high."""
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start:.6g} 0", f"{start + 50e-12:.6g} {high}",
+                   f"{start + REFRESH_WIDTH:.6g} {high}", f"{start + REFRESH_WIDTH + 50e-12:.6g} 0"]
+    return " ".join(points)
 
 
 def vddi_pwl():
@@ -128,12 +164,138 @@ def trim_pwl(bit):
     return " ".join(points)
 
 
+# ----------------------------------------------------------------------------
+# Static readings
+# ----------------------------------------------------------------------------
+FINE_ABOVE = FINE_SPAN - FINE_BELOW
+
+# a reading whose OUT had left its rail before its slow ramp began
+EARLY = "early"
+
+
+def fine_windows(table, code):
+    """(kind, code, start, span) of the static run: the chosen code's rise,
+    the default code's rise where it differs and was read, and the fall."""
+    def window(kind, which, reading):
+        start = max(0.0, reading - FINE_BELOW)
+        return kind, which, start, reading + FINE_ABOVE - start
+    windows = [window("rise", code, table[code][0])]
+    if code != DEFAULT_CODE and table[DEFAULT_CODE][0] is not None:
+        windows.append(window("rise", DEFAULT_CODE, table[DEFAULT_CODE][0]))
+    windows.append(window("fall", code, table[code][1]))
+    return windows
+
+
+def fine_schedule(windows):
+    """Times of each window of a static run: (begin, ramp_begin, ramp_end, end).
+
+    A rise window starts from RX at rest after a full-swing fall, with its
+    code set at begin. A fall window first takes RX to the full swing and
+    holds it there for FALL_HOLD.
+    """
+    schedule = []
+    begin = FIRST_CODE
+    for kind, _, _, span in windows:
+        step = begin + RISE_DELAY + (FAST_EDGE + FALL_HOLD if kind == "fall" else 0.0)
+        ramp_begin = step + FAST_EDGE + FINE_HOLD
+        ramp_end = ramp_begin + span / FINE_RATE
+        end = ramp_end + 2 * FAST_EDGE + SETTLE + (RESTART if kind == "rise" else 0.0)
+        schedule.append((begin, ramp_begin, ramp_end, end))
+        begin = end
+    return schedule
+
+
+def fine_profile(windows):
+    """(time, RX level) points of a static run, after the same RESET and
+    priming rise and fall as the ramp run."""
+    points = [(0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + FAST_EDGE, FULL_SWING),
+              (PRIME_FALL, FULL_SWING), (PRIME_FALL + FAST_EDGE, 0.0)]
+    for (kind, _, start, span), (begin, ramp_begin, ramp_end, _) in zip(windows, fine_schedule(windows)):
+        step = ramp_begin - FINE_HOLD - FAST_EDGE
+        if kind == "rise":
+            points += [(step, 0.0), (step + FAST_EDGE, start), (ramp_begin, start),
+                       (ramp_end, start + span), (ramp_end + FAST_EDGE, FULL_SWING),
+                       (ramp_end + FAST_EDGE + RESTART, FULL_SWING),
+                       (ramp_end + 2 * FAST_EDGE + RESTART, 0.0)]
+        else:
+            top = step - FALL_HOLD
+            points += [(top - FAST_EDGE, 0.0), (top, FULL_SWING), (step, FULL_SWING),
+                       (step + FAST_EDGE, FULL_SWING - start), (ramp_begin, FULL_SWING - start),
+                       (ramp_end, FULL_SWING - start - span), (ramp_end + FAST_EDGE, 0.0)]
+    return points
+
+
+def fine_refreshes(windows):
+    """Start times of the refresh pulses of a static run, one after each rise."""
+    return [ramp_end + FAST_EDGE + REFRESH_AFTER
+            for (kind, _, _, _), (_, _, ramp_end, _) in zip(windows, fine_schedule(windows)) if kind == "rise"]
+
+
+def fine_trim_pwl(windows, bit):
+    """One trim pin of a static run: each window's code from its begin."""
+    levels = ["{vdd}" if (code >> bit) & 1 else "0" for _, code, _, _ in windows]
+    points = [f"0 {levels[0]}"]
+    for index, (begin, _, _, _) in enumerate(fine_schedule(windows)[1:], 1):
+        if levels[index] != levels[index - 1]:
+            points += [f"{begin:.6g} {levels[index - 1]}", f"{begin + 50e-12:.6g} {levels[index]}"]
+    return " ".join(points)
+
+
+def fine_readings(time, rx, out, vdd, windows):
+    """The threshold of each window of a static run, EARLY or None.
+
+    A rise reads RX where OUT first leaves VSS by LEAVE of the supply during
+    the slow ramp; a fall reads how far RX has fallen from the full swing
+    where OUT first leaves VDD. OUT must be on its rail when the slow ramp
+    begins (EARLY if it has already left it); a ramp without a crossing
+    reads None.
+    """
+    rises, _ = crossings(time, out, LEAVE * vdd, 1)
+    falls, _ = crossings(time, out, (1 - LEAVE) * vdd, -1)
+    readings = []
+    for (kind, _, _, _), (_, ramp_begin, ramp_end, _) in zip(windows, fine_schedule(windows)):
+        level = value_at(time, out, ramp_begin)
+        if kind == "rise":
+            if level >= LEAVE * vdd:
+                readings.append(EARLY)
+                continue
+            inside = rises[(rises > ramp_begin) & (rises < ramp_end)]
+            readings.append(float(np.interp(inside[0], time, rx)) if len(inside) else None)
+        else:
+            if level <= (1 - LEAVE) * vdd:
+                readings.append(EARLY)
+                continue
+            inside = falls[(falls > ramp_begin) & (falls < ramp_end)]
+            top = float(value_at(time, rx, ramp_begin - FINE_HOLD - FAST_EDGE))
+            readings.append(top - float(np.interp(inside[0], time, rx)) if len(inside) else None)
+    return readings
+
+
+def static_thresholds(static, coarse, code):
+    """{code: (s_rise, s_fall)} from static runs, for the chosen code and the
+    default code where it could be read. static(windows) runs one static run
+    and returns its readings. A window read EARLY runs again from RX at rest
+    up to its ramp reading; the chosen code's rise and the fall must be read."""
+    windows = fine_windows(coarse, code)
+    readings = static(windows)
+    again = [index for index, reading in enumerate(readings) if reading == EARLY]
+    if again:
+        retry = [(kind, which, 0.0, start + span) for kind, which, start, span in (windows[i] for i in again)]
+        for index, reading in zip(again, static(retry)):
+            readings[index] = reading
+    fall = readings[-1]
+    if fall in (None, EARLY) or readings[0] in (None, EARLY):
+        raise MeasureError(f"the static run did not read the thresholds of code {code:03b}")
+    return {which: (reading, fall) for (kind, which, _, _), reading in zip(windows, readings)
+            if kind == "rise" and reading not in (None, EARLY)}
+
+
 class Session:
     """One ngspice process, driven through its pipe mode."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log="ngspice.log"):
         self.count = 0
-        self.log = open(os.path.join(folder, "ngspice.log"), "w")
+        self.log = open(os.path.join(folder, log), "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck], cwd=folder, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -228,15 +390,33 @@ def pattern_errors(session, folder, code, swing, vdd, bits):
 def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION):
     """Smallest swing that test() passes, to resolution, above floor.
 
-    floor is taken as failing. The first trial is one resolution above it,
-    which ends the search where the thresholds alone limit the swing.
+    floor, the larger static threshold, is taken as failing. The first trials
+    are one and two resolutions above it, where the search ends at typical,
+    whose smallest swing lies about 10 mV above the static threshold.
     Otherwise the search steps up until a swing passes, then bisects the
     last step. Returns None if ceiling fails too.
     """
     low = floor
-    high = min(floor + resolution, ceiling)
-    if test(high):
-        return high
+    for near in (1, 2):
+        high = min(floor + near * resolution, ceiling)
+        if test(high):
+            return high
+        low = high
+    for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
+        if high >= ceiling:
+            return None
+        low, high = high, min(high + step, ceiling)
+        if test(high):
+            break
+    else:
+        return None
+    while high - low > resolution + 1e-9:
+        middle = 0.5 * (low + high)
+        if test(middle):
+            high = middle
+        else:
+            low = middle
+    return high
     for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
         if high >= ceiling:
             return None
@@ -254,23 +434,47 @@ def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION)
     return high
 
 
-def print_table(table):
+def print_table(table, what):
     text = lambda value: "none" if value is None else f"{value * 1e3:.1f} mV"
     for code in sorted(table):
         s_rise, s_fall = table[code]
-        print(f"code {code:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
+        print(f"{what} code {code:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
 
 
-def search(session, folder, vdd):
-    table = ramp(session, folder, vdd)
-    print_table(table)
-    code = best_code(table)
+def search(session, folder, vdd, static):
+    """Code, static thresholds and smallest swing of one sample.
+
+    The ramp run chooses the code; static(windows) reads the thresholds of
+    the chosen and default codes, and the pattern word is bisected above the
+    larger static threshold of the chosen code.
+    """
+    coarse = ramp(session, folder, vdd)
+    print_table(coarse, "ramp")
+    code = best_code(coarse)
+    table = static_thresholds(static, coarse, code)
+    print_table(table, "static")
     bits = list(PATTERN)
     test = lambda swing: pattern_errors(session, folder, code, swing, vdd, bits) == 0
     swing = smallest_swing(test, max(table[code]), FULL_SWING)
     if swing is None:
         raise MeasureError(f"the pattern word fails at {FULL_SWING} V at code {code:03b}")
     return table, code, swing
+
+
+def static_run(write, folder, vdd, windows):
+    """One static run of the windows given, in its own ngspice process."""
+    deck = os.path.join(folder, "static.sp")
+    write(deck, vddi=" ".join(f"{time:.6g} {level:.6g}" for time, level in fine_profile(windows)),
+          pattern="0 {vdd}", trims=[fine_trim_pwl(windows, bit) for bit in (2, 1, 0)],
+          refresh=refresh_pwl(fine_refreshes(windows), "{vdd}"))
+    stop = fine_schedule(windows)[-1][3]
+    session = Session(deck, folder, "static.log")
+    try:
+        session.run(f"tran 50p {stop:.6g} 0 200p uic\nwrdata static.txt v(rx) v(out)")
+    finally:
+        session.close()
+    waves = load_wrdata(os.path.join(folder, "static.txt"), ["rx", "out"])
+    return fine_readings(waves["time"], waves["rx"], waves["out"], vdd, windows)
 
 
 def pattern_pwl():
@@ -291,24 +495,29 @@ def main(argv=None):
         print(f"trim: {error.args[0]} is not set", file=sys.stderr)
         return 2
     root = os.getcwd()
+
+    def write(path, vddi, pattern, trims, refresh):
+        with open(path, "w") as stream:
+            stream.write(DECK.format(header=header, netlist=netlist, root=root,
+                                     pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), full=FULL_SWING,
+                                     reset_end=f"{RESET_END:.6g}", reset_edge=f"{RESET_END + 50e-12:.6g}",
+                                     vddi=vddi, pattern=pattern, trim2=trims[0], trim1=trims[1], trim0=trims[2],
+                                     refresh=refresh))
+
     deck = os.path.join(folder, "trim.sp")
-    with open(deck, "w") as stream:
-        stream.write(DECK.format(header=header, netlist=netlist, root=root,
-                                 pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), full=FULL_SWING,
-                                 reset_end=f"{RESET_END:.6g}", reset_edge=f"{RESET_END + 50e-12:.6g}",
-                                 vddi=vddi_pwl(), pattern=pattern_pwl(),
-                                 trim2=trim_pwl(2), trim1=trim_pwl(1), trim0=trim_pwl(0)))
+    write(deck, vddi_pwl(), pattern_pwl(), [trim_pwl(bit) for bit in (2, 1, 0)],
+          refresh_pwl(ramp_refreshes(), "{ramp*vdd}"))
     session = None
     try:
         session = Session(deck, folder)
-        table, code, swing = search(session, folder, vdd)
+        table, code, swing = search(session, folder, vdd, lambda windows: static_run(write, folder, vdd, windows))
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
         if session is not None:
             session.close()
-    before = margin(*table[DEFAULT_CODE])
+    before = margin(*table[DEFAULT_CODE]) if DEFAULT_CODE in table else None
     s_rise, s_fall = table[code]
     emit("code", code)
     emit("s_rise_mv", s_rise, 1e3)

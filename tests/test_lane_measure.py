@@ -276,13 +276,15 @@ def test_coupling_ratios_by_net_and_edge():
     rx = 0.3 * square(time, bits, START, UI, delay=60e-12, edge=100e-12) / VDD
     rising = np.cumsum(np.maximum(np.diff(rx, prepend=0), 0))
     falling = np.cumsum(np.minimum(np.diff(rx, prepend=0), 0))
-    # A couples 0.6 on rises and 0.8 on falls; C couples 0.72 on falls, and
-    # is held (0.1 here) on rises, which must not count
-    a = 0.6 * rising + 0.8 * falling
+    # A couples 0.6 on rises and is held (0.1 here) on falls; C couples 0.72
+    # on falls and is held on rises; the held edges must not count
+    a = 0.6 * rising + 0.1 * falling
     c = 0.1 * rising + 0.72 * falling
     k_a, k_c = coupling_ratios(time, vin, rx, a, c, VDD)
-    assert k_a == pytest.approx(0.7, abs=0.11) and k_a not in (pytest.approx(0.6), pytest.approx(0.8))
+    assert k_a == pytest.approx(0.6, abs=1e-3)
     assert k_c == pytest.approx(0.72, abs=1e-3)
+    # the same nets swapped give each the other's held ratio
+    assert coupling_ratios(time, vin, rx, c, a, VDD) == pytest.approx((0.1, 0.1), abs=1e-3)
     # a net that does not move gives 0, and a lane with no RX step fails
     assert coupling_ratios(time, vin, rx, np.zeros_like(time), c, VDD)[0] == pytest.approx(0, abs=1e-9)
     with pytest.raises(MeasureError):

@@ -105,7 +105,7 @@ def test_best_code_and_tie_break():
         trim.best_code({code: (None, 0.1) for code in range(8)})
 
 
-@pytest.mark.parametrize("edge, floor", [(0.137, 0.120), (0.121, 0.120), (0.171, 0.120)])
+@pytest.mark.parametrize("edge, floor", [(0.137, 0.120), (0.121, 0.120), (0.128, 0.120), (0.171, 0.120)])
 def test_search_steps_up_and_bisects_to_the_resolution(edge, floor):
     calls = []
     def passes(swing):
@@ -115,11 +115,15 @@ def test_search_steps_up_and_bisects_to_the_resolution(edge, floor):
     assert edge <= found <= edge + trim.RESOLUTION + 1e-9
     assert all(swing > floor for swing in calls)
     assert calls[0] == pytest.approx(floor + trim.RESOLUTION)
-    steps = np.ceil((edge - floor - trim.RESOLUTION) / trim.SWING_STEP - 1e-9)
-    halvings = np.ceil(np.log2(trim.SWING_STEP / trim.RESOLUTION))
-    assert len(calls) <= 1 + steps + halvings
+    # an edge within two resolutions of the floor ends the search there
     if edge <= floor + trim.RESOLUTION:
         assert len(calls) == 1
+    elif edge <= floor + 2 * trim.RESOLUTION:
+        assert calls == pytest.approx([floor + trim.RESOLUTION, floor + 2 * trim.RESOLUTION])
+    else:
+        steps = np.ceil((edge - floor - 2 * trim.RESOLUTION) / trim.SWING_STEP - 1e-9)
+        halvings = np.ceil(np.log2(trim.SWING_STEP / trim.RESOLUTION))
+        assert len(calls) <= 2 + steps + halvings
 
 
 def test_search_fails_when_the_full_swing_fails():
@@ -359,19 +363,149 @@ def test_autozero_opening_is_where_the_gate_reaches_the_net():
     assert residual[0] == pytest.approx(0.4 + 0.1 * 7 / 13 - 0.44, abs=1e-4)
 
 
-def test_search_chains_the_ramp_and_the_pattern(monkeypatch):
-    table = {code: (0.100 + 0.005 * code, 0.120) for code in trim.CODES}
-    monkeypatch.setattr(trim, "ramp", lambda session, folder, vdd: table)
+def test_search_chains_the_ramp_the_static_run_and_the_pattern(monkeypatch):
+    coarse = {code: (0.100 + 0.005 * code, 0.120) for code in trim.CODES}
+    monkeypatch.setattr(trim, "ramp", lambda session, folder, vdd: coarse)
+    code = trim.best_code(coarse)
+    runs = []
+    def static(windows):
+        runs.append(windows)
+        # static readings 20 mV under the ramp readings
+        return [(coarse[which][0] if kind == "rise" else coarse[which][1]) - 0.020
+                for kind, which, _, _ in windows]
     tried = []
-    def errors(session, folder, code, swing, vdd, bits):
-        tried.append((code, swing))
+    def errors(session, folder, which, swing, vdd, bits):
+        tried.append((which, swing))
         return 0 if swing >= 0.150 else 3
     monkeypatch.setattr(trim, "pattern_errors", errors)
-    found, code, swing = trim.search(None, "unused", VDD)
-    assert found is table
-    assert code == trim.best_code(table)
+    table, found, swing = trim.search(None, "unused", VDD, static)
+    assert found == code and len(runs) == 1
+    assert table[code] == pytest.approx((coarse[code][0] - 0.020, 0.100))
+    # the pattern search starts one resolution above the larger static threshold
+    assert tried[0][1] == pytest.approx(max(table[code]) + trim.RESOLUTION)
     assert all(entry[0] == code for entry in tried)
     assert 0.150 <= swing <= 0.150 + trim.RESOLUTION + 1e-9
+
+
+# ---------------------------------------------------------------------------
+# Static readings of the trim search
+# ---------------------------------------------------------------------------
+WINDOWS = [("rise", 0b110, 0.060, 0.090), ("rise", 0b100, 0.040, 0.090), ("fall", 0b110, 0.030, 0.090)]
+
+
+def static_waves(windows, thresholds, leave_early=()):
+    """RX and OUT of a static run whose receiver switches at the thresholds
+    given (s_rise of each rise window, s_fall of the fall)."""
+    time = np.arange(0, trim.fine_schedule(windows)[-1][3], 10e-12)
+    points = trim.fine_profile(windows)
+    rx = np.interp(time, [point[0] for point in points], [point[1] for point in points])
+    out = np.zeros_like(time)
+    for index, ((kind, _, _, _), (begin, ramp_begin, ramp_end, end)) in enumerate(
+            zip(windows, trim.fine_schedule(windows))):
+        inside = (time > begin + trim.RISE_DELAY) & (time < ramp_end + trim.FAST_EDGE)
+        if kind == "rise":
+            out[inside & (rx >= thresholds[index])] = VDD
+        else:
+            top = trim.FULL_SWING
+            out[(time > begin + trim.RISE_DELAY + trim.FAST_EDGE) & (time < end)
+                & (rx > top - thresholds[index])] = VDD
+        if index in leave_early:
+            # OUT has switched during the hold before the slow ramp
+            hold = (time > ramp_begin - trim.FINE_HOLD / 2) & (time < ramp_end)
+            out[hold] = VDD if kind == "rise" else 0.0
+    return time, rx, out
+
+
+@pytest.mark.parametrize("rises", [(0.085, 0.070), (0.070, 0.085)])
+def test_static_readings_of_both_codes_in_both_orders(rises):
+    time, rx, out = static_waves(WINDOWS, list(rises) + [0.095])
+    readings = trim.fine_readings(time, rx, out, VDD, WINDOWS)
+    assert readings[0] == pytest.approx(rises[0], abs=1e-3)
+    assert readings[1] == pytest.approx(rises[1], abs=1e-3)
+    assert readings[2] == pytest.approx(0.095, abs=1e-3)
+
+
+def test_static_reading_early_missing_and_wrong_sense():
+    time, rx, out = static_waves(WINDOWS, [0.085, 0.070, 0.095], leave_early=(0, 2))
+    readings = trim.fine_readings(time, rx, out, VDD, WINDOWS)
+    assert readings[0] == trim.EARLY and readings[2] == trim.EARLY
+    assert readings[1] == pytest.approx(0.070, abs=1e-3)
+    # thresholds beyond the windows' ramps give no reading
+    time, rx, out = static_waves(WINDOWS, [0.200, 0.200, 0.200])
+    assert trim.fine_readings(time, rx, out, VDD, WINDOWS) == [None, None, None]
+    # OUT of the wrong sense never starts on the rail the window needs
+    time, rx, out = static_waves(WINDOWS, [0.085, 0.070, 0.095])
+    assert trim.fine_readings(time, rx, VDD - out, VDD, WINDOWS) == [trim.EARLY] * 3
+
+
+def test_static_run_ramps_at_5_mv_per_ns_from_the_start_level():
+    points = trim.fine_profile(WINDOWS)
+    times = [point[0] for point in points]
+    levels = [point[1] for point in points]
+    assert np.all(np.diff(times) >= 0)
+    for (kind, _, start, span), (begin, ramp_begin, ramp_end, end) in zip(WINDOWS, trim.fine_schedule(WINDOWS)):
+        at = lambda when: float(np.interp(when, times, levels))
+        sign = 1 if kind == "rise" else -1
+        first = start if kind == "rise" else trim.FULL_SWING - start
+        assert at(ramp_begin) == pytest.approx(first, abs=1e-9)
+        assert at(ramp_begin - trim.FINE_HOLD) == pytest.approx(first, abs=1e-9)
+        slope = (at(ramp_end) - at(ramp_begin)) / (ramp_end - ramp_begin)
+        assert sign * slope == pytest.approx(5e6, rel=1e-6)
+        assert sign * (at(ramp_end) - at(ramp_begin)) == pytest.approx(span, abs=1e-9)
+        # every window begins with RX at rest after a full-swing fall
+        assert at(begin) == 0.0
+        assert ramp_end - ramp_begin == pytest.approx(span / 5e6)
+    # a fall window holds the full swing for FALL_HOLD before it steps down
+    begin, ramp_begin, _, _ = trim.fine_schedule(WINDOWS)[2]
+    step = ramp_begin - trim.FINE_HOLD - trim.FAST_EDGE
+    assert float(np.interp(step - trim.FALL_HOLD, times, levels)) == pytest.approx(trim.FULL_SWING)
+
+
+def test_static_run_sets_each_window_code():
+    def code_at(when):
+        value = 0
+        for bit in (2, 1, 0):
+            words = trim.fine_trim_pwl(WINDOWS, bit).split()
+            times = [float(word) for word in words[0::2]]
+            levels = [1.0 if word == "{vdd}" else 0.0 for word in words[1::2]]
+            value |= int(round(float(np.interp(when, times, levels)))) << bit
+        return value
+    for (_, code, _, _), (_, ramp_begin, ramp_end, _) in zip(WINDOWS, trim.fine_schedule(WINDOWS)):
+        assert code_at(ramp_begin) == code and code_at(ramp_end) == code
+
+
+def test_static_windows_start_below_the_ramp_readings():
+    coarse = {code: (0.150, 0.110) for code in trim.CODES}
+    coarse[0b110] = (0.130, 0.110)
+    coarse[trim.DEFAULT_CODE] = (0.040, 0.110)
+    windows = trim.fine_windows(coarse, 0b110)
+    assert [window[:2] for window in windows] == [("rise", 0b110), ("rise", trim.DEFAULT_CODE), ("fall", 0b110)]
+    assert windows[0][2] == pytest.approx(0.130 - trim.FINE_BELOW)
+    assert windows[1][2] == 0.0
+    assert windows[2][2] == pytest.approx(0.110 - trim.FINE_BELOW)
+    for _, which, start, span in windows[:2]:
+        assert start + span == pytest.approx(coarse[which][0] + trim.FINE_ABOVE)
+    # the default code alone gives one rise window
+    assert len(trim.fine_windows(coarse, trim.DEFAULT_CODE)) == 2
+
+
+def test_static_thresholds_rerun_early_windows_from_rest():
+    coarse = {code: (0.150, 0.120) for code in trim.CODES}
+    runs = []
+    def static(windows):
+        runs.append(windows)
+        if len(runs) == 1:
+            return [trim.EARLY, 0.140, 0.100]
+        return [0.070]
+    table = trim.static_thresholds(static, coarse, 0b110)
+    assert runs[1] == [("rise", 0b110, 0.0, 0.150 + trim.FINE_ABOVE)]
+    assert table == {0b110: (0.070, 0.100), trim.DEFAULT_CODE: (0.140, 0.100)}
+    # the default code may go unread, the chosen code and the fall may not
+    assert trim.static_thresholds(lambda windows: [0.09, None, 0.1], coarse, 0b110) == {0b110: (0.09, 0.1)}
+    for readings in ([None, 0.1, 0.1], [0.1, 0.1, None], [0.1, 0.1, trim.EARLY]):
+        with pytest.raises(MeasureError):
+            trim.static_thresholds(lambda windows, readings=readings: list(readings) if len(windows) == 3 else [None],
+                                   coarse, 0b110)
 
 
 def test_pattern_word_holds_lone_bits_after_long_runs():
@@ -382,3 +516,25 @@ def test_pattern_word_holds_lone_bits_after_long_runs():
     points = trim.pattern_pwl().split()
     edges = len(points) // 2 - 1
     assert edges == 2 * sum(1 for a, b in zip((0,) + trim.PATTERN, trim.PATTERN) if a != b)
+
+
+def test_every_refresh_pulse_sits_in_a_full_swing_hold():
+    """A refresh after each slow rise autozeroes C at the full swing, so the
+    fall that follows is a full-swing data fall; it must start after RX has
+    reached the full swing and end before RX falls."""
+    def check(points, starts, count):
+        times = [point[0] for point in points]
+        levels = [point[1] for point in points]
+        assert len(starts) == count
+        for start in starts:
+            for when in np.linspace(start - trim.REFRESH_AFTER, start + trim.REFRESH_WIDTH + trim.REFRESH_CLEAR, 9):
+                assert float(np.interp(when, times, levels)) == pytest.approx(trim.FULL_SWING)
+            # the fall to rest follows
+            after = start + trim.REFRESH_WIDTH + trim.REFRESH_CLEAR + trim.FAST_EDGE
+            assert float(np.interp(after, times, levels)) == pytest.approx(0.0)
+    check(trim.ramp_profile(), trim.ramp_refreshes(), len(trim.CODES))
+    check(trim.fine_profile(WINDOWS), trim.fine_refreshes(WINDOWS), 2)
+    # the pulses of a ramp run are held low in a pattern run
+    words = trim.refresh_pwl(trim.ramp_refreshes(), "{ramp*vdd}").split()
+    assert set(words[1::2]) == {"0", "{ramp*vdd}"}
+    assert len(words) // 2 == 1 + 4 * len(trim.CODES)

@@ -18,7 +18,7 @@ currents from a bias block and holds the A path at that current with a limit.
  IN ──▶ driver ── TX ═══ 2 mm wire (bench model) ═══ RX ─┬─ C_CL + trim_array ─ A ─┐
  RESET ─▶ (TX low)                                       └─ C_CH ─────────────── C ─┤
                                                                                     ▼
-                    PHI1, ZA ──▶ charge_pump          first_stage (stack, keeper) ──▶ OUT
+                PHI1, ZA, CZ ──▶ charge_pump          first_stage (stack, keeper) ──▶ OUT
         HOLD1/2, TAIL1/2B ──▶ first_stage                       │
                            pulse_gen ◀──────────────────────────┘ OUT
  sequencer ── RESET, REFRESH, IDLE ─▶ pulse_gen, charge_pump   TRIM[2:0] ─▶ trim_array
@@ -226,8 +226,8 @@ so this applies after power-up only.
 | OUT     | in     | receiver output, starts every data pulse                       |
 | RESET   | in     | high: ZA and HOLD2 high; its fall ends like a PHI2             |
 | REFRESH | in     | one precharge pulse for the present state of OUT               |
-| PHI1    | out    | after OUT rises: A to VSS and C to B                           |
-| PHI1B   | out    | complement of PHI1, one stage later (unconnected in the lane)  |
+| PHI1    | out    | after OUT rises, and in a refresh with OUT high: C to B        |
+| CZ      | out    | a short pulse at the start of a refresh: C to VSS             |
 | HOLD1   | out    | holds OUT high through PHI1 and its tail                       |
 | HOLD1B  | out    | complement of HOLD1 (unconnected in the lane)                  |
 | TAIL1   | out    | high: MNB takes B to VSS                                       |
@@ -245,10 +245,11 @@ so this applies after power-up only.
 | A    | inout  | rise-decision gate net                               |
 | B    | inout  | first-stage output node                              |
 | C    | inout  | fall-decision gate net                               |
-| OUT  | in     | receiver output                                      |
+| OUT  | in     | receiver output; high: A held at VSS by MN4          |
 | OUTB | in     | high: C held at VSS by MNC                           |
 | PHI1 | in     | switch phase after a rise, driven locally to P1S     |
 | ZA   | in     | switch phase after a fall, driven locally to ZS      |
+| CZ   | in     | high: C cleared to VSS before a refresh PHI1         |
 | IDLE | in     | high: A stepped down and C up through C_IA and C_IC  |
 | VDD  | supply | switch-gate drivers                                  |
 | VSS  | ground |                                                      |
