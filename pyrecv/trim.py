@@ -53,16 +53,17 @@ RAMP_STOP = FALL_START + FAST_EDGE + FALL_HOLD + FALL_RAMP + 1e-9
 LEAVE = 0.1
 
 # The ramps above, at about 30 mV/ns, choose the code. Near its threshold the
-# receiver takes a nanosecond or more to decide, and meanwhile such a ramp
-# moves on, so it reads up to about 30 mV above the static threshold. The
-# figures are therefore read again in a static run: for the chosen code, the
-# default code and the fall, RX steps to FINE_BELOW under the ramp reading,
-# holds there for FINE_HOLD, then moves on at FINE_RATE (5 mV/ns) over
-# FINE_SPAN. Where OUT has already left its rail at the end of the hold, the
-# window is run again from RX at rest.
-FINE_BELOW = 0.060
-FINE_SPAN = 0.090
-FINE_RATE = 5e6
+# receiver takes a few nanoseconds to decide, and meanwhile such a ramp moves
+# on, so it reads 15 to 35 mV above the level at which a held input step
+# flips OUT. The figures are therefore read again in a static run: for the
+# chosen code, the default code and the fall, RX steps to FINE_BELOW under
+# the ramp reading, holds there for FINE_HOLD, then moves on at FINE_RATE
+# (2 mV/ns) over FINE_SPAN, where the decision time adds a few millivolts at
+# most. Where OUT has already left its rail at the end of the hold, the window
+# is run again from RX at rest.
+FINE_BELOW = 0.050
+FINE_SPAN = 0.055
+FINE_RATE = 2e6
 FINE_HOLD = 1e-9
 FINE_RAMP = FINE_SPAN / FINE_RATE
 

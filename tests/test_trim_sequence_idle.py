@@ -438,7 +438,7 @@ def test_static_reading_early_missing_and_wrong_sense():
     assert trim.fine_readings(time, rx, VDD - out, VDD, WINDOWS) == [trim.EARLY] * 3
 
 
-def test_static_run_ramps_at_5_mv_per_ns_from_the_start_level():
+def test_static_run_ramps_at_2_mv_per_ns_from_the_start_level():
     points = trim.fine_profile(WINDOWS)
     times = [point[0] for point in points]
     levels = [point[1] for point in points]
@@ -450,11 +450,11 @@ def test_static_run_ramps_at_5_mv_per_ns_from_the_start_level():
         assert at(ramp_begin) == pytest.approx(first, abs=1e-9)
         assert at(ramp_begin - trim.FINE_HOLD) == pytest.approx(first, abs=1e-9)
         slope = (at(ramp_end) - at(ramp_begin)) / (ramp_end - ramp_begin)
-        assert sign * slope == pytest.approx(5e6, rel=1e-6)
+        assert sign * slope == pytest.approx(2e6, rel=1e-6)
         assert sign * (at(ramp_end) - at(ramp_begin)) == pytest.approx(span, abs=1e-9)
         # every window begins with RX at rest after a full-swing fall
         assert at(begin) == 0.0
-        assert ramp_end - ramp_begin == pytest.approx(span / 5e6)
+        assert ramp_end - ramp_begin == pytest.approx(span / 2e6)
     # a fall window holds the full swing for FALL_HOLD before it steps down
     begin, ramp_begin, _, _ = trim.fine_schedule(WINDOWS)[2]
     step = ramp_begin - trim.FINE_HOLD - trim.FAST_EDGE

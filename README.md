@@ -151,8 +151,21 @@ before the lane's sign-off, whose benches simulate the extraction. `make crossin
 -40 and 85 C and at both supply pairs, outside CI, and writes their table
 in `doc/`. `make long` runs the long
 sequence (9 us idles, 15 us of constant data, requests around the idle
-timeout) at fast, outside CI. `make results` rewrites the results table from
-the last run.
+timeout) at fast, outside CI. `make mismatch` runs the lane bench at fast
+over ten fixed-seed mismatch samples (`benches/mismatch.toml`, row
+`bit_errors_mismatch`), outside CI because it takes about 2000 s of CPU; its
+last result is in design note 26. `make results` rewrites the results table
+from the last run.
+
+Besides the rows of the specification, `signoff/pyrecv.toml` holds rows of
+the project's own: among them `bit_errors_crossing`, the lane at fast
+transistors, 1.32 V and 85 C with VDDI at 0.25 V and the resistors,
+capacitors and wire at their worst case (`pyrecv/lane_passives.py` swaps the
+kit's passive sections). The trim search reads each threshold statically:
+a fast ramp over all eight codes chooses the code, and a second run reads
+s_rise and s_fall of the chosen and the default code on ramps of 5 mV/ns
+from 60 mV below the fast reading, so that a held input step below the
+printed threshold does not flip OUT.
 
 The sender must hold IN low from before RESET falls until the first clock edge
 after it, and drive the lane only in cycles in which it sampled READY high.
@@ -374,7 +387,7 @@ also holds the bias, so it has the lane receiver's pins.
 |--------|----------|
 | `cells/` | one subcircuit a block, `receiver` (the level above the four core blocks of the first cut), and `next/` (the core blocks of the revision) |
 | `rtl/` | `sequencer.sv` |
-| `benches/` | ngspice decks, the wire model, the stimulus files and the sequencer scenario for d_cosim; `blocks/` has the block benches used while designing |
+| `benches/` | ngspice decks, the wire model, the stimulus files, the sequencer scenario for d_cosim, and the configurations of the runs outside CI (`long.toml`, `mismatch.toml`); `blocks/` has the block benches used while designing |
 | `pyrecv/` | measurement code of the benches and the trim search |
 | `tests/` | unit tests, and `faults/` with the planted test bugs |
 | `layout/` | `receiver_core.py`, the klayout.db script of the drawn core cells |
