@@ -392,6 +392,12 @@ not hold a run of six 1s at 166 mV (OUT sagged to 0.90 V and fell 2.5 ns
 after the last bit), which the error count, ending at the last bit's
 sample, does not see.
 
+The thresholds in this note are readings of the 30 mV/ns ramp run, taken
+where OUT had left its rail, before the first cut was changed in design note
+26. Such a ramp reads 15 to 35 mV above the level at which a held step flips
+OUT, so the search now reads the figures again on 2 mV/ns ramps (design note
+26), and these older figures are kept only as the record of those runs.
+
 17. Sequence bench clock
 ========================
 
@@ -663,7 +669,8 @@ sequence errors                 0          1095
 refresh glitch (mV)             1203       1081
 ==============================  =========  =========  =========  =========
 
-The trim search at tt (30 samples) gave hysteresis 78.8 to 130.7 mV and a
+The trim search at tt (30 samples, thresholds read on the 30 mV/ns ramp,
+which reads up to about 35 mV high) gave hysteresis 78.8 to 130.7 mV and a
 smallest swing of 160 to 167 mV, with every sample at code 111 and s_rise
 155 to 162 mV, against s_fall of 79 to 131 mV. The idle bench at fast gave 0
 OUT flips and 13.9 uA with IDLE high, most of it the bias and the VCL
@@ -675,7 +682,7 @@ sequence bench gave 0 errors at all four corners, a first bit at 10.39 to
 75.5 mV (slow), 69.4 mV (slow_hot) and 19.8 mV (fast), with 127,726 time
 points at tt. The glitch of 1203 mV in the table above was REFRESH rising
 through VDD/2 at power-up, before the first RESET, which the measurement now
-passes over. The trim search at slow (30 samples) gave hysteresis of 145 to
+passes over. The trim search at slow (30 samples, the same ramp) gave hysteresis of 145 to
 160 mV but a smallest swing of 177 to 317 mV (29 of 30 over 180 mV), because
 s_fall is 189 to 257 mV at slow against 79 to 131 mV at tt, and the trim
 moves only s_rise. The sequence run sets as many time points with either
@@ -800,3 +807,59 @@ The final circuit reads, on the development deck, 114 and 121 mV at tt, 130
 and 134 mV at slow, 122 and 126 mV at slow_hot, 73 and 97 mV at fast and 65
 and 94 mV at the crossing, with B resting at 0.27 V at tt and 0.51 V at fast
 against a sense threshold of 0.67 and 0.76 V.
+
+The trim search first read the thresholds as static values on 5 mV/ns ramps.
+Held steps of RX, kept for 20 ns in decks built from four tt samples of that
+search (thresholds of ``signoff sim signoff/pyrecv.toml trim --corner tt
+--samples 4``), showed that it still read 5 to 10 mV high: a step 5 mV under
+the reading flipped OUT after 2 to 3 ns, and one 10 mV under did not. On
+2 mV/ns ramps, from 50 mV under the 30 mV/ns reading, a step 5 mV under the
+reading did not flip OUT on two tt samples, while at slow one sample still
+flipped at 5 mV under and not at 10 mV under. The search keeps the 2 mV/ns
+ramps, so the printed thresholds are within 5 mV of the held-step level at tt
+and within 10 mV at slow on the samples checked. The code is still chosen on
+the 30 mV/ns ramp, which reads s_fall about 10 mV further over its static
+value than s_rise, so the code chosen (100 on every sample) is not always the
+one with the most static margin. Each slow rise of both runs now ends with a
+refresh at the full swing: OUT rises with C autozeroed near the threshold,
+and a fall from the full swing alone did not take it low again, so the next
+window began in the high state.
+
+The clean-clone CI run of commit 39425e8 on 24 December 2026 (``.ci/run``,
+schematic with the trim array extracted) gave 0 errors in the sequence bench
+at every corner (function_corners is met; it was 2 and 3 errors at slow and
+slow_hot), a drift of A of 28.9 mV at fast (a_drift is met; it was 113 mV),
+a C spread at the openings of 3.4 to 15.2 mV (autozero_spread_c is met; it
+was 91 to 129 mV), 0 errors at the crossing (row ``bit_errors_crossing``),
+and in the lane a delay of 541 ps at tt, 883 ps at slow, 1002 ps at slow_hot
+and 352 ps at fast (468, 986, 909 and 294 ps before), within its limit at
+fast, and a restore of 953 ps at fast (895 ps before), within its limit
+there. The falls are later at tt and slow_hot because B must rise to the
+higher sense threshold. B is 48 to 246 mV
+when HOLD1 falls (fault R3). Its trim search gave hysteresis 86.5 to
+108.4 mV at tt and 103.2 to 127.3 mV at slow, but 2 of the 30 tt samples
+stopped with a timestep too small at a fast RX edge of the static run, so
+the rows hysteresis and min_swing were not measured and the verdict was
+SIGNOFF FAIL. The static run now repeats such a run once with the steps of
+the pattern runs (20 ps, at most 100 ps). Run again on their folders with
+``python3 -m pyrecv.trim``, both samples repeated the static run and gave
+hysteresis of 92.6 and 101.8 mV and a smallest swing of 115.5 and 127.0 mV. ``make mismatch`` (the lane at fast
+over ten fixed-seed samples) was run as ``signoff sim signoff/pyrecv.toml
+lane --corner fast`` while the row stood in that file, on the circuit of
+this note: 0 errors on every sample, delay 340 to 359 ps.
+
+The CI run took 14538 s of user CPU for ``make test``, against the 6000 s
+budget and 4830 s for the run of 4c5e9cc. Two causes were measured. This
+machine ran the same pattern run of the earlier commit (4c5e9cc's cells and
+search) in 9.6 s alone, against 5.5 s in design note 22, so equal work now
+costs about 1.75 times the CPU time of that run. And the trim search costs
+about three times as much a sample: 157 s on average in this CI run, against
+45.6 to 50.9 s for the earlier search on this machine, from the refreshes in
+the ramp run (43 s against 36 s for the ramp run), the static run (about
+20 s) and the smallest-swing search, which now starts from the lower static
+threshold and takes two to seven pattern runs of about 11 s each instead of
+one or two. The trim, 60 samples, took 9093 s of the 14538 s. Trapezoidal
+integration did not shorten the ramp, static or pattern runs on this
+machine. The budget is not met; the trim search needs a cheaper code choice
+(the ramp run over eight codes is the largest single run) and fewer pattern
+runs before the next CI.

@@ -156,9 +156,9 @@ The revised plan was read once more for what the revision changed.
      - MNB and MPB take B to its rail in a short hold tail.
      - lane bench at slow and fast, ``lane.b_release_mv`` (B when HOLD1
        falls), and lane_1g at tt
-     - Miss. B is 205 to 369 mV when HOLD1 falls at every corner, though no
-       bit is lost (``signoff sim`` of the lane bench at each corner, the
-       deck of the CI run).
+     - Partly. B is 48 to 246 mV when HOLD1 falls (CI run of 24 December
+       2026, commit 39425e8), below the B sense threshold of 0.57 to 0.76 V,
+       and no bit is lost.
    * - R4
      - The autozero needs microamperes at slow, and a 100 mV kick leaves the
        fast corner idling at about 1 uA.
@@ -300,9 +300,10 @@ kept as a row or a run of the project's own.
 
 The first cut was read as at a design review, from its netlists and from
 waveforms of the lane, sequence and autozero benches. The table lists each
-fault with its repair and the run that covers it. The repairs belong to the
-next core, which is not yet in the lane (design note 14), so the results are
-those of the first cut.
+fault with its repair and the run that covers it. Most repairs belong to the
+next core, which is not yet in the lane (design note 14); D1 and D3 are
+repaired in the first cut itself (design note 26). The results are those of
+the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -322,15 +323,12 @@ those of the first cut.
        it.
      - sequence bench at every corner (``sequence.errors``), autozero bench
        (``autozero.residual_c_mv``, ``autozero.spread_c_mv``)
-     - Open in the lane. Autozero bench at slow_hot: the fall after the
-       refresh in the high state starts PHI2 3.4 ns after the input edge, so
-       the bench now runs 10 ns past that fall to measure it. The next core
-       holds C at VCL in the low state and precharges it from VCL in every
-       PHI1, so a data and a refresh PHI1 start from the same level (design
-       note 14, attempt 5); since attempt 10 it receives at every corner. In
-       the sequence bench at every corner, on a trial with the next core in
-       the lane, it gave 0 errors and its C spread at the openings was 2.5 to
-       13.8 mV (design note 24).
+     - Done in the first cut (design note 26): MNCZ clears C before a
+       refresh PHI1, MN4 holds A at VSS in the high state and C_KC is 12 fF.
+       The sequence bench gives 0 errors at every corner and the C spread at
+       the openings is 3.4 to 15.2 mV (CI run of 24 December 2026, commit 39425e8). The next core holds C at
+       VCL in the low state and precharges it from VCL in every PHI1 (design
+       note 14).
    * - D2
      - At slow IN to HOLD1 fall takes 2.04 ns, longer than a bit.
      - Switch gates from the pulse generator's own drivers, budgets of the
@@ -342,8 +340,11 @@ those of the first cut.
        open, so C drops 82 mV and A is lifted 38 mV.
      - Each tail from the chain of the switch it follows.
      - lane bench at slow and fast, tail start against switch opening
-     - Open. The next pulse generator takes each tail from its switch chain;
-       no tail-against-switch figure is printed yet.
+     - Done in the first cut for TAIL1: XTD starts it two stages after
+       PHI1 falls, after P1S, and HOLD1 and TAIL1 end two stages later, so B
+       is at 48 to 246 mV when HOLD1 falls (CI run of 24 December 2026, commit 39425e8). TAIL2B is
+       unchanged. The next pulse generator takes each tail from its switch
+       chain.
    * - D4
      - At slow A before a rise is 0.44 V after data, 0.49 V after RESET and
        0.50 V after a refresh, and MNC leaves C at 0.06 to 0.25 V during ZA.
@@ -359,12 +360,10 @@ those of the first cut.
        at 30 to 120 uA, and B rests at 0.48 V and drives the drift.
      - The limit and a footer cut the stack in IDLE, B at its rail.
      - idle bench at fast, both states, IDLE low and high
-     - Open (row ``a_drift`` pending, stretch row ``idle_current`` unmet).
-       The next first stage's stack idles at 5.4 uA at tt in attempt 10,
-       most of it the VCL replica (design note 14). In the idle bench at fast
-       the next core drifts 3 mV in the low state once MN4 is gone, but in
-       the high state with IDLE high B is cut to VSS and MNZ drains A by
-       586 mV (design note 24).
+     - Met for the drift in the first cut: MN4 now holds A at VSS in the
+       high state, and A drifts 28.9 mV in the low state at fast (CI run of
+       24 December 2026, commit 39425e8). The stretch row ``idle_current`` is unmet. The next first
+       stage's stack idles at 5.4 uA at tt in attempt 10 (design note 14).
    * - D6
      - At slow the B sense inverter switches at B = 0.19 to 0.37 V with B
        resting at 1.065 V, which takes 440 of the 967 ps.
@@ -390,6 +389,12 @@ those of the first cut.
      - s_rise and s_fall printed as figures, bisection to 5 mV.
      - trim bench at tt and slow, 30 samples each
      - Done for the measurement: ``trim.s_rise_mv`` and ``trim.s_fall_mv``
-       are printed, every code is read from one ramp run after a data fall,
-       and the smallest swing is bisected to 5 mV. The trim range is
-       unchanged, about 4 mV of s_rise a code step.
+       are printed, read statically on 2 mV/ns ramps, every code is read
+       after a data fall, and the smallest swing is bisected to 5 mV. The
+       trim range is unchanged, about 4 mV of s_rise a code step.
+   * - F1
+     - B rested at the sense threshold when high; a fast mismatch sample lost
+       93 bits; ramps overstated s_fall.
+     - Refresh clears C, A held, later tail, high threshold, static trim.
+     - ``make mismatch``, ``bit_errors_crossing``, trim
+     - 0 errors, ten samples and crossing.

@@ -469,11 +469,18 @@ def static_run(write, folder, vdd, windows):
           pattern="0 {vdd}", trims=[fine_trim_pwl(windows, bit) for bit in (2, 1, 0)],
           refresh=refresh_pwl(fine_refreshes(windows), "{vdd}"))
     stop = fine_schedule(windows)[-1][3]
-    session = Session(deck, folder, "static.log")
-    try:
-        session.run(f"tran 50p {stop:.6g} 0 200p uic\nwrdata static.txt v(rx) v(out)")
-    finally:
-        session.close()
+    # A few samples stop with a timestep too small in the driver at a fast
+    # edge of RX; they are run again with the steps of the pattern runs.
+    for attempt, steps in enumerate(("50p {stop:.6g} 0 200p", "20p {stop:.6g} 0 100p")):
+        session = Session(deck, folder, f"static{attempt or ''}.log")
+        try:
+            session.run(f"tran {steps.format(stop=stop)} uic\nwrdata static.txt v(rx) v(out)")
+            break
+        except MeasureError as error:
+            if attempt or "too small" not in str(error):
+                raise
+        finally:
+            session.close()
     waves = load_wrdata(os.path.join(folder, "static.txt"), ["rx", "out"])
     return fine_readings(waves["time"], waves["rx"], waves["out"], vdd, windows)
 

@@ -538,3 +538,32 @@ def test_every_refresh_pulse_sits_in_a_full_swing_hold():
     words = trim.refresh_pwl(trim.ramp_refreshes(), "{ramp*vdd}").split()
     assert set(words[1::2]) == {"0", "{ramp*vdd}"}
     assert len(words) // 2 == 1 + 4 * len(trim.CODES)
+
+
+def test_static_run_is_repeated_once_with_shorter_steps(monkeypatch, tmp_path):
+    commands = []
+    class Fake:
+        def __init__(self, deck, folder, log):
+            self.log = log
+        def run(self, text):
+            commands.append((self.log, text.split("\n")[0]))
+            if len(commands) == 1:
+                raise MeasureError("ngspice reported a problem: Timestep too small")
+        def close(self):
+            pass
+    monkeypatch.setattr(trim, "Session", Fake)
+    monkeypatch.setattr(trim, "load_wrdata", lambda path, names: {"time": None, "rx": None, "out": None})
+    monkeypatch.setattr(trim, "fine_readings", lambda *args: ["read"])
+    write = lambda *args, **kwargs: None
+    assert trim.static_run(write, str(tmp_path), VDD, WINDOWS) == ["read"]
+    assert [log for log, _ in commands] == ["static.log", "static1.log"]
+    assert "200p" in commands[0][1] and "100p" in commands[1][1]
+    # a second failure, or any other problem, is not repeated
+    commands.clear()
+    def other(self, text):
+        commands.append(text)
+        raise MeasureError("ngspice reported a problem: singular matrix")
+    monkeypatch.setattr(Fake, "run", other)
+    with pytest.raises(MeasureError):
+        trim.static_run(write, str(tmp_path), VDD, WINDOWS)
+    assert len(commands) == 1
