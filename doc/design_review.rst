@@ -165,7 +165,8 @@ The revised plan was read once more for what the revision changed.
      - serious
      - The IDLE step moves the deciding net about 150 mV further.
      - idle bench at fast with IDLE high (``idle.current_na``)
-     - Miss. 61.4 uA at fast with IDLE high (CI run of 23 December 2026, first-cut core).
+     - Miss. 61.8 uA at fast with IDLE high (CI run of 24 December 2026,
+       commit 39425e8, first-cut core).
 
    * - R5
      - A series limit closed from PHI2 to the next PHI2 sits in series with
