@@ -105,7 +105,7 @@ The table lists the findings on the first plan with the run that covers each.
      - minor
      - Idle current is cut by the data kick plus the IDLE step.
      - idle bench at fast (``idle.current_na``)
-     - Miss (stretch row). 61.4 uA at fast (CI run of 23 December 2026, first-cut core).
+     - Miss (stretch row). 61.8 uA at fast (CI run of 24 December 2026, commit 39425e8, first-cut core).
    * - L6
      - Sampling 1.5 ns after the IN edge lands in the next bit at 1 Gb/s.
      - minor
