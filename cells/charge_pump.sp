@@ -57,8 +57,8 @@ XMNCB NC    OUTB   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u as=0.15p ad=0.15p ps=1
 * autozero starts from VSS like a data one and ends at the same level. Its
 * source is CZB, at VDD between refreshes, so that it holds a negative gate
 * voltage and does not leak C down in the high state.
-* 3u, in series with the 3u pull-down of CZB: takes C from 1 V to VSS within
-* the CZ pulse of about 200 ps
+* 3u, in series with the 3u pull-down of CZB: C is within 25 mV of VSS when
+* the refresh PHI1 closes the C switch at tt, slow, slow_hot and fast
 XCZBN CZB   CZ     VSS  VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u
 XCZBP CZB   CZ     VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XMNCZ C     CZ     CZB  VSS  sg13_lv_nmos w=3u    l=0.13u as=0.9p  ad=0.9p  ps=6.6u pd=6.6u

@@ -65,10 +65,9 @@ FINE_BELOW = 0.050
 FINE_SPAN = 0.055
 FINE_RATE = 2e6
 FINE_HOLD = 1e-9
-FINE_RAMP = FINE_SPAN / FINE_RATE
 
 # pattern run: a 16-bit word after RESET, bisected to RESOLUTION above the
-# larger ramp threshold, which is taken as the failing end. The word holds the
+# larger static threshold, which is taken as the failing end. The word holds the
 # cases that limit a reduced swing: a lone 1 after six 0s, a lone 0 between
 # 1s, six 1s, then a lone 0 and a last 1, so every decision that follows a
 # one-bit restore is tried in both directions.
@@ -115,10 +114,16 @@ def code_start(index):
     return FIRST_CODE + index * CODE_PERIOD
 
 
+def prime_points():
+    """(time, RX level) of RESET and the priming rise and fall that start
+    both the ramp run and the static run."""
+    return [(0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + FAST_EDGE, FULL_SWING),
+            (PRIME_FALL, FULL_SWING), (PRIME_FALL + FAST_EDGE, 0.0)]
+
+
 def ramp_profile():
     """(time, RX level) points of the ramp run, which IN high passes to TX."""
-    points = [(0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + FAST_EDGE, FULL_SWING),
-              (PRIME_FALL, FULL_SWING), (PRIME_FALL + FAST_EDGE, 0.0)]
+    points = prime_points()
     for index in range(len(CODES)):
         rise = code_start(index) + RISE_DELAY
         top = rise + RISE_RAMP
@@ -209,8 +214,7 @@ def fine_schedule(windows):
 def fine_profile(windows):
     """(time, RX level) points of a static run, after the same RESET and
     priming rise and fall as the ramp run."""
-    points = [(0.0, 0.0), (PRIME_RISE, 0.0), (PRIME_RISE + FAST_EDGE, FULL_SWING),
-              (PRIME_FALL, FULL_SWING), (PRIME_FALL + FAST_EDGE, 0.0)]
+    points = prime_points()
     for (kind, _, start, span), (begin, ramp_begin, ramp_end, _) in zip(windows, fine_schedule(windows)):
         step = ramp_begin - FINE_HOLD - FAST_EDGE
         if kind == "rise":
@@ -397,27 +401,11 @@ def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION)
     Otherwise the search steps up until a swing passes, then bisects the
     last step. Returns None if ceiling fails too.
     """
-    low = floor
     for near in (1, 2):
         high = min(floor + near * resolution, ceiling)
         if test(high):
             return high
         low = high
-    for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
-        if high >= ceiling:
-            return None
-        low, high = high, min(high + step, ceiling)
-        if test(high):
-            break
-    else:
-        return None
-    while high - low > resolution + 1e-9:
-        middle = 0.5 * (low + high)
-        if test(middle):
-            high = middle
-        else:
-            low = middle
-    return high
     for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
         if high >= ceiling:
             return None
