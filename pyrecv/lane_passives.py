@@ -15,7 +15,7 @@ import sys
 
 from pyrecv.lane import prbs7
 from pyrecv.lane_figures import figures
-from pyrecv.waves import MeasureError
+from pyrecv.waves import MeasureError, ngspice_failures
 
 DECK = "benches/lane.sp"
 WAVES = "lane.txt"
@@ -23,11 +23,6 @@ PASSIVES = ("typ", "bcs", "wcs")
 
 # '.lib <models>/cornerRES.lib res_bcs' or its mismatch section 'res_bcs_mismatch'
 SECTION = re.compile(r"^(\.lib\s+\S*corner(RES|CAP)\.lib\s+(?:res|cap)_)(typ|bcs|wcs)(_mismatch)?\s*$", re.M)
-
-# lines of an ngspice log that void its results
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                     r"unable to open|undefined parameter|no such command", re.I | re.M)
-
 
 def swap_passives(header, corner):
     """The header with the resistor and capacitor sections at the given corner.
@@ -51,11 +46,6 @@ def lane_deck(text, header, netlist, root, pdk):
         raise MeasureError("the lane deck has no title line")
     body = "\n".join(lines[1:]).replace("$PDK_ROOT", pdk).replace("$ROOT", root)
     return f"* lane at a passive corner\n.include {header}\n.include {netlist}\n{body}"
-
-
-def failures(log):
-    """Lines of an ngspice log that void the run."""
-    return [line.strip() for line in log.splitlines() if FAILURE.search(line)]
 
 
 def main(argv=None):
@@ -86,8 +76,8 @@ def main(argv=None):
         log = done.stdout + done.stderr
         with open(os.path.join(folder, "ngspice.log"), "w") as stream:
             stream.write(log)
-        if done.returncode != 0 or failures(log):
-            raise MeasureError(f"ngspice failed (exit {done.returncode}): {'; '.join(failures(log)[:2])}")
+        if done.returncode != 0 or ngspice_failures(log):
+            raise MeasureError(f"ngspice failed (exit {done.returncode}): {'; '.join(ngspice_failures(log)[:2])}")
         # the error count is always measured; a lane that loses edges has no
         # delay or restore, which figures() names on stderr
         figures(os.path.join(folder, WAVES), prbs7(200), 55e-9, 2e-9, True)

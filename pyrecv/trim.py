@@ -11,7 +11,7 @@ import numpy as np
 
 from pyrecv.lane import bit_starts, count_errors
 from pyrecv.stimulus import pwl_points
-from pyrecv.waves import MeasureError, crossings, emit, load_wrdata, value_at
+from pyrecv.waves import MeasureError, crossings, emit, load_wrdata, ngspice_failures, value_at
 
 HYSTERESIS_MIN = 0.060
 SWING_MAX = 0.180
@@ -25,7 +25,7 @@ RESET_END = 12e-9
 
 # ramp run: a priming rise and fall after RESET, so that every code is read
 # after a data fall as on the wire, then one slow rise from the settled low
-# state at every code, each followed by a fast step to the full swing, a
+# state at each code read, each followed by a fast step to the full swing, a
 # refresh and a fast fall, then one fast rise and one slow fall for s_fall,
 # which the trim of the A coupling does not move. OUT rises during a slow
 # rise with C autozeroed near the threshold, and a fall from the full swing
@@ -44,10 +44,8 @@ RISE_RAMP = 10e-9
 RISE_TOP = 0.30
 CODE_PERIOD = RISE_DELAY + RISE_RAMP + 2 * FAST_EDGE + RESTART + SETTLE
 FIRST_CODE = PRIME_FALL + FAST_EDGE + SETTLE
-FALL_START = FIRST_CODE + len(CODES) * CODE_PERIOD
 FALL_HOLD = 3e-9
 FALL_RAMP = 12e-9
-RAMP_STOP = FALL_START + FAST_EDGE + FALL_HOLD + FALL_RAMP + 1e-9
 
 # A threshold is read where OUT leaves its rail by a tenth of the supply.
 LEAVE = 0.1
@@ -66,26 +64,32 @@ FINE_SPAN = 0.055
 FINE_RATE = 2e6
 FINE_HOLD = 1e-9
 
-# pattern run: a 16-bit word after RESET, bisected to RESOLUTION above the
-# larger static threshold, which is taken as the failing end. The word holds the
-# cases that limit a reduced swing: a lone 1 after six 0s, a lone 0 between
-# 1s, six 1s, then a lone 0 and a last 1, so every decision that follows a
-# one-bit restore is tried in both directions.
+# pattern run: a 16-bit word after RESET. The word holds the cases that limit
+# a reduced swing: a lone 1 after six 0s, a lone 0 between 1s, six 1s, then a
+# lone 0 and a last 1, so every decision that follows a one-bit restore is
+# tried in both directions. The smallest swing is searched to RESOLUTION above
+# the larger static threshold, which is taken as failing (smallest_swing).
 PATTERN = (0, 0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 0, 1)
 PATTERN_BITS = len(PATTERN)
 PATTERN_START = RESET_END + 2e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
-SWING_STEP = 0.020
 RESOLUTION = 0.005
+# The search's first trials: NEAR_FLOOR above the static threshold, where the
+# smallest swing lies at typical (10 to 15 mV above it), then GUESS_ABOVE over
+# the larger ramp reading, near the smallest swing at slow, where a lone
+# bit's decision at small overdrive takes most of a bit, much as it lags a
+# 30 mV/ns ramp.
+NEAR_FLOOR = (2 * RESOLUTION, 3 * RESOLUTION)
+GUESS_ABOVE = 0.020
 
-DECK = """* pyrecv trim session
+DECK = """* pyrecv trim {kind} run
 .include {header}
 .include {netlist}
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include {root}/benches/wire.inc
 .include {root}/cells/receiver.sp
-.param ramp=1 swing={full} t2=1 t1=0 t0=0
+.param swing={full} t2=1 t1=0 t0=0
 
 VDD    vdd    0  {{vdd}}
 VBENCH vbench 0  {{vdd}}
@@ -114,6 +118,15 @@ def code_start(index):
     return FIRST_CODE + index * CODE_PERIOD
 
 
+def fall_start(count):
+    """Start of the fall window of a ramp run over count codes."""
+    return code_start(count)
+
+
+def ramp_stop(count):
+    return fall_start(count) + FAST_EDGE + FALL_HOLD + FALL_RAMP + 1e-9
+
+
 def prime_points():
     """(time, RX level) of RESET and the priming rise and fall that start
     both the ramp run and the static run."""
@@ -121,27 +134,29 @@ def prime_points():
             (PRIME_FALL, FULL_SWING), (PRIME_FALL + FAST_EDGE, 0.0)]
 
 
-def ramp_profile():
-    """(time, RX level) points of the ramp run, which IN high passes to TX."""
+def ramp_profile(codes):
+    """(time, RX level) points of a ramp run over the codes given, which IN
+    high passes to TX."""
     points = prime_points()
-    for index in range(len(CODES)):
+    for index in range(len(codes)):
         rise = code_start(index) + RISE_DELAY
         top = rise + RISE_RAMP
         points += [(rise, 0.0), (top, RISE_TOP), (top + FAST_EDGE, FULL_SWING),
                    (top + FAST_EDGE + RESTART, FULL_SWING), (top + 2 * FAST_EDGE + RESTART, 0.0)]
-    top = FALL_START + FAST_EDGE
-    points += [(FALL_START, 0.0), (top, FULL_SWING), (top + FALL_HOLD, FULL_SWING),
+    start = fall_start(len(codes))
+    top = start + FAST_EDGE
+    points += [(start, 0.0), (top, FULL_SWING), (top + FALL_HOLD, FULL_SWING),
                (top + FALL_HOLD + FALL_RAMP, 0.0)]
     return points
 
 
-def ramp_refreshes():
+def ramp_refreshes(codes):
     """Start times of the refresh pulses of a ramp run, one after each code."""
     return [code_start(index) + RISE_DELAY + RISE_RAMP + FAST_EDGE + REFRESH_AFTER
-            for index in range(len(CODES))]
+            for index in range(len(codes))]
 
 
-def refresh_pwl(starts, high):
+def refresh_pwl(starts, high="{vdd}"):
     """REFRESH: a pulse of REFRESH_WIDTH at each start, at the level high."""
     points = ["0 0"]
     for start in starts:
@@ -150,24 +165,24 @@ def refresh_pwl(starts, high):
     return " ".join(points)
 
 
-def vddi_pwl():
-    """VDDI: the ramp profile in a ramp run, the pattern swing otherwise."""
-    return " ".join(f"{time:.6g} {{ramp*{level:.6g}+(1-ramp)*swing}}" for time, level in ramp_profile())
-
-
-def trim_pwl(bit):
-    """One trim pin: every code in turn in a ramp run, the code's own bit otherwise."""
-    name = f"t{bit}"
-    points = [f"0 {{(ramp*{(CODES[0] >> bit) & 1}+(1-ramp)*{name})*vdd}}"]
-    for index in range(1, len(CODES)):
-        level = (CODES[index] >> bit) & 1
-        if level == (CODES[index - 1] >> bit) & 1:
-            continue
-        change = code_start(index)
-        before = (CODES[index - 1] >> bit) & 1
-        points.append(f"{change:.6g} {{(ramp*{before}+(1-ramp)*{name})*vdd}}")
-        points.append(f"{change + 50e-12:.6g} {{(ramp*{level}+(1-ramp)*{name})*vdd}}")
+def code_pwl(codes, changes, bit):
+    """One trim pin: codes[0] from the start, then codes[i] from changes[i - 1]."""
+    levels = ["{vdd}" if (code >> bit) & 1 else "0" for code in codes]
+    points = [f"0 {levels[0]}"]
+    for index, change in enumerate(changes, 1):
+        if levels[index] != levels[index - 1]:
+            points += [f"{change:.6g} {levels[index - 1]}", f"{change + 50e-12:.6g} {levels[index]}"]
     return " ".join(points)
+
+
+def ramp_trim_pwl(codes, bit):
+    """One trim pin of a ramp run: each code from the start of its window.
+    The fall window keeps the last code."""
+    return code_pwl(codes, [code_start(index) for index in range(1, len(codes))], bit)
+
+
+def points_pwl(points):
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
 # ----------------------------------------------------------------------------
@@ -238,12 +253,7 @@ def fine_refreshes(windows):
 
 def fine_trim_pwl(windows, bit):
     """One trim pin of a static run: each window's code from its begin."""
-    levels = ["{vdd}" if (code >> bit) & 1 else "0" for _, code, _, _ in windows]
-    points = [f"0 {levels[0]}"]
-    for index, (begin, _, _, _) in enumerate(fine_schedule(windows)[1:], 1):
-        if levels[index] != levels[index - 1]:
-            points += [f"{begin:.6g} {levels[index - 1]}", f"{begin + 50e-12:.6g} {levels[index]}"]
-    return " ".join(points)
+    return code_pwl([code for _, code, _, _ in windows], [begin for begin, _, _, _ in fine_schedule(windows)[1:]], bit)
 
 
 def fine_readings(time, rx, out, vdd, windows):
@@ -320,9 +330,8 @@ class Session:
         else:
             raise MeasureError("ngspice ended before the command finished")
         text = "".join(lines)
-        for word in ("rror", "singular matrix", "too small"):
-            if word in text:
-                raise MeasureError(f"ngspice reported a problem: {text.strip()[-400:]}")
+        if ngspice_failures(text):
+            raise MeasureError(f"ngspice reported a problem: {text.strip()[-400:]}")
         return text
 
     def close(self):
@@ -336,8 +345,8 @@ def code_params(code):
     return f"alterparam t2={(code >> 2) & 1}\nalterparam t1={(code >> 1) & 1}\nalterparam t0={code & 1}"
 
 
-def threshold_table(time, rx, out, vdd):
-    """s_rise at every code and the one s_fall, from a ramp run.
+def threshold_table(time, rx, out, vdd, codes):
+    """s_rise at each code read and the one s_fall, from a ramp run.
 
     s_rise is RX where OUT first leaves VSS during the slow rise of a code, if
     OUT was low when the rise began and rose exactly once. s_fall is how far RX
@@ -347,13 +356,13 @@ def threshold_table(time, rx, out, vdd):
     rises, _ = crossings(time, out, LEAVE * vdd, 1)
     falls, _ = crossings(time, out, (1 - LEAVE) * vdd, -1)
     table = {}
-    for index, code in enumerate(CODES):
+    for index, code in enumerate(codes):
         begin = code_start(index) + RISE_DELAY
         end = begin + RISE_RAMP
         inside = rises[(rises > begin) & (rises < end)]
         low = value_at(time, out, begin) < LEAVE * vdd
         table[code] = float(np.interp(inside[0], time, rx)) if low and len(inside) == 1 else None
-    begin = FALL_START + FAST_EDGE + FALL_HOLD
+    begin = fall_start(len(codes)) + FAST_EDGE + FALL_HOLD
     inside = falls[(falls > begin) & (falls < begin + FALL_RAMP)]
     high = value_at(time, out, begin) > (1 - LEAVE) * vdd
     top = float(np.interp(begin, time, rx))
@@ -377,49 +386,108 @@ def best_code(table):
     return max(usable, key=lambda item: (round(item[1], 6), -abs(item[0] - DEFAULT_CODE)))[0]
 
 
-def ramp(session, folder, vdd):
-    session.run("alterparam ramp=1\nreset"
-                f"\ntran 50p {RAMP_STOP:.6g} 0 200p uic\nwrdata ramp.txt v(rx) v(out)")
+def first_codes():
+    """The codes of the first ramp run: the default and its two neighbours."""
+    return [code for code in (DEFAULT_CODE - 1, DEFAULT_CODE, DEFAULT_CODE + 1) if code in CODES]
+
+
+def next_codes(table):
+    """The code to read next, or None once the best code read has both its
+    neighbours read (or none beyond it).
+
+    Trimming the low-side coupling moves s_rise monotonically with the code,
+    and the margin is a concave function of s_rise (the smaller of two
+    concave bounds), so along the codes it rises to a peak or plateau and
+    falls. The best code read is therefore the best of all codes once both
+    its neighbours are read and neither is better, which best_code's tie
+    break keeps nearest the default.
+    """
+    best = best_code(table)
+    for neighbour in (best - 1, best + 1):
+        if neighbour in CODES and neighbour not in table:
+            return [neighbour]
+    return None
+
+
+def choose_code(ramp):
+    """Code with the most margin by the ramp readings, and those readings.
+    ramp(codes) runs one ramp run and returns its threshold table."""
+    table = ramp(first_codes())
+    while True:
+        more = next_codes(table)
+        if more is None:
+            return best_code(table), table
+        fall = table[next(iter(table))][1]
+        table.update({code: (s_rise, fall) for code, (s_rise, _) in ramp(more).items()})
+
+
+def ramp_run(write, folder, vdd, codes):
+    """One ramp run over the codes given, in its own ngspice process."""
+    deck = os.path.join(folder, "ramp.sp")
+    write(deck, "ramp", vddi=points_pwl(ramp_profile(codes)), pattern="0 {vdd}",
+          trims=[ramp_trim_pwl(codes, bit) for bit in (2, 1, 0)], refresh=refresh_pwl(ramp_refreshes(codes)))
+    session = Session(deck, folder, "ramp.log")
+    try:
+        session.run(f"tran 50p {ramp_stop(len(codes)):.6g} 0 200p uic\nwrdata ramp.txt v(rx) v(out)")
+    finally:
+        session.close()
     waves = load_wrdata(os.path.join(folder, "ramp.txt"), ["rx", "out"])
-    return threshold_table(waves["time"], waves["rx"], waves["out"], vdd)
+    return threshold_table(waves["time"], waves["rx"], waves["out"], vdd, codes)
 
 
 def pattern_errors(session, folder, code, swing, vdd, bits):
-    session.run(code_params(code) + f"\nalterparam ramp=0\nalterparam swing={swing:.6g}\nreset"
+    session.run(code_params(code) + f"\nalterparam swing={swing:.6g}\nreset"
                 f"\ntran 20p {PATTERN_STOP:.6g} 0 100p uic\nwrdata pattern.txt v(in) v(out)")
     waves = load_wrdata(os.path.join(folder, "pattern.txt"), ["in", "out"])
     starts = bit_starts(waves["time"], waves["in"], vdd, PATTERN_START, PATTERN_UI, len(bits))
     return count_errors(waves["time"], waves["out"], vdd, starts, bits, PATTERN_UI)
 
 
-def smallest_swing(test, floor, ceiling, step=SWING_STEP, resolution=RESOLUTION):
+def smallest_swing(test, floor, guess, ceiling, resolution=RESOLUTION):
     """Smallest swing that test() passes, to resolution, above floor.
 
     floor, the larger static threshold, is taken as failing. The first trials
-    are one and two resolutions above it, where the search ends at typical,
-    whose smallest swing lies about 10 mV above the static threshold.
-    Otherwise the search steps up until a swing passes, then bisects the
-    last step. Returns None if ceiling fails too.
+    are NEAR_FLOOR above it, where the search ends at typical; if they fail,
+    the next is guess, and from there the search steps up by one, two, four
+    ... resolutions until a swing passes. If the first trial or the guess
+    passed, the search steps down from it the same way until a swing fails.
+    Then it bisects between the highest failing and the lowest passing
+    swing. Returns None if ceiling fails too.
     """
-    for near in (1, 2):
-        high = min(floor + near * resolution, ceiling)
-        if test(high):
-            return high
-        low = high
-    for _ in range(int(np.ceil((ceiling - floor) / step)) + 1):
-        if high >= ceiling:
-            return None
-        low, high = high, min(high + step, ceiling)
-        if test(high):
+    failed = [floor]
+
+    def passes(swing):
+        if test(swing):
+            return True
+        failed.append(swing)
+        return False
+
+    def gap(high):
+        return high - max(swing for swing in failed if swing < high)
+
+    for high in sorted({min(floor + near, ceiling) for near in NEAR_FLOOR}):
+        walk = passes(high)
+        if walk:
             break
     else:
-        return None
-    while high - low > resolution + 1e-9:
-        middle = 0.5 * (low + high)
-        if test(middle):
+        if high >= ceiling:
+            return None
+        high = min(max(guess, high + resolution), ceiling)
+        walk = passes(high)
+        step, ok = resolution, walk
+        while not ok:
+            if high >= ceiling:
+                return None
+            high, step = min(high + step, ceiling), 2 * step
+            ok = passes(high)
+    # a first or guessed trial that passed may lie far above the last failure
+    step = resolution
+    while walk and gap(high) > resolution + 1e-9 and high - step > high - gap(high) and passes(high - step):
+        high, step = high - step, 2 * step
+    while gap(high) > resolution + 1e-9:
+        middle = high - 0.5 * gap(high)
+        if passes(middle):
             high = middle
-        else:
-            low = middle
     return high
 
 
@@ -430,21 +498,21 @@ def print_table(table, what):
         print(f"{what} code {code:03b}: s_rise {text(s_rise)}, s_fall {text(s_fall)}", file=sys.stderr)
 
 
-def search(session, folder, vdd, static):
+def search(session, folder, vdd, ramp, static):
     """Code, static thresholds and smallest swing of one sample.
 
-    The ramp run chooses the code; static(windows) reads the thresholds of
-    the chosen and default codes, and the pattern word is bisected above the
-    larger static threshold of the chosen code.
+    Ramp runs choose the code (ramp(codes) runs one); static(windows) reads
+    the thresholds of the chosen and default codes, and the pattern word is
+    searched above the larger static threshold of the chosen code, first
+    near it, then GUESS_ABOVE over the larger ramp reading.
     """
-    coarse = ramp(session, folder, vdd)
+    code, coarse = choose_code(ramp)
     print_table(coarse, "ramp")
-    code = best_code(coarse)
     table = static_thresholds(static, coarse, code)
     print_table(table, "static")
     bits = list(PATTERN)
     test = lambda swing: pattern_errors(session, folder, code, swing, vdd, bits) == 0
-    swing = smallest_swing(test, max(table[code]), FULL_SWING)
+    swing = smallest_swing(test, max(table[code]), max(coarse[code]) + GUESS_ABOVE, FULL_SWING)
     if swing is None:
         raise MeasureError(f"the pattern word fails at {FULL_SWING} V at code {code:03b}")
     return table, code, swing
@@ -453,9 +521,8 @@ def search(session, folder, vdd, static):
 def static_run(write, folder, vdd, windows):
     """One static run of the windows given, in its own ngspice process."""
     deck = os.path.join(folder, "static.sp")
-    write(deck, vddi=" ".join(f"{time:.6g} {level:.6g}" for time, level in fine_profile(windows)),
-          pattern="0 {vdd}", trims=[fine_trim_pwl(windows, bit) for bit in (2, 1, 0)],
-          refresh=refresh_pwl(fine_refreshes(windows), "{vdd}"))
+    write(deck, "static", vddi=points_pwl(fine_profile(windows)), pattern="0 {vdd}",
+          trims=[fine_trim_pwl(windows, bit) for bit in (2, 1, 0)], refresh=refresh_pwl(fine_refreshes(windows)))
     stop = fine_schedule(windows)[-1][3]
     # A few samples stop with a timestep too small in the driver at a fast
     # edge of RX; they are run again with the steps of the pattern runs.
@@ -474,8 +541,8 @@ def static_run(write, folder, vdd, windows):
 
 
 def pattern_pwl():
-    """IN: held high in a ramp run, the pattern word otherwise."""
-    points = pwl_points(list(PATTERN), PATTERN_START, PATTERN_UI, low="{ramp*vdd}", high="{vdd}")
+    """IN: the pattern word."""
+    points = pwl_points(list(PATTERN), PATTERN_START, PATTERN_UI)
     return " ".join(f"{time} {value}" for time, value in points)
 
 
@@ -492,21 +559,23 @@ def main(argv=None):
         return 2
     root = os.getcwd()
 
-    def write(path, vddi, pattern, trims, refresh):
+    def write(path, kind, vddi, pattern, trims, refresh):
         with open(path, "w") as stream:
-            stream.write(DECK.format(header=header, netlist=netlist, root=root,
+            stream.write(DECK.format(kind=kind, header=header, netlist=netlist, root=root,
                                      pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), full=FULL_SWING,
                                      reset_end=f"{RESET_END:.6g}", reset_edge=f"{RESET_END + 50e-12:.6g}",
                                      vddi=vddi, pattern=pattern, trim2=trims[0], trim1=trims[1], trim0=trims[2],
                                      refresh=refresh))
 
+    # the pattern runs share one ngspice process, whose swing and code
+    # alterparam sets before each run
     deck = os.path.join(folder, "trim.sp")
-    write(deck, vddi_pwl(), pattern_pwl(), [trim_pwl(bit) for bit in (2, 1, 0)],
-          refresh_pwl(ramp_refreshes(), "{ramp*vdd}"))
+    write(deck, "pattern", "0 {swing}", pattern_pwl(), [f"0 {{t{bit}*vdd}}" for bit in (2, 1, 0)], "0 0")
     session = None
     try:
         session = Session(deck, folder)
-        table, code, swing = search(session, folder, vdd, lambda windows: static_run(write, folder, vdd, windows))
+        table, code, swing = search(session, folder, vdd, lambda codes: ramp_run(write, folder, vdd, codes),
+                                    lambda windows: static_run(write, folder, vdd, windows))
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

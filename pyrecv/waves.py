@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -10,6 +11,16 @@ import numpy as np
 
 class MeasureError(Exception):
     """A waveform or figure that cannot be measured."""
+
+
+# lines of an ngspice log or pipe output that void its results
+FAILURE = re.compile(r"\berror\b|\bfatal\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+                     r"unable to open|unable to find|undefined parameter|no such command", re.I)
+
+
+def ngspice_failures(log):
+    """Lines of an ngspice log that void the run."""
+    return [line.strip() for line in log.splitlines() if FAILURE.search(line)]
 
 
 def load_wrdata(path, names):

@@ -17,29 +17,35 @@ def write_wrdata(path, time, columns):
 # ---------------------------------------------------------------------------
 # Trim thresholds, code choice and bisection
 # ---------------------------------------------------------------------------
-def ramp_waves(rise_by_code, s_fall, polarity=1):
-    """RX and OUT of a ramp run with the given thresholds (None: never rises)."""
-    time = np.arange(0, trim.RAMP_STOP, 10e-12)
-    points = trim.ramp_profile()
+ALL = list(trim.CODES)
+
+
+def ramp_waves(rise_by_code, s_fall, polarity=1, codes=ALL):
+    """RX and OUT of a ramp run over codes with the given thresholds (None:
+    never rises)."""
+    time = np.arange(0, trim.ramp_stop(len(codes)), 10e-12)
+    points = trim.ramp_profile(codes)
     rx = np.interp(time, [point[0] for point in points], [point[1] for point in points])
     out = np.zeros_like(time)
-    for index, code in enumerate(trim.CODES):
+    for index, code in enumerate(codes):
         begin = trim.code_start(index) + trim.RISE_DELAY
         end = begin + trim.RISE_RAMP
         if rise_by_code[code] is not None:
             out[(time > begin) & (time <= end) & (rx >= rise_by_code[code])] = VDD
-    top = trim.FALL_START + trim.FAST_EDGE
+    top = trim.fall_start(len(codes)) + trim.FAST_EDGE
     out[(time > top) & (rx > trim.FULL_SWING - s_fall)] = VDD
     out[(time > top) & (time < top + trim.FALL_HOLD)] = VDD
     return time, rx, out if polarity > 0 else VDD - out
 
 
+@pytest.mark.parametrize("codes", [ALL, [3, 4, 5], [5, 4, 3], [2]])
 @pytest.mark.parametrize("step", [0.010, -0.010])
-def test_threshold_table_at_every_code_in_both_orders(step):
+def test_threshold_table_at_every_code_in_both_orders(step, codes):
     rises = {code: 0.110 + step * (code - 4) for code in trim.CODES}
-    time, rx, out = ramp_waves(rises, 0.125)
-    table = trim.threshold_table(time, rx, out, VDD)
-    for code in trim.CODES:
+    time, rx, out = ramp_waves(rises, 0.125, codes=codes)
+    table = trim.threshold_table(time, rx, out, VDD, codes)
+    assert sorted(table) == sorted(codes)
+    for code in codes:
         assert table[code][0] == pytest.approx(rises[code], abs=1.5e-3)
         assert table[code][1] == pytest.approx(0.125, abs=1.5e-3)
 
@@ -48,36 +54,38 @@ def test_threshold_table_rejects_missing_and_inverted_edges():
     rises = {code: 0.1 for code in trim.CODES}
     rises[3] = None
     time, rx, out = ramp_waves(rises, 0.12)
-    table = trim.threshold_table(time, rx, out, VDD)
+    table = trim.threshold_table(time, rx, out, VDD, ALL)
     assert table[3][0] is None and table[2][0] == pytest.approx(0.1, abs=1.5e-3)
     # OUT of the wrong sense: no rise from a low start and no fall from a high one
     time, rx, out = ramp_waves({code: 0.1 for code in trim.CODES}, 0.12, polarity=-1)
-    assert all(value == (None, None) for value in trim.threshold_table(time, rx, out, VDD).values())
+    assert all(value == (None, None) for value in trim.threshold_table(time, rx, out, VDD, ALL).values())
+    # a fall read at the window of another code count is no reading
+    time, rx, out = ramp_waves({code: 0.1 for code in trim.CODES}, 0.12, codes=[3, 4, 5])
+    assert trim.threshold_table(time, rx, out, VDD, [3, 4])[4][1] is None
 
 
-def test_ramp_run_steps_through_every_code_while_rx_is_low():
-    def level(text, ramp):
-        return eval(text.strip("{}"), {"ramp": ramp, "t0": 0, "t1": 1, "t2": 1, "vdd": 1.0, "swing": 0.2})
-    def pin(bit, when, ramp=1):
-        words = trim.trim_pwl(bit).split()
+@pytest.mark.parametrize("codes", [ALL, [3, 4, 5], [6]])
+def test_ramp_run_steps_through_every_code_while_rx_is_low(codes):
+    def pin(bit, when):
+        words = trim.ramp_trim_pwl(codes, bit).split()
         times = [float(word) for word in words[0::2]]
-        values = [level(word, ramp) for word in words[1::2]]
+        values = [1.0 if word == "{vdd}" else 0.0 for word in words[1::2]]
+        assert set(words[1::2]) <= {"{vdd}", "0"}
         return np.interp(when, times, values)
-    profile = trim.ramp_profile()
-    for index, code in enumerate(trim.CODES):
+    profile = trim.ramp_profile(codes)
+    for index, code in enumerate(codes):
         middle = trim.code_start(index) + trim.RISE_DELAY + trim.RISE_RAMP / 2
         assert sum(int(round(pin(bit, middle))) << bit for bit in range(3)) == code
         change = trim.code_start(index) + 25e-12
         assert np.interp(change, [p[0] for p in profile], [p[1] for p in profile]) == 0.0
-    # a pattern run holds the code given by alterparam (110 here) throughout
-    assert [int(round(pin(bit, 60e-9, ramp=0))) for bit in range(3)] == [0, 1, 1]
 
 
-def test_every_code_is_read_after_a_full_swing_fall():
-    times = np.array([point[0] for point in trim.ramp_profile()])
-    levels = np.array([point[1] for point in trim.ramp_profile()])
+@pytest.mark.parametrize("codes", [ALL, [3, 4, 5]])
+def test_every_code_is_read_after_a_full_swing_fall(codes):
+    times = np.array([point[0] for point in trim.ramp_profile(codes)])
+    levels = np.array([point[1] for point in trim.ramp_profile(codes)])
     assert np.all(np.diff(times) >= 0)
-    for index in range(len(trim.CODES)):
+    for index in range(len(codes)):
         rise = trim.code_start(index) + trim.RISE_DELAY
         before = np.arange(trim.RESET_END, rise, 10e-12)
         wave = np.interp(before, times, levels)
@@ -86,6 +94,9 @@ def test_every_code_is_read_after_a_full_swing_fall():
         gap = rise - before[top[-1]]
         assert trim.SETTLE < gap < trim.SETTLE + trim.RISE_DELAY + trim.FAST_EDGE + 1e-12
         assert np.all(wave[top[-1] + 30:] == 0.0)
+    # the fall window follows the last code and ends before the run does
+    assert times[-1] < trim.ramp_stop(len(codes))
+    assert levels[-1] == 0.0 and times[-1] - times[-2] == pytest.approx(trim.FALL_RAMP)
 
 
 def test_margin_is_the_smaller_of_both_bounds():
@@ -105,31 +116,97 @@ def test_best_code_and_tie_break():
         trim.best_code({code: (None, 0.1) for code in range(8)})
 
 
-@pytest.mark.parametrize("edge, floor", [(0.137, 0.120), (0.121, 0.120), (0.128, 0.120), (0.171, 0.120)])
-def test_search_steps_up_and_bisects_to_the_resolution(edge, floor):
+@pytest.mark.parametrize("s_fall", [0.080, 0.095, 0.110, 0.125, 0.140, 0.175])
+@pytest.mark.parametrize("step", [0.006, -0.006])
+def test_code_choice_reads_neighbours_until_none_is_better(step, s_fall):
+    """The search reads the default code and its neighbours, then one code
+    further at a time, and ends on the code best_code picks from all eight."""
+    rises = {code: 0.105 - step * (code - trim.DEFAULT_CODE) for code in trim.CODES}
+    runs = []
+    def ramp(codes):
+        runs.append(list(codes))
+        return {code: (rises[code], s_fall) for code in codes}
+    code, table = trim.choose_code(ramp)
+    everything = {code: (rises[code], s_fall) for code in trim.CODES}
+    assert code == trim.best_code(everything)
+    assert runs[0] == [trim.DEFAULT_CODE - 1, trim.DEFAULT_CODE, trim.DEFAULT_CODE + 1]
+    assert all(len(run) == 1 for run in runs[1:])
+    assert code - 1 in table or code == 0
+    assert code + 1 in table or code == 7
+    assert table[code] == everything[code]
+
+
+def test_code_choice_far_from_the_default_and_without_readings():
+    # s_rise under s_fall at every code: the margin grows with s_rise, and
+    # the search climbs one code a run up to code 111
+    rises = {code: 0.050 + 0.008 * code for code in trim.CODES}
+    runs = []
+    def ramp(codes):
+        runs.append(list(codes))
+        return {code: (rises[code], 0.110) for code in codes}
+    code, table = trim.choose_code(ramp)
+    assert code == 7 and runs == [[3, 4, 5], [6], [7]]
+    # the same from the other side, down to code 000
+    code, table = trim.choose_code(lambda codes: {code: (rises[7 - code], 0.110) for code in codes})
+    assert code == 0 and sorted(table) == [0, 1, 2, 3, 4, 5]
+    # the larger threshold is s_fall at every code, so all codes tie
+    runs.clear()
+    code, table = trim.choose_code(lambda codes: runs.append(codes) or {code: (rises[code], 0.200) for code in codes})
+    assert code == trim.DEFAULT_CODE and len(runs) == 1
+    # the first run gives no fall: no code has both thresholds
+    with pytest.raises(MeasureError):
+        trim.choose_code(lambda codes: {code: (0.1, None) for code in codes})
+    # a missing s_rise at the default code moves the search to a neighbour
+    code, table = trim.choose_code(
+        lambda codes: {code: (None if code == trim.DEFAULT_CODE else 0.100, 0.120) for code in codes})
+    assert code in (trim.DEFAULT_CODE - 1, trim.DEFAULT_CODE + 1)
+
+
+def search_calls(edge, floor, guess):
     calls = []
     def passes(swing):
         calls.append(swing)
         return swing >= edge
-    found = trim.smallest_swing(passes, floor, trim.FULL_SWING)
+    return trim.smallest_swing(passes, floor, guess, trim.FULL_SWING), calls
+
+
+@pytest.mark.parametrize("edge", [0.121, 0.128, 0.137, 0.171, 0.188, 0.192, 0.206, 0.263])
+@pytest.mark.parametrize("guess", [0.150, 0.190, 0.230])
+def test_search_finds_the_edge_to_the_resolution(edge, guess):
+    floor = 0.120
+    found, calls = search_calls(edge, floor, guess)
     assert edge <= found <= edge + trim.RESOLUTION + 1e-9
-    assert all(swing > floor for swing in calls)
-    assert calls[0] == pytest.approx(floor + trim.RESOLUTION)
-    # an edge within two resolutions of the floor ends the search there
-    if edge <= floor + trim.RESOLUTION:
-        assert len(calls) == 1
-    elif edge <= floor + 2 * trim.RESOLUTION:
-        assert calls == pytest.approx([floor + trim.RESOLUTION, floor + 2 * trim.RESOLUTION])
-    else:
-        steps = np.ceil((edge - floor - 2 * trim.RESOLUTION) / trim.SWING_STEP - 1e-9)
-        halvings = np.ceil(np.log2(trim.SWING_STEP / trim.RESOLUTION))
-        assert len(calls) <= 2 + steps + halvings
+    assert all(floor < swing <= trim.FULL_SWING for swing in calls)
+    assert calls[0] == pytest.approx(floor + trim.NEAR_FLOOR[0])
+    # a swing that passed lies above every swing that failed
+    assert min(s for s in calls if s >= edge) > max([floor] + [s for s in calls if s < edge])
+    assert len(calls) <= 12
+    # no swing is run twice
+    assert len(set(np.round(calls, 9))) == len(calls)
+
+
+def test_search_ends_in_two_runs_near_the_floor_and_four_near_the_guess():
+    # typical: the edge lies within 15 mV of the floor
+    for edge in (0.123, 0.127, 0.133):
+        found, calls = search_calls(edge, 0.120, 0.160)
+        assert len(calls) == 2 and edge <= found <= edge + trim.RESOLUTION
+    # slow: the edge lies within one resolution under the guess
+    found, calls = search_calls(0.187, 0.130, 0.190)
+    assert calls == pytest.approx([0.140, 0.145, 0.190, 0.185]) and found == pytest.approx(0.190)
+    # a guess under the trials near the floor steps on from them
+    found, calls = search_calls(0.149, 0.120, 0.050)
+    assert calls[:3] == pytest.approx([0.130, 0.135, 0.140]) and 0.149 <= found <= 0.154 + 1e-9
 
 
 def test_search_fails_when_the_full_swing_fails():
     calls = []
-    assert trim.smallest_swing(lambda swing: calls.append(swing) or False, 0.3, trim.FULL_SWING) is None
+    assert trim.smallest_swing(lambda swing: calls.append(swing) or False, 0.3, 0.32, trim.FULL_SWING) is None
     assert max(calls) == pytest.approx(trim.FULL_SWING)
+    # the guess above the full swing is tried at the full swing
+    calls.clear()
+    assert trim.smallest_swing(lambda swing: calls.append(swing) or swing >= 0.35, 0.2, 0.5, trim.FULL_SWING) \
+        == pytest.approx(trim.FULL_SWING)
+    assert calls[2] == pytest.approx(trim.FULL_SWING)
 
 
 # ---------------------------------------------------------------------------
@@ -364,27 +441,32 @@ def test_autozero_opening_is_where_the_gate_reaches_the_net():
 
 
 def test_search_chains_the_ramp_the_static_run_and_the_pattern(monkeypatch):
-    coarse = {code: (0.100 + 0.005 * code, 0.120) for code in trim.CODES}
-    monkeypatch.setattr(trim, "ramp", lambda session, folder, vdd: coarse)
+    coarse = {code: (0.100 + 0.005 * code, 0.150) for code in trim.CODES}
+    ramps = []
+    def ramp(codes):
+        ramps.append(list(codes))
+        return {code: coarse[code] for code in codes}
     code = trim.best_code(coarse)
     runs = []
     def static(windows):
         runs.append(windows)
-        # static readings 20 mV under the ramp readings
-        return [(coarse[which][0] if kind == "rise" else coarse[which][1]) - 0.020
+        # static readings 30 mV under the ramp readings
+        return [(coarse[which][0] if kind == "rise" else coarse[which][1]) - 0.030
                 for kind, which, _, _ in windows]
     tried = []
     def errors(session, folder, which, swing, vdd, bits):
         tried.append((which, swing))
-        return 0 if swing >= 0.150 else 3
+        return 0 if swing >= 0.168 else 3
     monkeypatch.setattr(trim, "pattern_errors", errors)
-    table, found, swing = trim.search(None, "unused", VDD, static)
-    assert found == code and len(runs) == 1
-    assert table[code] == pytest.approx((coarse[code][0] - 0.020, 0.100))
-    # the pattern search starts one resolution above the larger static threshold
-    assert tried[0][1] == pytest.approx(max(table[code]) + trim.RESOLUTION)
+    table, found, swing = trim.search(None, "unused", VDD, ramp, static)
+    assert found == code and len(runs) == 1 and ramps[0] == trim.first_codes()
+    assert table[code] == pytest.approx((coarse[code][0] - 0.030, 0.120))
+    # the pattern search tries NEAR_FLOOR over the larger static threshold,
+    # then GUESS_ABOVE over the larger ramp reading of the chosen code
+    assert [entry[1] for entry in tried[:3]] == pytest.approx(
+        [max(table[code]) + near for near in trim.NEAR_FLOOR] + [max(coarse[code]) + trim.GUESS_ABOVE])
     assert all(entry[0] == code for entry in tried)
-    assert 0.150 <= swing <= 0.150 + trim.RESOLUTION + 1e-9
+    assert 0.168 <= swing <= 0.168 + trim.RESOLUTION + 1e-9
 
 
 # ---------------------------------------------------------------------------
@@ -532,12 +614,12 @@ def test_every_refresh_pulse_sits_in_a_full_swing_hold():
             # the fall to rest follows
             after = start + trim.REFRESH_WIDTH + trim.REFRESH_CLEAR + trim.FAST_EDGE
             assert float(np.interp(after, times, levels)) == pytest.approx(0.0)
-    check(trim.ramp_profile(), trim.ramp_refreshes(), len(trim.CODES))
+    check(trim.ramp_profile(ALL), trim.ramp_refreshes(ALL), len(trim.CODES))
+    check(trim.ramp_profile([3, 4, 5]), trim.ramp_refreshes([3, 4, 5]), 3)
     check(trim.fine_profile(WINDOWS), trim.fine_refreshes(WINDOWS), 2)
-    # the pulses of a ramp run are held low in a pattern run
-    words = trim.refresh_pwl(trim.ramp_refreshes(), "{ramp*vdd}").split()
-    assert set(words[1::2]) == {"0", "{ramp*vdd}"}
-    assert len(words) // 2 == 1 + 4 * len(trim.CODES)
+    words = trim.refresh_pwl(trim.ramp_refreshes([3, 4, 5])).split()
+    assert set(words[1::2]) == {"0", "{vdd}"}
+    assert len(words) // 2 == 1 + 4 * 3
 
 
 def test_static_run_is_repeated_once_with_shorter_steps(monkeypatch, tmp_path):
@@ -567,3 +649,34 @@ def test_static_run_is_repeated_once_with_shorter_steps(monkeypatch, tmp_path):
     with pytest.raises(MeasureError):
         trim.static_run(write, str(tmp_path), VDD, WINDOWS)
     assert len(commands) == 1
+
+
+def test_session_fails_on_an_ngspice_failure_line(monkeypatch, tmp_path):
+    """Session.run returns ngspice's answer, and raises where the answer
+    holds a line that voids the run."""
+    answers = {2: "No. of Data Rows : 1239\n", 3: "Simulation interrupted due to error!\n"}
+    class Pipe:
+        def __init__(self):
+            self.lines = []
+        def write(self, text):
+            for line in text.splitlines():
+                if line.startswith("echo pyrecv_done_"):
+                    count = int(line.rsplit("_", 1)[1])
+                    self.lines += [answers.get(count, ""), f"{line[5:]}\n"]
+        def flush(self):
+            pass
+    class Process:
+        def __init__(self, command, **kwargs):
+            self.stdin = Pipe()
+            self.stdout = self
+        def __iter__(self):
+            while self.stdin.lines:
+                yield self.stdin.lines.pop(0)
+        def wait(self):
+            pass
+    monkeypatch.setattr(trim.subprocess, "Popen", Process)
+    session = trim.Session("deck.sp", str(tmp_path))
+    assert "1239" in session.run("tran 20p 48n")
+    with pytest.raises(MeasureError):
+        session.run("tran 20p 48n")
+    session.close()

@@ -171,11 +171,16 @@ Besides the rows of the specification, `signoff/pyrecv.toml` holds rows of
 the project's own: among them `bit_errors_crossing`, the lane at fast
 transistors, 1.32 V and 85 C with VDDI at 0.25 V and the resistors,
 capacitors and wire at their worst case (`pyrecv/lane_passives.py` swaps the
-kit's passive sections). The trim search reads each threshold statically:
-a fast ramp over all eight codes chooses the code, and a second run reads
-s_rise and s_fall of the chosen and the default code on ramps of 5 mV/ns
-from 60 mV below the fast reading, so that a held input step below the
-printed threshold does not flip OUT.
+kit's passive sections). The trim search (`pyrecv/trim.py`) reads each
+threshold statically. A run of 30 mV/ns ramps reads the default code and its
+two neighbours, and one more code is read at a time while a neighbour of the
+best code read is better; since the trim moves s_rise monotonically and the
+margin is concave in s_rise, that ends on the best of the eight codes. A
+second run reads s_rise and s_fall of the chosen and the default code on
+ramps of 2 mV/ns from 50 mV below the fast reading, so that a held input step
+below the printed threshold does not flip OUT. The smallest swing is then
+searched on a 16-bit word to 5 mV, from 10 and 15 mV above the larger static
+threshold, then from 20 mV above the larger fast reading.
 
 The sender must hold IN low from before RESET falls until the first clock edge
 after it, and drive the lane only in cycles in which it sampled READY high.
