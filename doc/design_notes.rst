@@ -860,6 +860,62 @@ the ramp run (43 s against 36 s for the ramp run), the static run (about
 threshold and takes two to seven pattern runs of about 11 s each instead of
 one or two. The trim, 60 samples, took 9093 s of the 14538 s. Trapezoidal
 integration did not shorten the ramp, static or pattern runs on this
-machine. The budget is not met; the trim search needs a cheaper code choice
-(the ramp run over eight codes is the largest single run) and fewer pattern
-runs before the next CI.
+machine. Design note 27 cuts the search.
+
+
+27. CPU time of the trim search
+===============================
+
+A slow sample of the search of design note 26 took 145 to 148 s of CPU
+(``signoff sim signoff/pyrecv.toml trim --corner slow --samples 2``): 50 s
+for the ramp run over the eight codes (184 ns), about 20 s for the static run
+and seven pattern runs of about 10.5 s, since the smallest swing at slow lies
+about 60 mV above the larger static threshold, where the search began with
+5 mV trials and then 20 mV steps. The ngspice account of one pattern run
+(``rusage all``) gave 1240 accepted time points, 5432 iterations and 849
+equations, with 12.8 of its 14.0 s spent loading the device models, so a run
+costs in proportion to the time it simulates.
+
+Two changes were made, and neither changes a figure beyond the 5 mV
+resolution of the swing search:
+
+- The ramp runs read the default code and its two neighbours (93 ns), then
+  one more code at a time while a neighbour of the best code read is better.
+  s_rise falls monotonically with the code (2 to 6 mV a code in the ramp
+  readings) and the margin is the smaller of two concave functions of
+  s_rise, so this ends on the code that ``best_code`` picks from all eight.
+  On four tt and two slow samples the code (100), the ramp reading of code
+  100 (within 0.1 mV) and the static thresholds (within 0.4 mV) were those of
+  the eight-code run.
+- The swing search tries 10 and 15 mV above the larger static threshold,
+  where the edge lay at tt (between them on those four samples),
+  then 20 mV above the larger ramp reading, near the edge at slow (ramp
+  readings of 166.6 and 170.4 mV, smallest swings of 186.2 and 189.4 mV), and walks or
+  bisects from there to 5 mV. The tt samples took two pattern runs and the
+  slow ones four.
+
+In the clean-clone CI run of commit 23d0126 on 25 December 2026 (``.ci/run``,
+schematic with the trim array extracted, verdict SIGNOFF OPEN) the search
+took 47 to 71 s a sample at tt and 66 to 140 s at slow, 4673 s for the 60
+samples against 9093 s before, with 2 pattern runs a sample at tt and 4.7 on
+average at slow. Three slow samples climbed past the default code (two to
+101 and one to 110), where the ramp reading of s_rise at code 100 was at
+or above that of s_fall. The figures
+are those of the run of 39425e8 within the search's resolution: hysteresis
+86.5 to 108.4 mV at tt and 103.1 to 127.1 mV at slow, and a smallest swing
+of 112.8 to 130.9 mV at tt and 176.4 to 192.1 mV at slow, where 28 of 30
+samples are over 180 mV (27 before; the samples nearest the limit moved
+within the 5 mV resolution).
+
+``make test`` took 9871 s of user CPU (2635 s wall, four signoff jobs),
+against 14538 s before and the 6000 s budget, which is still not met. One
+``signoff sim`` run of each bench on this machine, some of them beside
+others, gave the rest of the CPU time: the sequence bench 1094 s at slow
+(four corners in CI), the lane 259 s at tt (four corners), the lane at
+1 Gb/s 122 s, the idle bench 132 s at fast (run twice, once for the planted
+fault), the crossing bench 203 s, the autozero bench 44 s and the bias bench
+29 s at tt (four corners each). The sequence bench and the 60 trim samples
+take about 9000 s of the 9871 s. The budget was met at 4830 s on the machine
+of design note 22, which ran equal work in about 1/1.75 of the CPU time. On a
+2-core machine the same work takes about 5000 s of wall time, inside CI's two
+hours. The row ``ci_cpu_time`` in the pending list holds the miss.
