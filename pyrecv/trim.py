@@ -75,13 +75,18 @@ PATTERN_START = RESET_END + 2e-9
 PATTERN_UI = 2e-9
 PATTERN_STOP = PATTERN_START + (PATTERN_BITS + 1) * PATTERN_UI
 RESOLUTION = 0.005
-# The search's first trials: NEAR_FLOOR above the static threshold, where the
-# smallest swing lies at typical (10 to 15 mV above it), then GUESS_ABOVE over
-# the larger ramp reading, near the smallest swing at slow, where a lone
-# bit's decision at small overdrive takes most of a bit, much as it lags a
-# 30 mV/ns ramp.
+# Where the smallest swing lies depends on how fast the receiver decides at
+# small overdrive, which the 30 mV/ns ramps show as their reading's lag over
+# the static threshold. Where the larger ramp reading lies at most SLOW_LAG
+# over the larger static threshold (26 to 28 mV at tt, 38 to 42 mV at slow
+# in the CI run of commit 23d0126), the decision of a lone bit ends within
+# the bit, and the smallest swing lies 10 to 15 mV over the static threshold:
+# the search tries NEAR_FLOOR above it first. Otherwise the decision runs
+# into the next bit, the smallest swing lies 10 to 20 mV over the ramp
+# reading, and the search tries GUESS_ABOVE over it first.
 NEAR_FLOOR = (2 * RESOLUTION, 3 * RESOLUTION)
-GUESS_ABOVE = 0.020
+SLOW_LAG = 0.033
+GUESS_ABOVE = 0.015
 
 DECK = """* pyrecv trim {kind} run
 .include {header}
@@ -443,13 +448,13 @@ def pattern_errors(session, folder, code, swing, vdd, bits):
     return count_errors(waves["time"], waves["out"], vdd, starts, bits, PATTERN_UI)
 
 
-def smallest_swing(test, floor, guess, ceiling, resolution=RESOLUTION):
+def smallest_swing(test, floor, guess, ceiling, near=NEAR_FLOOR, resolution=RESOLUTION):
     """Smallest swing that test() passes, to resolution, above floor.
 
     floor, the larger static threshold, is taken as failing. The first trials
-    are NEAR_FLOOR above it, where the search ends at typical; if they fail,
-    the next is guess, and from there the search steps up by one, two, four
-    ... resolutions until a swing passes. If the first trial or the guess
+    are near (offsets) above it; if they fail, or near is empty, the next is
+    guess, and from there the search steps up by one, two, four ...
+    resolutions until a swing passes. If the first trial or the guess
     passed, the search steps down from it the same way until a swing fails.
     Then it bisects between the highest failing and the lowest passing
     swing. Returns None if ceiling fails too.
@@ -465,11 +470,12 @@ def smallest_swing(test, floor, guess, ceiling, resolution=RESOLUTION):
     def gap(high):
         return high - max(swing for swing in failed if swing < high)
 
-    for high in sorted({min(floor + near, ceiling) for near in NEAR_FLOOR}):
+    high, walk = floor, False
+    for high in sorted({min(floor + offset, ceiling) for offset in near}):
         walk = passes(high)
         if walk:
             break
-    else:
+    if not walk:
         if high >= ceiling:
             return None
         high = min(max(guess, high + resolution), ceiling)
@@ -504,7 +510,8 @@ def search(session, folder, vdd, ramp, static):
     Ramp runs choose the code (ramp(codes) runs one); static(windows) reads
     the thresholds of the chosen and default codes, and the pattern word is
     searched above the larger static threshold of the chosen code, first
-    near it, then GUESS_ABOVE over the larger ramp reading.
+    near it, or first GUESS_ABOVE over the larger ramp reading where that
+    lags the static threshold by more than SLOW_LAG.
     """
     code, coarse = choose_code(ramp)
     print_table(coarse, "ramp")
@@ -512,7 +519,9 @@ def search(session, folder, vdd, ramp, static):
     print_table(table, "static")
     bits = list(PATTERN)
     test = lambda swing: pattern_errors(session, folder, code, swing, vdd, bits) == 0
-    swing = smallest_swing(test, max(table[code]), max(coarse[code]) + GUESS_ABOVE, FULL_SWING)
+    floor, reading = max(table[code]), max(coarse[code])
+    near = NEAR_FLOOR if reading - floor <= SLOW_LAG else ()
+    swing = smallest_swing(test, floor, reading + GUESS_ABOVE, FULL_SWING, near)
     if swing is None:
         raise MeasureError(f"the pattern word fails at {FULL_SWING} V at code {code:03b}")
     return table, code, swing

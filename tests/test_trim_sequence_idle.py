@@ -185,17 +185,38 @@ def test_search_finds_the_edge_to_the_resolution(edge, guess):
     assert len(set(np.round(calls, 9))) == len(calls)
 
 
-def test_search_ends_in_two_runs_near_the_floor_and_four_near_the_guess():
+def test_search_ends_in_two_runs_near_the_floor_or_the_guess():
     # typical: the edge lies within 15 mV of the floor
     for edge in (0.123, 0.127, 0.133):
         found, calls = search_calls(edge, 0.120, 0.160)
         assert len(calls) == 2 and edge <= found <= edge + trim.RESOLUTION
-    # slow: the edge lies within one resolution under the guess
-    found, calls = search_calls(0.187, 0.130, 0.190)
-    assert calls == pytest.approx([0.140, 0.145, 0.190, 0.185]) and found == pytest.approx(0.190)
-    # a guess under the trials near the floor steps on from them
+    # slow: the search starts at the guess, and the edge lies within one
+    # resolution of it on either side
+    for edge, tried in ((0.187, [0.190, 0.185]), (0.193, [0.190, 0.195])):
+        calls = []
+        found = trim.smallest_swing(lambda swing: calls.append(swing) or swing >= edge, 0.130, 0.190,
+                                    trim.FULL_SWING, near=())
+        assert calls == pytest.approx(tried) and edge <= found <= edge + trim.RESOLUTION
+    # with the trials near the floor, a guess under them steps on from them
     found, calls = search_calls(0.149, 0.120, 0.050)
     assert calls[:3] == pytest.approx([0.130, 0.135, 0.140]) and 0.149 <= found <= 0.154 + 1e-9
+    # without them, a guess under the floor starts one resolution above it
+    calls = []
+    found = trim.smallest_swing(lambda swing: calls.append(swing) or swing >= 0.131, 0.120, 0.050,
+                                trim.FULL_SWING, near=())
+    assert calls[0] == pytest.approx(0.125) and 0.131 <= found <= 0.136 + 1e-9
+
+
+@pytest.mark.parametrize("edge", [0.121, 0.171, 0.188, 0.263, 0.349])
+@pytest.mark.parametrize("guess", [0.150, 0.190, 0.230])
+def test_search_from_the_guess_finds_the_edge(edge, guess):
+    calls = []
+    found = trim.smallest_swing(lambda swing: calls.append(swing) or swing >= edge, 0.120, guess,
+                                trim.FULL_SWING, near=())
+    assert edge <= found <= edge + trim.RESOLUTION + 1e-9
+    assert calls[0] == pytest.approx(guess)
+    assert min(s for s in calls if s >= edge) > max([0.120] + [s for s in calls if s < edge])
+    assert len(set(np.round(calls, 9))) == len(calls) <= 12
 
 
 def test_search_fails_when_the_full_swing_fails():
@@ -440,7 +461,8 @@ def test_autozero_opening_is_where_the_gate_reaches_the_net():
     assert residual[0] == pytest.approx(0.4 + 0.1 * 7 / 13 - 0.44, abs=1e-4)
 
 
-def test_search_chains_the_ramp_the_static_run_and_the_pattern(monkeypatch):
+@pytest.mark.parametrize("lag, edge", [(0.030, 0.168), (0.040, 0.212)])
+def test_search_chains_the_ramp_the_static_run_and_the_pattern(monkeypatch, lag, edge):
     coarse = {code: (0.100 + 0.005 * code, 0.150) for code in trim.CODES}
     ramps = []
     def ramp(codes):
@@ -450,23 +472,25 @@ def test_search_chains_the_ramp_the_static_run_and_the_pattern(monkeypatch):
     runs = []
     def static(windows):
         runs.append(windows)
-        # static readings 30 mV under the ramp readings
-        return [(coarse[which][0] if kind == "rise" else coarse[which][1]) - 0.030
+        # static readings lag under the ramp readings
+        return [(coarse[which][0] if kind == "rise" else coarse[which][1]) - lag
                 for kind, which, _, _ in windows]
     tried = []
     def errors(session, folder, which, swing, vdd, bits):
         tried.append((which, swing))
-        return 0 if swing >= 0.168 else 3
+        return 0 if swing >= edge else 3
     monkeypatch.setattr(trim, "pattern_errors", errors)
     table, found, swing = trim.search(None, "unused", VDD, ramp, static)
     assert found == code and len(runs) == 1 and ramps[0] == trim.first_codes()
-    assert table[code] == pytest.approx((coarse[code][0] - 0.030, 0.120))
-    # the pattern search tries NEAR_FLOOR over the larger static threshold,
-    # then GUESS_ABOVE over the larger ramp reading of the chosen code
-    assert [entry[1] for entry in tried[:3]] == pytest.approx(
-        [max(table[code]) + near for near in trim.NEAR_FLOOR] + [max(coarse[code]) + trim.GUESS_ABOVE])
+    assert table[code] == pytest.approx((coarse[code][0] - lag, 0.150 - lag))
+    # a lag up to SLOW_LAG: the search tries NEAR_FLOOR over the larger
+    # static threshold, then GUESS_ABOVE over the larger ramp reading of the
+    # chosen code; a longer lag: the guess first
+    guess = max(coarse[code]) + trim.GUESS_ABOVE
+    first = [max(table[code]) + near for near in trim.NEAR_FLOOR] + [guess] if lag <= trim.SLOW_LAG else [guess]
+    assert [entry[1] for entry in tried[:len(first)]] == pytest.approx(first)
     assert all(entry[0] == code for entry in tried)
-    assert 0.168 <= swing <= 0.168 + trim.RESOLUTION + 1e-9
+    assert edge <= swing <= edge + trim.RESOLUTION + 1e-9
 
 
 # ---------------------------------------------------------------------------
