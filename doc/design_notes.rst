@@ -874,48 +874,57 @@ about 60 mV above the larger static threshold, where the search began with
 5 mV trials and then 20 mV steps. The ngspice account of one pattern run
 (``rusage all``) gave 1240 accepted time points, 5432 iterations and 849
 equations, with 12.8 of its 14.0 s spent loading the device models, so a run
-costs in proportion to the time it simulates.
+costs in proportion to the time it simulates. Each change below left every
+figure within the 5 mV resolution of the swing search.
 
-Two changes were made, and neither changes a figure beyond the 5 mV
-resolution of the swing search:
-
-- The ramp runs read the default code and its two neighbours (93 ns), then
-  one more code at a time while a neighbour of the best code read is better.
+- Attempt 1, fewer codes and a swing search that starts near the edge. The
+  ramp runs read the default code and its two neighbours (93 ns), then one
+  more code at a time while a neighbour of the best code read is better.
   s_rise falls monotonically with the code (2 to 6 mV a code in the ramp
   readings) and the margin is the smaller of two concave functions of
   s_rise, so this ends on the code that ``best_code`` picks from all eight.
   On four tt and two slow samples the code (100), the ramp reading of code
-  100 (within 0.1 mV) and the static thresholds (within 0.4 mV) were those of
-  the eight-code run.
-- The swing search tries 10 and 15 mV above the larger static threshold,
-  where the edge lay at tt (between them on those four samples),
-  then 20 mV above the larger ramp reading, near the edge at slow (ramp
-  readings of 166.6 and 170.4 mV, smallest swings of 186.2 and 189.4 mV), and walks or
-  bisects from there to 5 mV. The tt samples took two pattern runs and the
-  slow ones four.
+  100 (within 0.1 mV) and the static thresholds (within 0.4 mV) were those
+  of the eight-code run. The swing search tries 10 and 15 mV above the
+  larger static threshold, where the edge lay at tt (between them on those
+  four samples), then 20 mV above the larger ramp reading, near the edge at
+  slow, and walks or bisects from there to 5 mV. In the clean-clone CI run
+  of commit 23d0126 on 25 December 2026 (``.ci/run``, schematic with the
+  trim array extracted, verdict SIGNOFF OPEN) the search took 47 to 71 s a
+  sample at tt and 66 to 140 s at slow, 4673 s for the 60 samples against
+  9093 s before, with two pattern runs a sample at tt and 4.7 on average at
+  slow, and ``make test`` took 9871 s of user CPU (2635 s wall).
+- Attempt 2, the first trial set by the ramp's lag. In that run the larger
+  ramp reading lay 26 to 28 mV over the larger static threshold at tt and
+  38 to 42 mV at slow, and the smallest swing lay 10 to 15 mV over the
+  static threshold at tt and 10 to 20 mV over the ramp reading at slow: the
+  lag shows how long the decision takes at small overdrive, and at slow that
+  decision runs into the next bit. Where the lag is over 33 mV the search
+  now starts 15 mV over the ramp reading and skips the trials near the
+  static threshold. In the clean-clone CI run of commit 39135a9 on
+  25 December 2026 (verdict SIGNOFF OPEN) every figure was that of the run
+  of 23d0126, the slow samples took two pattern runs each (60 against 140),
+  and the search took 53 to 93 s a sample at tt and 54 to 98 s at slow,
+  4180 s for the 60 samples. The tt samples did the same work as in the run
+  before and took 2102 s against 1768 s, so the machine ran about 19% slower
+  during this run; ``make test`` took 9879 s of user CPU (2699 s wall).
 
-In the clean-clone CI run of commit 23d0126 on 25 December 2026 (``.ci/run``,
-schematic with the trim array extracted, verdict SIGNOFF OPEN) the search
-took 47 to 71 s a sample at tt and 66 to 140 s at slow, 4673 s for the 60
-samples against 9093 s before, with 2 pattern runs a sample at tt and 4.7 on
-average at slow. Three slow samples climbed past the default code (two to
-101 and one to 110), where the ramp reading of s_rise at code 100 was at
-or above that of s_fall. The figures
-are those of the run of 39425e8 within the search's resolution: hysteresis
-86.5 to 108.4 mV at tt and 103.1 to 127.1 mV at slow, and a smallest swing
-of 112.8 to 130.9 mV at tt and 176.4 to 192.1 mV at slow, where 28 of 30
-samples are over 180 mV (27 before; the samples nearest the limit moved
-within the 5 mV resolution).
+In both runs three slow samples climbed past the default code (two to 101
+and one to 110), where the ramp reading of s_rise at code 100 was at or
+above that of s_fall. Hysteresis is 86.5 to 108.4 mV at tt and 103.1 to
+127.1 mV at slow, and the smallest swing 112.8 to 130.9 mV at tt and 176.4
+to 192.1 mV at slow, where 28 of 30 samples are over 180 mV (27 in the run
+of 39425e8; the samples nearest the limit moved within the 5 mV
+resolution).
 
-``make test`` took 9871 s of user CPU (2635 s wall, four signoff jobs),
-against 14538 s before and the 6000 s budget, which is still not met. One
-``signoff sim`` run of each bench on this machine, some of them beside
-others, gave the rest of the CPU time: the sequence bench 1094 s at slow
-(four corners in CI), the lane 259 s at tt (four corners), the lane at
-1 Gb/s 122 s, the idle bench 132 s at fast (run twice, once for the planted
-fault), the crossing bench 203 s, the autozero bench 44 s and the bias bench
-29 s at tt (four corners each). The sequence bench and the 60 trim samples
-take about 9000 s of the 9871 s. The budget was met at 4830 s on the machine
-of design note 22, which ran equal work in about 1/1.75 of the CPU time. On a
-2-core machine the same work takes about 5000 s of wall time, inside CI's two
-hours. The row ``ci_cpu_time`` in the pending list holds the miss.
+The 6000 s budget is still not met. One ``signoff sim`` run of each bench
+on this machine, some of them beside others, gave the rest of the CPU time:
+the sequence bench 1103 s at tt and 1094 s at slow (four corners in CI), the
+lane 259 s at tt (four corners), the lane at 1 Gb/s 122 s, the idle bench
+132 s at fast (run twice, once for the planted fault), the crossing bench
+203 s, the autozero bench 44 s and the bias bench 29 s at tt (four corners
+each). The sequence bench and the 60 trim samples take about 8600 s of the
+9879 s. The budget was met at 4830 s on the machine of design note 22, which
+ran equal work in about 1/1.75 of the CPU time. On a 2-core machine the same
+work takes about 5000 s of wall time, inside CI's two hours. The row
+``ci_cpu_time`` in the pending list holds the miss.
