@@ -76,8 +76,9 @@ def main(argv=None):
         log = done.stdout + done.stderr
         with open(os.path.join(folder, "ngspice.log"), "w") as stream:
             stream.write(log)
-        if done.returncode != 0 or ngspice_failures(log):
-            raise MeasureError(f"ngspice failed (exit {done.returncode}): {'; '.join(ngspice_failures(log)[:2])}")
+        failed = ngspice_failures(log)
+        if done.returncode != 0 or failed:
+            raise MeasureError(f"ngspice failed (exit {done.returncode}): {'; '.join(failed[:2])}")
         # the error count is always measured; a lane that loses edges has no
         # delay or restore, which figures() names on stderr
         figures(os.path.join(folder, WAVES), prbs7(200), 55e-9, 2e-9, True)

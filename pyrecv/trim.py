@@ -346,6 +346,15 @@ class Session:
         self.log.close()
 
 
+def run_alone(deck, folder, log, command):
+    """Run command on deck in an ngspice process of its own, logged to log."""
+    session = Session(deck, folder, log)
+    try:
+        session.run(command)
+    finally:
+        session.close()
+
+
 def code_params(code):
     return f"alterparam t2={(code >> 2) & 1}\nalterparam t1={(code >> 1) & 1}\nalterparam t0={code & 1}"
 
@@ -431,11 +440,7 @@ def ramp_run(write, folder, vdd, codes):
     deck = os.path.join(folder, "ramp.sp")
     write(deck, "ramp", vddi=points_pwl(ramp_profile(codes)), pattern="0 {vdd}",
           trims=[ramp_trim_pwl(codes, bit) for bit in (2, 1, 0)], refresh=refresh_pwl(ramp_refreshes(codes)))
-    session = Session(deck, folder, "ramp.log")
-    try:
-        session.run(f"tran 50p {ramp_stop(len(codes)):.6g} 0 200p uic\nwrdata ramp.txt v(rx) v(out)")
-    finally:
-        session.close()
+    run_alone(deck, folder, "ramp.log", f"tran 50p {ramp_stop(len(codes)):.6g} 0 200p uic\nwrdata ramp.txt v(rx) v(out)")
     waves = load_wrdata(os.path.join(folder, "ramp.txt"), ["rx", "out"])
     return threshold_table(waves["time"], waves["rx"], waves["out"], vdd, codes)
 
@@ -488,7 +493,7 @@ def smallest_swing(test, floor, guess, ceiling, near=NEAR_FLOOR, resolution=RESO
             ok = passes(high)
     # a first or guessed trial that passed may lie far above the last failure
     step = resolution
-    while walk and gap(high) > resolution + 1e-9 and high - step > high - gap(high) and passes(high - step):
+    while walk and gap(high) > resolution + 1e-9 and step < gap(high) and passes(high - step):
         high, step = high - step, 2 * step
     while gap(high) > resolution + 1e-9:
         middle = high - 0.5 * gap(high)
@@ -536,15 +541,13 @@ def static_run(write, folder, vdd, windows):
     # A few samples stop with a timestep too small in the driver at a fast
     # edge of RX; they are run again with the steps of the pattern runs.
     for attempt, steps in enumerate(("50p {stop:.6g} 0 200p", "20p {stop:.6g} 0 100p")):
-        session = Session(deck, folder, f"static{attempt or ''}.log")
         try:
-            session.run(f"tran {steps.format(stop=stop)} uic\nwrdata static.txt v(rx) v(out)")
+            run_alone(deck, folder, f"static{attempt or ''}.log",
+                      f"tran {steps.format(stop=stop)} uic\nwrdata static.txt v(rx) v(out)")
             break
         except MeasureError as error:
             if attempt or "too small" not in str(error):
                 raise
-        finally:
-            session.close()
     waves = load_wrdata(os.path.join(folder, "static.txt"), ["rx", "out"])
     return fine_readings(waves["time"], waves["rx"], waves["out"], vdd, windows)
 

@@ -57,11 +57,12 @@ def test_the_deck_takes_the_header_and_cells_in_place_of_its_title():
 
 
 def test_a_failed_ngspice_run_is_seen_in_its_log():
-    assert ngspice_failures("Circuit: lane\nNo. of Data Rows : 4000\nerrors = 0\n") == []
+    assert ngspice_failures("Circuit: lane\nNo. of Data Rows : 4000\n") == []
     for line in ("Error: unknown subckt: charge_pump", "doAnalyses: TRAN:  Timestep too small",
                  "simulation(s) aborted", "Error on line 12", "Simulation interrupted due to error!",
                  "Warning: singular matrix:  check node xrx.a",
-                 "Unable to find definition of model xdrv.xmnres:sg13g2_lv_nmos_psp"):
+                 "Unable to find definition of model xdrv.xmnres:sg13g2_lv_nmos_psp",
+                 "ERROR: 3 errors in the deck", "Fatal: out of memory", "delta too small"):
         assert ngspice_failures(f"Circuit: lane\n{line}\n") == [line]
 
 
