@@ -908,6 +908,11 @@ figure within the 5 mV resolution of the swing search.
   4180 s for the 60 samples. The tt samples did the same work as in the run
   before and took 2102 s against 1768 s, so the machine ran about 19% slower
   during this run; ``make test`` took 9879 s of user CPU (2699 s wall).
+  A third clean-clone CI run, of commit d5908de (the same search, with the
+  runs of their own sharing one helper and the ngspice check widened back
+  to every line either earlier check caught), gave every figure of the run
+  of 39135a9, 4263 s for the trim and 10744 s of user CPU for ``make test``
+  (2867 s wall).
 
 In both runs three slow samples climbed past the default code (two to 101
 and one to 110), where the ramp reading of s_rise at code 100 was at or

@@ -87,7 +87,7 @@ Open items that are not rows:
 | fault_model_circuit | not built: the circuit fault that moves a figure of the model comes with the model. |
 | bias_start_mismatch | the bias start over 12 mismatch samples (signoff sim --samples 12, extracted): 3 of 12 within 10 ns at tt, 2 of 12 at slow and 3 of 12 at fast, at most 72.1 ns. The boost copy holds the lines at its own values, which differ from the core's by -8.8 to +7.3%, and the lines reach the core's values only after the release with a time constant of about 13 ns. |
 | bias_start_crossing | the bias start at the slow process, 85 C and VDD 1.32 V is 10.13 ns on the extracted bias (make crossings, outside CI), over the 10 ns of the row; the seven other crossings give 6.3 to 8.6 ns. |
-| ci_cpu_time | 9879 s of user CPU for make test in the CI run of 25 December 2026 (commit 39135a9), against 6000 s. Of it, the trim search took 4180 s for its 60 samples (53 to 93 s a sample at tt and 54 to 98 s at slow, against the 30 s a sample of the plan), and the sequence bench about 1100 s a corner at four corners (1094 s at slow in signoff sim). This machine runs equal work in about 1.75 times the CPU time of the one on which CI took 4830 s (design notes 22, 26 and 27). |
+| ci_cpu_time | 9879 s of user CPU for make test in the CI run of 25 December 2026 (commit 39135a9), against 6000 s. Of it, the trim search took 4180 s for its 60 samples (53 to 93 s a sample at tt and 54 to 98 s at slow, against the 30 s a sample of the plan), and the sequence bench about 1100 s a corner at four corners (1094 s at slow in signoff sim). This machine runs equal work in about 1.75 times the CPU time of the one on which CI took 4830 s (design notes 22, 26 and 27). The next clean-clone CI run, of commit d5908de, gave the same figures in 10744 s. |
 
 <!-- end of results table -->
 
