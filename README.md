@@ -195,7 +195,7 @@ is not part of the macro.
 | OUT       | out    | VDD logic    | data out                                          |
 | RESET     | in     | VDD logic    | high: TX low, A held at its trip point, OUT low   |
 | REFRESH   | in     | VDD logic    | high: one precharge pulse for OUT's present state |
-| IDLE      | in     | VDD logic    | high: A and C stepped away from their trip points, nets held; the stack still draws current (row idle_current: 61.8 uA at fast, schematic, CI run of commit 39135a9) |
+| IDLE      | in     | VDD logic    | high: A and C stepped away from their trip points, nets held; the stack still draws current (row idle_current: 61.8 uA at fast, schematic, CI run of commit 39135a9, read 9 to 10 us after the last precharge with REFRESH low; the sequencer raises IDLE just after each refresh for about 4 us, and no bench reads the current that soon after a precharge) |
 | TRIM[2:0] | in     | VDD, static  | low-side coupling trim, default 100               |
 | VDD       | supply | 1.08-1.32 V  | receiver, predriver, logic                        |
 | VDDI      | supply | 0.25-0.35 V  | driver output stage only                          |
