@@ -13,9 +13,9 @@ class MeasureError(Exception):
     """A waveform or figure that cannot be measured."""
 
 
-# lines of an ngspice log or pipe output that void its results: every line
-# that either earlier check caught ('rror' and 'too small' anywhere in the
-# trim's pipe output, and the lane_passives pattern of the log)
+# lines of an ngspice log or pipe output that void its results; 'rror' and
+# 'too small' match anywhere in a line (Error, ERROR, errors; timestep or
+# delta too small)
 FAILURE = re.compile(r"rror|\bfatal\b|too small|simulation\(s\) aborted|singular matrix|"
                      r"unable to open|unable to find|undefined parameter|no such command", re.I)
 

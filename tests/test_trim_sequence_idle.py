@@ -162,12 +162,12 @@ def test_code_choice_far_from_the_default_and_without_readings():
     assert code in (trim.DEFAULT_CODE - 1, trim.DEFAULT_CODE + 1)
 
 
-def search_calls(edge, floor, guess):
+def search_calls(edge, floor, guess, near=trim.NEAR_FLOOR):
     calls = []
     def passes(swing):
         calls.append(swing)
         return swing >= edge
-    return trim.smallest_swing(passes, floor, guess, trim.FULL_SWING), calls
+    return trim.smallest_swing(passes, floor, guess, trim.FULL_SWING, near), calls
 
 
 @pytest.mark.parametrize("edge", [0.121, 0.128, 0.137, 0.171, 0.188, 0.192, 0.206, 0.263])
@@ -193,26 +193,20 @@ def test_search_ends_in_two_runs_near_the_floor_or_the_guess():
     # slow: the search starts at the guess, and the edge lies within one
     # resolution of it on either side
     for edge, tried in ((0.187, [0.190, 0.185]), (0.193, [0.190, 0.195])):
-        calls = []
-        found = trim.smallest_swing(lambda swing: calls.append(swing) or swing >= edge, 0.130, 0.190,
-                                    trim.FULL_SWING, near=())
+        found, calls = search_calls(edge, 0.130, 0.190, near=())
         assert calls == pytest.approx(tried) and edge <= found <= edge + trim.RESOLUTION
     # with the trials near the floor, a guess under them steps on from them
     found, calls = search_calls(0.149, 0.120, 0.050)
     assert calls[:3] == pytest.approx([0.130, 0.135, 0.140]) and 0.149 <= found <= 0.154 + 1e-9
     # without them, a guess under the floor starts one resolution above it
-    calls = []
-    found = trim.smallest_swing(lambda swing: calls.append(swing) or swing >= 0.131, 0.120, 0.050,
-                                trim.FULL_SWING, near=())
+    found, calls = search_calls(0.131, 0.120, 0.050, near=())
     assert calls[0] == pytest.approx(0.125) and 0.131 <= found <= 0.136 + 1e-9
 
 
 @pytest.mark.parametrize("edge", [0.121, 0.171, 0.188, 0.263, 0.349])
 @pytest.mark.parametrize("guess", [0.150, 0.190, 0.230])
 def test_search_from_the_guess_finds_the_edge(edge, guess):
-    calls = []
-    found = trim.smallest_swing(lambda swing: calls.append(swing) or swing >= edge, 0.120, guess,
-                                trim.FULL_SWING, near=())
+    found, calls = search_calls(edge, 0.120, guess, near=())
     assert edge <= found <= edge + trim.RESOLUTION + 1e-9
     assert calls[0] == pytest.approx(guess)
     assert min(s for s in calls if s >= edge) > max([0.120] + [s for s in calls if s < edge])
