@@ -177,7 +177,10 @@ second run reads s_rise and s_fall of the chosen and the default code on
 ramps of 2 mV/ns from 50 mV below the fast reading, so that a held input step
 below the printed threshold does not flip OUT. The smallest swing is then
 searched on a 16-bit word to 5 mV, from 10 and 15 mV above the larger static
-threshold, then from 20 mV above the larger fast reading.
+threshold, then from 15 mV above the larger fast reading. Where the larger
+fast reading lies more than 33 mV above the larger static threshold, a sign
+that the decision at small overdrive runs into the next bit, the search
+starts 15 mV above the fast reading.
 
 The sender must hold IN low from before RESET falls until the first clock edge
 after it, and drive the lane only in cycles in which it sampled READY high.
