@@ -933,3 +933,26 @@ each). The sequence bench and the 60 trim samples take about 8600 s of the
 ran equal work in about 1/1.75 of the CPU time. On a 2-core machine the same
 work takes about 5000 s of wall time, inside CI's two hours. The row
 ``ci_cpu_time`` in the pending list holds the miss.
+
+28. Metal1 beside the trim array's VDD rail
+===========================================
+
+Rule M1.e of the kit asks for 0.22 um between Metal1 lines where one of
+them is wider than 0.3 um and they run side by side for more than 1.0 um.
+The kit's KLayout deck, which ``signoff run`` runs, checks it as Metal1
+against its own parts wider than 0.3 um, and in that form it reports no
+space between two lines that are both wider than 0.3 um: on a test of two
+such boxes 0.21 um apart, KLayout's separation check of that form found
+nothing and its space check found the pair.
+
+In the trim array the TB route of each column (Metal1 0.34 um tall) runs
+under the 0.5 um VDD rail for more than 1 um. Its centre (``GATE_BUS_Y`` in
+``layout/receiver_core.py``) is at 2.66 um, which puts its top 0.22 um below
+the rail. A KLayout space check in a script kept outside the project (Metal1
+merged, spaces under 0.22 um over a projection of more than 1.0 um, beside a
+line wider than 0.3 um), run once on this drawing, found no pair in any of
+the three drawn cells, and the same check on Metal2 to Metal5 at 0.24 um
+found none either. On its extracted layout the trim array gives a step of
+2.749 fF, a DNL of 0.027 steps and a load spread of 3.4e-6 fF (``make
+layout`` of the commit that put the route at 2.66 um). No check in CI covers
+M1.e between two wide lines.
