@@ -934,6 +934,15 @@ ran equal work in about 1/1.75 of the CPU time. On a 2-core machine the same
 work takes about 5000 s of wall time, inside CI's two hours. The row
 ``ci_cpu_time`` in the pending list holds the miss.
 
+The clean-clone CI run of commit cc22b17 (a change of the trim array's
+layout only, the same benches and sample counts) took 5839 s of user CPU for
+``make test`` (1565 s wall), with 2639 s for the 60 trim samples (34 to 73 s
+a sample at tt, 36 to 71 s at slow); two slow samples climbed past the
+default code, one to 101 and one to 110. That is under the 6000 s, but the
+same work took 9635 to 10744 s in the four clean-clone runs before it, so
+whether the budget holds depends on the machine, and the row stays in the
+pending list.
+
 28. Metal1 beside the trim array's VDD rail
 ===========================================
 
@@ -954,5 +963,8 @@ line wider than 0.3 um), run once on this drawing, found no pair in any of
 the three drawn cells, and the same check on Metal2 to Metal5 at 0.24 um
 found none either. On its extracted layout the trim array gives a step of
 2.749 fF, a DNL of 0.027 steps and a load spread of 3.4e-6 fF (``make
-layout`` of the commit that put the route at 2.66 um). No check in CI covers
-M1.e between two wide lines.
+layout`` of commit cc22b17, which put the route at 2.66 um). The lane
+benches, which simulate the extracted trim array, gave figures within 2 ps
+and 0.8 mV of those of the run of commit 39135a9 in the clean-clone CI run
+of cc22b17, and the README's table comes from that run. No check in CI
+covers M1.e between two wide lines.

@@ -37,8 +37,8 @@ The table lists the findings on the first plan with the run that covers each.
      - lane bench, ``lane.a_spread_mv`` (V(A) at every rising IN edge of the
        PRBS, spread 20 mV or less) at slow and fast. The 2 us of 1010 is not
        run.
-     - Miss. 18 mV at tt, 42 mV at slow, 22 mV at slow_hot, 14 mV at fast
-       (CI run of 25 December 2026, commit 39135a9, first-cut core).
+     - Miss. 18 mV at tt, 42 mV at slow, 21 mV at slow_hot, 14 mV at fast
+       (CI run of 25 December 2026, commit cc22b17, first-cut core).
    * - L1, B1, O4
      - At slow a stack of two replica gate-source voltages left A too low for
        a 0.25 V wire step, so s_rise was about 390 mV.
@@ -47,8 +47,8 @@ The table lists the findings on the first plan with the run that covers each.
      - lane bench at slow (``lane.errors``), trim bench at slow
        (``trim.hysteresis_mv``, ``trim.min_swing_mv``)
      - Met for errors: 0 at every corner. Trim at slow over 30 samples:
-       hysteresis 103.1 mV or more (met), smallest swing 176.4 to 192.1 mV,
-       28 samples over 180 mV (miss) (CI run of 25 December 2026, commit 39135a9).
+       hysteresis 103.2 mV or more (met), smallest swing 176.4 to 192.2 mV,
+       28 samples over 180 mV (miss) (CI run of 25 December 2026, commit cc22b17).
    * - O2, L3
      - A follower raised C during runs of ones and idle, and refresh did not
        touch C, so the first 0 after idle was lost.
@@ -57,7 +57,7 @@ The table lists the findings on the first plan with the run that covers each.
        high, and held at VSS by MNC while OUT is low.
      - sequence bench (idles of 0.5, 4 and 5 us in the high state,
        ``sequence.errors``) at every corner
-     - Met: 0 errors at every corner (CI run of 25 December 2026, commit 39135a9, first-cut core).
+     - Met: 0 errors at every corner (CI run of 25 December 2026, commit cc22b17, first-cut core).
    * - O3
      - A follower precharge ended at a different level after RESET than after
        a data pulse.
@@ -67,7 +67,7 @@ The table lists the findings on the first plan with the run that covers each.
      - sequence bench, ``sequence.a_spread_mv`` (V(A) at every rising IN
        edge, after RESET, refresh and data falls), 20 mV or less
      - Miss. 22 mV at tt, 52 mV at slow, 26 mV at slow_hot, 23 mV at fast
-       (CI run of 25 December 2026, commit 39135a9, first-cut core).
+       (CI run of 25 December 2026, commit cc22b17, first-cut core).
    * - L4
      - RESET could not pull A down from a high power-up state, and a reset
        with the wire high left OUT wrong.
@@ -76,7 +76,7 @@ The table lists the findings on the first plan with the run that covers each.
      - sequence bench from A at VDD with B and OUT adverse, and with ENABLE
        dropped after a 1 (``sequence.errors``, ``sequence.first_bit_ns``)
      - Met: first correct bit 10.7, 10.4, 10.5 and 10.8 ns at tt, slow,
-       slow_hot and fast, and 0 errors at every corner (CI run of 25 December 2026, commit 39135a9).
+       slow_hot and fast, and 0 errors at every corner (CI run of 25 December 2026, commit cc22b17).
    * - L2, B3
      - A follower from VDD leaked onto A in the high state, so no size met
        both the drift and the restore limit.
@@ -85,7 +85,7 @@ The table lists the findings on the first plan with the run that covers each.
        VSS. In the low state MNZ's gate is below both terminals.
      - idle bench at fast, both states (``idle.a_drift_mv``)
      - Met. 28.9 mV at fast: MN4, gated by OUT, holds A at VSS in the high
-       state (CI run of 25 December 2026, commit 39135a9).
+       state (CI run of 25 December 2026, commit cc22b17).
    * - B4
      - The trim bench bisected every code and took about 95 s per sample.
      - serious
@@ -94,9 +94,10 @@ The table lists the findings on the first plan with the run that covers each.
        the chosen code.
      - ``signoff sim`` of the trim bench for one slow sample, CPU time
        recorded (``trim.cpu_s``)
-     - Miss of the 30 s budget at slow: 53 to 93 s a sample at tt and 54 to
-       98 s at slow (design note 27). ``make test`` took 9879 s of CPU
-       against 6000 s (CI run of 25 December 2026, commit 39135a9).
+     - Miss of the 30 s budget at slow: 34 to 73 s a sample at tt and 36 to
+       71 s at slow. ``make test`` took 5839 s of CPU against 6000 s (CI run
+       of 25 December 2026, commit cc22b17), and 9635 to 10744 s in the four
+       clean-clone runs before it with the same benches (design note 27).
    * - B5
      - MN1 idled in moderate inversion, about 0.6 uA at fast.
      - minor
@@ -134,7 +135,7 @@ The revised plan was read once more for what the revision changed.
        of a PMOS switch (design note 3).
      - autozero bench at slow (``autozero.residual_a_mv``,
        ``autozero.residual_c_mv``), 10 mV or less
-     - Miss. A 39 to 51 mV, C 63 to 83 mV over the four corners (CI run of 25 December 2026, commit 39135a9,
+     - Miss. A 38 to 51 mV, C 63 to 83 mV over the four corners (CI run of 25 December 2026, commit cc22b17,
        first-cut core).
    * - R2
      - RESET released the OUT force and MNZ together with B at mid-rail, so
@@ -280,7 +281,7 @@ kept as a row or a run of the project's own.
        it (a pin rule). The sender drives IN low while ENABLE is low.
      - sequence bench with RESET to the receiver 500 ps late, ``make long``
        with RESET to the driver 500 ps late
-     - Met on the receiver-late side, 0 errors at every corner (CI run of 25 December 2026, commit 39135a9).
+     - Met on the receiver-late side, 0 errors at every corner (CI run of 25 December 2026, commit cc22b17).
        The driver-late side met at fast,
        first correct bit 11.46 ns (the same ``make long`` run).
    * - S4
@@ -291,7 +292,7 @@ kept as a row or a run of the project's own.
        too, in both states.
      - idle bench at fast (``idle.a_drift_mv`` over all four windows,
        ``idle.out_flips``), ``make long`` with 9 us idles
-     - Drift met (28.9 mV at fast). OUT flips: 0 (CI run of 25 December 2026, commit 39135a9).
+     - Drift met (28.9 mV at fast). OUT flips: 0 (CI run of 25 December 2026, commit cc22b17).
 
 5. Faults found in the first cut
 ================================
