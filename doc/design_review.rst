@@ -95,9 +95,10 @@ The table lists the findings on the first plan with the run that covers each.
      - ``signoff sim`` of the trim bench for one slow sample, CPU time
        recorded (``trim.cpu_s``)
      - Miss of the 30 s budget at slow: 34 to 73 s a sample at tt and 36 to
-       71 s at slow. ``make test`` took 5839 s of CPU against 6000 s (CI run
-       of 25 December 2026, commit cc22b17), and 9635 to 10744 s in the four
-       clean-clone runs before it with the same benches (design note 27).
+       71 s at slow, and ``make test`` took 5839 s of CPU against 6000 s
+       (both from the CI run of 25 December 2026, commit cc22b17). The four
+       clean-clone runs before it took 9635 to 10744 s with the same benches
+       (design note 27).
    * - B5
      - MN1 idled in moderate inversion, about 0.6 uA at fast.
      - minor

@@ -88,7 +88,7 @@ Open items that are not rows:
 | fault_model_circuit | not built: the circuit fault that moves a figure of the model comes with the model. |
 | bias_start_mismatch | the bias start over 12 mismatch samples (signoff sim --samples 12, extracted): 3 of 12 within 10 ns at tt, 2 of 12 at slow and 3 of 12 at fast, at most 72.1 ns. The boost copy holds the lines at its own values, which differ from the core's by -8.8 to +7.3%, and the lines reach the core's values only after the release with a time constant of about 13 ns. |
 | bias_start_crossing | the bias start at the slow process, 85 C and VDD 1.32 V is 10.13 ns on the extracted bias (make crossings, outside CI), over the 10 ns of the row; the seven other crossings give 6.3 to 8.6 ns. |
-| ci_cpu_time | in the CI run of 25 December 2026 of commit cc22b17, make test took 5839 s of user CPU, under the 6000 s, with the trim search at 2639 s for its 60 samples (34 to 73 s a sample at tt and 36 to 71 s at slow, against the 30 s a sample of the plan). The four clean-clone CI runs before it, of commits 39135a9, d5908de, 4ff5d1f and a4e73f0, ran the same benches and sample counts in 9635 to 10744 s (the trim search 4180 s and 4263 s in the first two, the sequence bench about 1100 s a corner at four corners). The same work has taken 5839 to 10744 s of user CPU over these five runs, so the budget is not held with a margin, and the row stays open (design notes 22, 26 and 27). |
+| ci_cpu_time | in the CI run of 25 December 2026 of commit cc22b17, make test took 5839 s of user CPU, under the 6000 s, with the trim search at 2639 s for its 60 samples (34 to 73 s a sample at tt and 36 to 71 s at slow, against the 30 s a sample of the plan). The four clean-clone CI runs before it, of commits 39135a9, d5908de, 4ff5d1f and a4e73f0, ran the same benches and sample counts in 9635 to 10744 s (the trim search 4180 s and 4263 s in the first two; the sequence bench takes about 1100 s a corner at its four corners in signoff sim, design note 27). The same work has taken 5839 to 10744 s of user CPU over these five runs, so the budget is not held with a margin, and the row stays open (design notes 22, 26 and 27). |
 
 <!-- end of results table -->
 
